@@ -1,0 +1,16 @@
+* runhallbias top
+.subckt runhallbias vdd vss vssr vref en drive ret sense bias1 bias2 bias3 bias4
+
+xvtoi vdd vss vssr vref rtop pgate fgate rtop tap vtoi
+xmirror vdd vss pgate cgate drive bias1 bias2 bias3 bias4 mirror
+xregulator vdd vss pgate tap sense ret sgate return_regulator
+xpower vdd vss en pgate cgate fgate sgate rtop ret power_control
+
+* wire estimates on the long nets
+Cw_pgate pgate vss 0.3p
+Cw_cgate cgate vss 0.2p
+Cw_drive drive vss 0.2p
+Cw_ret ret vss 0.2p
+Cw_sense sense vss 0.1p
+
+.ends runhallbias
