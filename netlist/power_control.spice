@@ -1,7 +1,7 @@
 * Sleep clamps and start-up
 * Junction areas and perimeters are the kit's automatic values (as=ad=ps=pd=0).
 
-.subckt power_control vdd vss en pgate cgate fgate sgate rtop ret
+.subckt power_control vdd vss en enbuf pgate cgate fgate sgate rtop ret
 
 * en buffer
 XI1N enb en vss vss sg13_hv_nmos w=2u l=0.45u
