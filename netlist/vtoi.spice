@@ -6,13 +6,13 @@
 * tail, 20 uA at the mirror unit's density
 XT vt pgate vdd vdd sg13_hv_pmos w=192u l=2u ng=12
 
-* input pair in its own well; W*L 360 um2 each for 3 mV of offset at 3 sigma
-XP1 o1 fb vt vt sg13_hv_pmos w=180u l=2u ng=9
-XP2 o2 vref vt vt sg13_hv_pmos w=180u l=2u ng=9
+* input pair in its own well; W*L 1600 um2 each for 1/f noise at the tap
+XP1 o1 fb vt vt sg13_hv_pmos w=400u l=4u ng=20
+XP2 o2 vref vt vt sg13_hv_pmos w=400u l=4u ng=20
 
 * long nMOS load keeps its share of the offset small
-XL1 o1 o1 vss vss sg13_hv_nmos w=20u l=6u
-XL2 o2 o1 vss vss sg13_hv_nmos w=20u l=6u
+XL1 o1 o1 vss vss sg13_hv_nmos w=20u l=10u
+XL2 o2 o1 vss vss sg13_hv_nmos w=20u l=10u
 
 * second stage, 40 uA
 XS fgate o2 vss vss sg13_hv_nmos w=40u l=1u ng=2
@@ -20,7 +20,7 @@ XSL fgate pgate vdd vdd sg13_hv_pmos w=384u l=2u ng=24
 
 * Miller compensation for about 10 MHz with the pair's gm
 XCC o2x fgate cap_cmim w=41u l=41u
-XRZ o2 o2x vss rppd w=1u l=7.5u
+XRZ o2 o2x vss rppd w=1u l=30u
 
 * follower, 100 uA into Rref
 XF pgate fgate rtop vss sg13_hv_nmos w=100u l=1u ng=5
