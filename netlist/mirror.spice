@@ -10,7 +10,7 @@ XD2 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XD3 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XD4 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 * cascode at the drive cascode's density (1/10 of its width)
-XDC pgate cgate dd vdd sg13_hv_pmos w=480u l=0.5u ng=24
+XDC pgate cgate dd vdd sg13_hv_pmos w=456u l=0.5u ng=24
 
 * drive, 40 units of 25 uA
 XM1 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
@@ -54,30 +54,30 @@ XM38 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XM39 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XM40 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 * drive cascode: gm/ID 16 at 1.12 mA keeps Vdsat near 0.12 V
-XMC1 drive cgate ds vdd sg13_hv_pmos w=600u l=0.5u ng=30
-XMC2 drive cgate ds vdd sg13_hv_pmos w=600u l=0.5u ng=30
-XMC3 drive cgate ds vdd sg13_hv_pmos w=600u l=0.5u ng=30
-XMC4 drive cgate ds vdd sg13_hv_pmos w=600u l=0.5u ng=30
-XMC5 drive cgate ds vdd sg13_hv_pmos w=600u l=0.5u ng=30
-XMC6 drive cgate ds vdd sg13_hv_pmos w=600u l=0.5u ng=30
-XMC7 drive cgate ds vdd sg13_hv_pmos w=600u l=0.5u ng=30
-XMC8 drive cgate ds vdd sg13_hv_pmos w=600u l=0.5u ng=30
+XMC1 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
+XMC2 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
+XMC3 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
+XMC4 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
+XMC5 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
+XMC6 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
+XMC7 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
+XMC8 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
 
 * bias outputs, 10 uA each at the unit's density
 XB1 b1 pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
-XBC1 bias1 cgate b1 vdd sg13_hv_pmos w=48u l=0.5u ng=3
+XBC1 bias1 cgate b1 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 XB2 b2 pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
-XBC2 bias2 cgate b2 vdd sg13_hv_pmos w=48u l=0.5u ng=3
+XBC2 bias2 cgate b2 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 XB3 b3 pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
-XBC3 bias3 cgate b3 vdd sg13_hv_pmos w=48u l=0.5u ng=3
+XBC3 bias3 cgate b3 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 XB4 b4 pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
-XBC4 bias4 cgate b4 vdd sg13_hv_pmos w=48u l=0.5u ng=3
+XBC4 bias4 cgate b4 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 
 * cascode bias, a divider across vdd so that it never follows the start-up pull on pgate
 * 30 uA x 9 kOhm sets about 0.27 V across every unit at 3.3 V
 XGR1 vdd gs vss rppd w=1u l=34.4u
 * generator at the cascodes' density
-XG4 cgate cgate gs vdd sg13_hv_pmos w=144u l=0.5u ng=6
+XG4 cgate cgate gs vdd sg13_hv_pmos w=136.8u l=0.5u ng=6
 XGR2 cgate gb vss rppd w=1u l=292u
 * en gates the divider, so it draws nothing in sleep
 XGS gb en vss vss sg13_hv_nmos w=10u l=0.45u

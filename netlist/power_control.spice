@@ -25,13 +25,13 @@ XI4P k2 k1 vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI5N kick k2 vss vss sg13_hv_nmos w=10u l=0.45u
 XI5P kick k2 vdd vdd sg13_hv_pmos w=25u l=0.4u
 * kick ratios land pgate and cgate short of their final levels
-XKP pgate kick cap_cmim w=89u l=89u
+XKP pgate kick cap_cmim w=90u l=90u
 XKC cgate kick cap_cmim w=45u l=45u
 
 * detector, high until the follower carries about 2/3 of its current
 XDU det enb vdd vdd sg13_hv_pmos w=0.5u l=10u
 XDR det enb vss vss sg13_hv_nmos w=1u l=0.45u
-XDM det rtop vss vss sg13_hv_nmos w=2u l=2u
+XDM det rtop vss vss sg13_hv_nmos w=1.7u l=2u
 XI6N detb det vss vss sg13_hv_nmos w=2u l=0.45u
 XI6P detb det vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI7N pull detb vss vss sg13_hv_nmos w=2u l=0.45u
@@ -44,7 +44,7 @@ XPR pr vss vss rppd w=1u l=92.6u
 * sink replica at 1/100 of the sink, presets sgate during the pull
 XRC rs pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
 XRS rep detb rs vdd sg13_hv_pmos w=10u l=0.4u
-XRD rep rep vss vss sg13_hv_nmos w=3.6u l=1u
+XRD rep rep vss vss sg13_hv_nmos w=3.7u l=1u
 XRT sgate pull rep vss sg13_hv_nmos w=4u l=0.45u
 
 .ends power_control

@@ -11,11 +11,11 @@ XP1 o1 fb vt vt sg13_hv_pmos w=400u l=4u ng=20
 XP2 o2 vref vt vt sg13_hv_pmos w=400u l=4u ng=20
 
 * long nMOS load keeps its share of the offset small
-XL1 o1 o1 vss vss sg13_hv_nmos w=20u l=10u
-XL2 o2 o1 vss vss sg13_hv_nmos w=20u l=10u
+XL1 o1 o1 vss vss sg13_hv_nmos w=26u l=10u
+XL2 o2 o1 vss vss sg13_hv_nmos w=26u l=10u
 
 * second stage, 40 uA
-XS fgate o2 vss vss sg13_hv_nmos w=40u l=1u ng=2
+XS fgate o2 vss vss sg13_hv_nmos w=44u l=1u ng=2
 XSL fgate pgate vdd vdd sg13_hv_pmos w=384u l=2u ng=24
 
 * Miller compensation for about 10 MHz with the pair's gm
@@ -23,7 +23,7 @@ XCC o2x fgate cap_cmim w=41u l=41u
 XRZ o2 o2x vss rppd w=1u l=30u
 
 * follower, 100 uA into Rref
-XF pgate fgate rtop vss sg13_hv_nmos w=100u l=1u ng=5
+XF pgate fgate rtop vss sg13_hv_nmos w=85u l=1u ng=5
 
 * Rref, 12 units of 1 kOhm, tap after the fifth from vssr
 XR1 vssr r1 vss rppd w=8u l=30.55u
