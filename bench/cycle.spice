@@ -1,0 +1,102 @@
+runhallbias sleep and wake cycle
+
+.include ../netlist/runhallbias.spice
+.include plate.spice
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Venable enable 0 PWL(0 0 1u 0 1.005u {vdd} 11u {vdd} 11.005u 0 21u 0 21.005u {vdd})
+Renable enable en 1k
+
+* reference
+Vref reference 0 1.2
+Rsource reference vref 10k
+Cvref vref 0 5p
+
+* macro
+xdut vdd 0 vssr vref en drive ret sense bias1 bias2 bias3 bias4 runhallbias
+Vssr vssr 0 0
+
+* plate with Kelvin return
+Vdrive drive top 0
+xplate top ret left right plate
+Vsense ret sense 0
+Cret ret 0 10p
+
+* bias loads
+Vbias1 bias1 load1 0
+Vbias2 bias2 load2 0
+Vbias3 bias3 load3 0
+Vbias4 bias4 load4 0
+xload1 load1 load1 0 0 sg13_hv_nmos w=2u l=1u
+xload2 load2 load2 0 0 sg13_hv_nmos w=2u l=1u
+xload3 load3 load3 0 0 sg13_hv_nmos w=2u l=1u
+xload4 load4 load4 0 0 sg13_hv_nmos w=2u l=1u
+
+.control
+set num_threads=1
+save vdd en vdd#branch vdrive#branch
+tran 5n 31u 0 5n
+
+* sleep current
+meas tran i_sleep avg vdd#branch from=15u to=21u
+let sleep_current_ua = -1e6*i_sleep
+echo "sleep_current_ua = $&sleep_current_ua"
+
+* first on-phase current
+meas tran i_final avg vdrive#branch from=10.5u to=11u
+let first_on_ma = 1e3*i_final
+echo "first_on_ma = $&first_on_ma"
+
+* Report no wake time when the macro never turned on, because a current that stays
+* near zero is within its own 0.1% band from the start.
+if abs(first_on_ma - 1) gt 0.5
+  echo "wake_us and rewake_us not reported: the drive current is $&first_on_ma mA in the first on-phase"
+else
+  let upper = 1.001*i_final
+  let lower = 0.999*i_final
+
+  * enable edges
+  let half = vdd[0]/2
+  meas tran t_wake when en=$&half rise=1
+  meas tran t_rewake when en=$&half rise=2
+
+  * last exit from the band after each edge
+  let current = vdrive#branch
+  let outside = (current gt upper) or (current lt lower)
+  let index = vector(length(time))
+  foreach phase 1 2
+    if $phase eq 1
+      set name = wake_us
+      let t_start = t_wake
+      let t_stop = 11u
+    else
+      set name = rewake_us
+      let t_start = t_rewake
+      let t_stop = 31u
+    end
+    let window = (time ge t_start) and (time lt t_stop)
+    let k = vecmax(index*outside*window)
+
+    * A zero index means that no sample after the edge lies outside the band.
+    if k eq 0
+      echo "$name = 0"
+    else
+      if time[k+1] ge t_stop
+        echo "$name not reported: the drive current is outside the 0.1% band at the end of the phase"
+      else
+        * interpolate the band crossing
+        let band = lower
+        if current[k] gt upper
+          let band = upper
+        end
+        let t_exit = time[k] + (band - current[k])*(time[k+1] - time[k])/(current[k+1] - current[k])
+        let settle = 1e6*(t_exit - t_start)
+        echo "$name = $&settle"
+      end
+    end
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,65 @@
+runhallbias dc accuracy
+
+.include ../netlist/runhallbias.spice
+.include plate.spice
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Venable enable 0 PULSE(0 {vdd} 0.5u 5n 5n 1 2)
+Renable enable en 1k
+
+* reference
+Vref reference 0 1.2
+Rsource reference vref 10k
+Cvref vref 0 5p
+
+* macro
+xdut vdd 0 vssr vref en drive ret sense bias1 bias2 bias3 bias4 runhallbias
+Vssr vssr 0 0
+
+* plate with Kelvin return
+Vdrive drive top 0
+xplate top ret left right plate
+Vsense ret sense 0
+Cret ret 0 10p
+
+* bias loads
+Vbias1 bias1 load1 0
+Vbias2 bias2 load2 0
+Vbias3 bias3 load3 0
+Vbias4 bias4 load4 0
+xload1 load1 load1 0 0 sg13_hv_nmos w=2u l=1u
+xload2 load2 load2 0 0 sg13_hv_nmos w=2u l=1u
+xload3 load3 load3 0 0 sg13_hv_nmos w=2u l=1u
+xload4 load4 load4 0 0 sg13_hv_nmos w=2u l=1u
+
+.control
+set num_threads=1
+save sense xdut.rtop vdd#branch vdrive#branch vssr#branch
++ vbias1#branch vbias2#branch vbias3#branch vbias4#branch
+tran 10n 15u 0 20n
+
+* average the last microsecond
+meas tran i_drive avg vdrive#branch from=14u to=15u
+meas tran i_rref avg vssr#branch from=14u to=15u
+meas tran v_rtop avg xdut.rtop from=14u to=15u
+meas tran v_sense avg sense from=14u to=15u
+meas tran i_supply avg vdd#branch from=14u to=15u
+meas tran i_bias1 avg vbias1#branch from=14u to=15u
+meas tran i_bias2 avg vbias2#branch from=14u to=15u
+meas tran i_bias3 avg vbias3#branch from=14u to=15u
+meas tran i_bias4 avg vbias4#branch from=14u to=15u
+
+* figures
+let i_bias = i_bias1 + i_bias2 + i_bias3 + i_bias4
+let drive_error_pct = 100*(i_drive*v_rtop/(10*1.2*i_rref) - 1)
+let return_error_mv = 1000*(v_sense - 0.5)
+let quiescent_ua = 1e6*(-i_supply - i_drive - i_bias)
+let plate_current_ma = 1e3*i_drive
+echo "drive_error_pct = $&drive_error_pct"
+echo "return_error_mv = $&return_error_mv"
+echo "quiescent_ua = $&quiescent_ua"
+echo "plate_current_ma = $&plate_current_ma"
+.endc
+
+.end
