@@ -1,7 +1,7 @@
 * Cascoded drive mirror
 * pMOS bulks on vdd. Junction areas and perimeters are the kit's automatic values (as=ad=ps=pd=0).
 
-.subckt mirror vdd vss en pgate cgate drive bias1 bias2 bias3 bias4
+.subckt mirror vdd vss pgate cgate drive bias1 bias2 bias3 bias4
 
 * diode branch, 4 units of 25 uA
 * unit: gm/ID 11 at slow_hot keeps Vdsat under 0.18 V; W*L 480 um2 for the 4:40 ratio at 3 sigma
@@ -73,13 +73,13 @@ XBC3 bias3 cgate b3 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 XB4 b4 pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
 XBC4 bias4 cgate b4 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 
-* cascode bias, a divider across vdd so that it never follows the start-up pull on pgate
-* 30 uA x 9 kOhm sets about 0.27 V across every unit at 3.3 V
-XGR1 vdd gs vss rppd w=1u l=34.4u
+* cascode bias from an uncascoded pgate copy, 30 uA
+XG1 gn pgate vdd vdd sg13_hv_pmos w=288u l=2u ng=12
+XG2 gn gn vss vss sg13_hv_nmos w=20u l=2u ng=2
+XG3 cgate gn vss vss sg13_hv_nmos w=20u l=2u ng=2
+* 30 uA x 9 kOhm sets 0.27 V across every unit, and both follow Rref
+XGR vdd gs vss rppd w=1u l=34.4u
 * generator at the cascodes' density
 XG4 cgate cgate gs vdd sg13_hv_pmos w=136.8u l=0.5u ng=6
-XGR2 cgate gb vss rppd w=1u l=292u
-* en gates the divider, so it draws nothing in sleep
-XGS gb en vss vss sg13_hv_nmos w=10u l=0.45u
 
 .ends mirror

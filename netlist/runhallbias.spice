@@ -2,7 +2,7 @@
 .subckt runhallbias vdd vss vssr vref en drive ret sense bias1 bias2 bias3 bias4
 
 xvtoi vdd vss vssr vref rtop pgate fgate rtop tap vtoi
-xmirror vdd vss enbuf pgate cgate drive bias1 bias2 bias3 bias4 mirror
+xmirror vdd vss pgate cgate drive bias1 bias2 bias3 bias4 mirror
 xregulator vdd vss pgate tap sense ret sgate return_regulator
 xpower vdd vss en enbuf pgate cgate fgate sgate rtop ret power_control
 

@@ -20,6 +20,8 @@ DEVICES = [
          reason="10 uA bias outputs at the drive unit density"),
     dict(block="mirror", name="bias_cascode", type="p", id_ua=10.0, gm_id=16.0, l_um=0.5, corner="typical",
          reason="drive cascode density"),
+    dict(block="mirror", name="cascode_copy", type="p", id_ua=30.0, gm_id=11.0, l_um=2.0, corner="slow_hot",
+         reason="uncascoded pgate copy that feeds the cascode bias"),
     dict(block="mirror", name="cascode_generator", type="p", id_ua=30.0, gm_id=16.0, l_um=0.5, corner="typical",
          reason="drive cascode density, so its Vsg copies the cascodes'"),
 
@@ -66,10 +68,8 @@ PASSIVES = [
     dict(block="vtoi", name="rz", kind="nulling", gm_of="vtoi.second_stage", factor=3.8,
          reason="zero near the crossover, factor from the vtoi_loop sweep"),
 
-    dict(block="mirror", name="divider_top", kind="rppd", ohm=0.27 / 30e-6, w_um=1.0,
-         reason="0.27 V across every unit at 3.3 V"),
-    dict(block="mirror", name="divider_bottom", kind="rppd", ohm=2.27 / 30e-6, w_um=1.0,
-         reason="30 uA at 3.3 V"),
+    dict(block="mirror", name="cascode_bias", kind="rppd", ohm=0.27 / 30e-6, w_um=1.0,
+         reason="0.27 V across every unit from 30 uA"),
 
     dict(block="return_regulator", name="cc", kind="miller", gm_of="return_regulator.pair", gbw_hz=5e6,
          reason="5 MHz unity gain with the pair gm, under the load mirror pole"),
