@@ -14,7 +14,7 @@ Cvref vref 0 5p
 
 * macro blocks
 xvtoi vdd 0 vssr vref fb pgate fgate rtop tap vtoi
-xmirror vdd 0 enbuf pgate cgate drive bias1 bias2 bias3 bias4 mirror
+xmirror vdd 0 pgate cgate drive bias1 bias2 bias3 bias4 mirror
 xregulator vdd 0 pgate tap sense ret sgate return_regulator
 xpower vdd 0 en enbuf pgate cgate fgate sgate rtop ret power_control
 Vssr vssr 0 0

@@ -4,7 +4,8 @@
 .subckt mirror vdd vss pgate cgate drive bias1 bias2 bias3 bias4
 
 * diode branch, 4 units of 25 uA
-* unit: gm/ID 11 at slow_hot keeps Vdsat under 0.18 V; W*L 480 um2 for the 4:40 ratio at 3 sigma
+* unit W from gm/ID 11 at slow_hot (240.6 um), so Vdsat stays under 0.18 V
+* 481 um2 a unit holds the 4:40 ratio near 0.5% at 3 sigma, L 2 um keeps pgate near 50 pF
 XD1 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XD2 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XD3 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
@@ -12,7 +13,7 @@ XD4 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 * cascode at the drive cascode's density (1/10 of its width)
 XDC pgate cgate dd vdd sg13_hv_pmos w=456u l=0.5u ng=24
 
-* drive, 40 units of 25 uA
+* drive, 40 units of 25 uA, each its own instance so that the L and W terms average
 XM1 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XM2 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XM3 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
@@ -53,7 +54,7 @@ XM37 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XM38 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XM39 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XM40 ds pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
-* drive cascode: gm/ID 16 at 1.12 mA keeps Vdsat near 0.12 V
+* drive cascode, 8 x 570 um from gm/ID 16 at 1 mA (4543 um), Vdsat near 0.12 V
 XMC1 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
 XMC2 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
 XMC3 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
@@ -63,7 +64,7 @@ XMC6 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
 XMC7 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
 XMC8 drive cgate ds vdd sg13_hv_pmos w=570u l=0.5u ng=30
 
-* bias outputs, 10 uA each at the unit's density
+* bias outputs, 10 uA each: unit density (96.3 um) and cascode density (45.5 um)
 XB1 b1 pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
 XBC1 bias1 cgate b1 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 XB2 b2 pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
@@ -73,13 +74,15 @@ XBC3 bias3 cgate b3 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 XB4 b4 pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
 XBC4 bias4 cgate b4 vdd sg13_hv_pmos w=45.6u l=0.5u ng=3
 
-* cascode bias from an uncascoded pgate copy, 30 uA
+* cascode bias from an uncascoded pgate copy, 30 uA at unit density (288.7 um)
+* nMOS mirror at a low gm/ID, so its own offset moves cgate little
 XG1 gn pgate vdd vdd sg13_hv_pmos w=288u l=2u ng=12
 XG2 gn gn vss vss sg13_hv_nmos w=20u l=2u ng=2
 XG3 cgate gn vss vss sg13_hv_nmos w=20u l=2u ng=2
 * 30 uA x 9 kOhm sets 0.27 V across every unit, and both follow Rref
+* 30 uA rather than 10 uA settles cgate in about 0.1 us after the pull ends
 XGR vdd gs vss rppd w=1u l=34.4u
-* generator at the cascodes' density
+* generator at the cascodes' density (136.3 um), so its Vsg copies theirs
 XG4 cgate cgate gs vdd sg13_hv_pmos w=136.8u l=0.5u ng=6
 
 .ends mirror

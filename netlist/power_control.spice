@@ -4,12 +4,13 @@
 .subckt power_control vdd vss en enbuf pgate cgate fgate sgate rtop ret
 
 * en buffer
+* minimum-length inverters turn the clamps over within 3 ns at slow_cold
 XI1N enb en vss vss sg13_hv_nmos w=2u l=0.45u
 XI1P enb en vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI2N enbuf enb vss vss sg13_hv_nmos w=2u l=0.45u
 XI2P enbuf enb vdd vdd sg13_hv_pmos w=5u l=0.4u
 
-* sleep clamps
+* sleep clamps, a few kOhm on against the 50 pF of pgate
 XCP pgate enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
 XCC cgate enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
 XCF fgate enb vss vss sg13_hv_nmos w=4u l=0.45u
@@ -18,17 +19,20 @@ XCS sgate enb vss vss sg13_hv_nmos w=4u l=0.45u
 XCR ret enb vss vss sg13_hv_nmos w=10u l=0.45u
 
 * kick, two inverter delays after the clamps open
+* last stage sized for the 15 pF of kick capacitors
 XI3N k1 enbuf vss vss sg13_hv_nmos w=2u l=0.45u
 XI3P k1 enbuf vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI4N k2 k1 vss vss sg13_hv_nmos w=2u l=0.45u
 XI4P k2 k1 vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI5N kick k2 vss vss sg13_hv_nmos w=10u l=0.45u
 XI5P kick k2 vdd vdd sg13_hv_pmos w=25u l=0.4u
-* kick ratios land pgate and cgate short of their final levels
+* 12 pF lands pgate at 0.14 of vdd below vdd, short of threshold at every corner
+* 3 pF lands cgate short of its final level
 XKP pgate kick cap_cmim w=90u l=90u
 XKC cgate kick cap_cmim w=45u l=45u
 
 * detector, high until the follower carries about 2/3 of its current
+* weak pull-up of a few uA against the detector at gm/ID 8 (1.7 um), which trips near rtop = 0.8 V
 XDU det enb vdd vdd sg13_hv_pmos w=0.5u l=10u
 XDR det enb vss vss sg13_hv_nmos w=1u l=0.45u
 XDM det rtop vss vss sg13_hv_nmos w=1.7u l=2u
@@ -37,11 +41,12 @@ XI6P detb det vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI7N pull detb vss vss sg13_hv_nmos w=2u l=0.45u
 XI7P pull detb vdd vdd sg13_hv_pmos w=5u l=0.4u
 
-* pull of about 100 uA through the diode branch
+* pull of about 100 uA through the diode branch: 24 kOhm with 2.4 V across it
 XPS pgate pull pr vss sg13_hv_nmos w=10u l=0.45u
 XPR pr vss vss rppd w=1u l=92.6u
 
-* sink replica at 1/100 of the sink, presets sgate during the pull
+* sink replica at 1/100 of the sink (3.7 um), fed by a unit-density copy of 1/100 of the drive
+* presets sgate during the pull, then both switches open
 XRC rs pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
 XRS rep detb rs vdd sg13_hv_pmos w=10u l=0.4u
 XRD rep rep vss vss sg13_hv_nmos w=3.7u l=1u
