@@ -19,16 +19,16 @@ XCS sgate enb vss vss sg13_hv_nmos w=4u l=0.45u
 XCR ret enb vss vss sg13_hv_nmos w=10u l=0.45u
 
 * kick, two inverter delays after the clamps open
-* last stage sized for the 15 pF of kick capacitors
+* last stage sized for the 13 pF of kick capacitors
 XI3N k1 enbuf vss vss sg13_hv_nmos w=2u l=0.45u
 XI3P k1 enbuf vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI4N k2 k1 vss vss sg13_hv_nmos w=2u l=0.45u
 XI4P k2 k1 vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI5N kick k2 vss vss sg13_hv_nmos w=10u l=0.45u
 XI5P kick k2 vdd vdd sg13_hv_pmos w=25u l=0.4u
-* 12 pF lands pgate at 0.14 of vdd below vdd, short of threshold at every corner
+* 10 pF lands pgate 50 mV to 200 mV short of the diode's final Vsg over the corners
 * 3 pF lands cgate short of its final level
-XKP pgate kick cap_cmim w=90u l=90u
+XKP pgate kick cap_cmim w=82u l=82u
 XKC cgate kick cap_cmim w=45u l=45u
 
 * detector, high until the follower carries about 2/3 of its current

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work. The reviewers had only the specification and the plan, worked concrete cases through it by hand from the kit's model and mismatch libraries, and reported the faults below. No circuit had been simulated at that point. Every finding was fixed in the plan, and the last column names the project's bench and row that now shows the fix. Figures quoted there are from the schematic netlists in the sign-off run of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - The start-up pull stops only once the reference branch conducts, which it never does in sleep, so the pull draws 10 uA to 20 uA through the pgate clamp at fast_hot against the 1 uA power-down limit.
+     - The pull switch is driven by the detector node, which is held low in sleep, and the detector's pull-up is gated by en. Nothing in power_control conducts in sleep.
+     - power_down row, cycle bench (``cycle.sleep_current_ua``) at fast_hot: 0.096 uA.
+   * - DR2
+     - serious
+     - A kick sized as a capacitor ratio lands at vdd x Ck/(Ck + Cg). Sized for fast_hot at 3.6 V it leaves pgate 0.2 V short of threshold at slow_cold, and sized for the slow end it overshoots to about ten times the drive.
+     - A 10 pF kick lands pgate 50 mV to 200 mV short of the diode's final Vsg at every corner, and a pull of about 100 uA through the diode branch finishes it. A sink replica at 1/100 of the sink presets sgate during the pull.
+     - wake_up and rewake rows, cycle bench (``cycle.wake_us``, ``cycle.rewake_us``) at all four corners: 1.20 us and 0.94 us at worst. The crossing runs are still open in ``signoff/pending``.
+   * - DR3
+     - serious
+     - With fgate at vss at release, the diode recharges a kicked pgate within 100 ns, and the vtoi tail then lifts fgate at 0.25 V/us to 0.4 V/us, so the wake takes 2.7 us to 4.5 us.
+     - The pull holds pgate on the diode until the detector sees rtop at about 2/3 of 1.2 V, so the vtoi tail has its full current while fgate slews.
+     - wake_up row, cycle bench. The datasheet plot of pgate, fgate and rtop during wake-up is still open in ``signoff/pending``.
+   * - DR4
+     - serious
+     - cgate had no release path. With the cascode bias branch on cgate, no cascoded branch can conduct at power-up with en high, and on wake the cascodes wait up to 1.7 us on a 20 uA branch.
+     - The cascode bias is fed by a 30 uA uncascoded pgate copy, cgate is clamped to vdd in sleep and kicked on wake, and start-up is detected on rtop.
+     - startup row, startup bench (``startup.drive_error_pct``) with 1 us and 100 us ramps at all four corners: -0.017% at worst.
+   * - DR5
+     - serious
+     - The drive follows Rref. At ss, 3.0 V and rppd bcs the drive is 1.10 mA to 1.12 mA and the plate top 2.48 V to 2.52 V, which leaves 0.48 V for the drive stack, worst when hot.
+     - The slow_hot corner (ss, 3.0 V, 85 C, res bcs) is added. The unit is sized at gm/ID 11 at slow_hot and the cascode at gm/ID 16.
+     - drive_accuracy row, dc bench (``dc.drive_error_pct``) at slow_hot: -0.017% with the plate top at 2.48 V. The crossing runs are still open.
+   * - DR6
+     - serious
+     - The tap carries 5/12 of the vtoi input noise and the flicker noise of the Rref string, which flows only with its 100 uA, so a bench with a bare source resistance reads about 2.0 uV where the real path gives 2.9 uV to 3.4 uV.
+     - The noise bench is the whole macro with the real reference path, read at sense. The vtoi pair has 1600 um2 a device, the Rref units are 8 um wide, and the regulator runs a 60 uA tail into a 39-finger pair of 3120 um2 a device.
+     - return_noise row, noise bench (``noise.input_noise_uv``) at all four corners: 1.94 uV at worst.
+   * - DR7
+     - serious
+     - With 1 um wide rppd units the 3 sigma tap ratio error is 4.9 mV, so the return error reaches 6.4 mV against 5 mV.
+     - Each Rref unit is 8 um by 30.55 um, with dummies at the ends of the string. The 5 and 7 units are interleaved in the layout.
+     - return_error row, dc bench (``dc.return_error_mv``, 30 samples): -1.05 mV.
+   * - DR8
+     - serious
+     - The mirror budget left out the per-instance length and width mismatch, the mobility term, the higher gm/ID at -20 C and the vtoi load's offset, so the ratio alone reaches 0.84% at 3 sigma with one drive instance.
+     - The diode branch is 4 unit instances and the drive 40, each its own instance with no m=.
+     - drive_accuracy_mismatch row, dc bench (``dc.drive_error_pct``, 30 samples at all four corners): -0.50% at worst.
+   * - DR9
+     - moderate
+     - The model's 50 us window had no basis, and its supply current stepped to the quiescent value without the drive.
+     - The window is the wake-up plus a number of modulator clocks (32 by default, plotted from 8 to 64), and the active current is drive plus bias outputs plus quiescent current.
+     - model_average_current row of the model bench, not built yet (``verilog_a_model`` in ``signoff/pending``).
+   * - DR10
+     - moderate
+     - The CI time table left out the planted faults, each of which reruns its row at every corner (about 700 CPU s).
+     - The table counts them, and each fault aims at a short bench.
+     - CI wall time printed by ``.ci/run``. The faults are not built yet.
+
+Thirty mismatch samples estimate sigma only to about 13%, so each mismatch row keeps at least that much margin. Both mismatch rows above do.
+
+Changes after the review
+------------------------
+
+Two changes were made to the plan during design. They are described in the design notes.
+
+* The plate is held at vss in sleep by an nMOS switch from ret to vss in power_control, so that a wake never starts from a plate that leakage has pulled up to vdd.
+* The cascode bias copy carries 30 uA into a 9 kOhm resistor instead of 20 uA, so that cgate settles within the wake-up.

@@ -1,0 +1,93 @@
+# runhallbias
+
+runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in about 1 us. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+
+The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
+
+```
+ vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
+         │ Miller amplifier ─► fgate      ├────────►│ 4 : 40 cascoded pMOS units  ├──► drive ──► plate ──┐
+         │ nMOS follower ─► rtop = fb     │         │ 4 bias outputs, cgate bias  ├──► bias1..bias4      │
+         │ Rref 12 x 1 kOhm, tap at 5/12  │         └─────────────────────────────┘                      │
+         └────┬───────────────┬───────────┘                                                              │
+            vssr             tap ──►┌────── return_regulator ──────┐◄── sense ◄──── plate return ◄──────┤
+                                    │ pMOS pair ─► sgate ─► sink   ├─── ret ────────────────────────────┘
+                                    └──────────────────────────────┘
+  en ──► power_control: sleep clamps, charge kick, pull through the diode, sgate preset, detector on rtop
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (transistors, with estimated wire loads) in the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24. Each is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. No block is drawn yet, so no figure is from an extracted layout.
+
+| Row | Limit | Worst (schematic) | Where |
+| --- | --- | --- | --- |
+| Drive error against 10 Vref/Rref | within ±1% | -0.017% | slow_hot |
+| Drive error, mean and 3 sigma of mismatch | within ±1% | -0.50% | slow_cold |
+| Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -1.05 mV | typical |
+| Return-loop phase margin | at least 60 deg (stretch 67) | 75.4 deg | fast_hot |
+| V-to-I loop phase margin | at least 60 deg | 68.8 deg | fast_hot |
+| Wake-up to 0.1% of the drive | at most 2 us (stretch 1 us) | 1.20 us | slow_cold |
+| Second wake-up after 10 us of sleep | at most 2 us | 0.94 us | slow_cold |
+| Return-regulator input noise, 10 Hz to 500 Hz | at most 2.2 uV rms | 1.94 uV | slow_hot |
+| Power-down supply current | at most 1 uA | 0.096 uA | fast_hot |
+| Quiescent current less drive and bias outputs | at most 500 uA | 288 uA | typical |
+| Settled plate current | 0.99 mA to 1.01 mA | 0.9998 mA | typical |
+| Drive error 10 us after a 1 us or 100 us supply ramp | within ±1% | -0.017% | slow_hot |
+
+The wake-up stretch row (1 us) is missed at three corners, the Verilog-A model and its agreement row are not built yet, and the regulator is not drawn yet. These and every other open item are listed in `signoff/pending`, which `make test` prints.
+
+## Set-up
+
+You need a Debian machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), Python 3.11 with NumPy, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+Two commands do all the set-up and the work:
+
+```
+make          # builds the gm/ID and delay tables, prints the block sizes, runs the sign-off
+make test     # installs pytest if missing, runs the tests and the sign-off, prints signoff/pending
+```
+
+`make test` is what CI runs (`.ci/run` installs the system and Python packages first). The whole sign-off takes about a minute of wall time on eight cores. While you design, run one bench at one corner:
+
+```
+signoff sim signoff/runhallbias.toml cycle --corner typical
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+| --- | --- | --- | --- |
+| vdd | supply | 3.0 V to 3.6 V | Supply |
+| vss | ground | 0 V | Power ground, returns the drive |
+| vssr | ground | 0 V | Kelvin return of Rref, tied to vss at one point outside the macro |
+| vref | input | 1.2 V | Reference, from up to 10 kOhm |
+| en | input | 0 V or vdd | High runs the macro, low puts it to sleep |
+| drive | output | about 2.3 V | 1 mA into the plate's supply terminal |
+| ret | inout | 0.5 V | Sink drain, to the plate's return terminal, held at vss in sleep |
+| sense | input | 0.5 V | Kelvin sense of the plate's return terminal |
+| bias1 to bias4 | output | 0 V to vdd - 0.6 V | 10 uA sourced into the next stage |
+
+## Project layout
+
+| Folder | Contents |
+| --- | --- |
+| netlist | one hand-written subcircuit for each block, and the top `runhallbias.spice` |
+| bench | the plate model and one ngspice deck for each bench |
+| sizing | the gm/ID and delay tables and the block sizing (see `sizing/README.md`) |
+| signoff | the sign-off configuration, the copied specification limits and `pending` |
+| doc | the design review table and the design notes |
+| tests | pytest tests and their inputs in `tests/cases` |
+
+## Benches
+
+| Bench | What it runs | Figures |
+| --- | --- | --- |
+| dc | whole macro, en rises at 0.5 us, averaged over 14 us to 15 us | drive_error_pct, return_error_mv, quiescent_ua, plate_current_ma |
+| cycle | en low, high at 1 us, low from 11 us to 21 us, high again | wake_us, rewake_us, sleep_current_ua |
+| return_loop | whole macro, series and shunt injection at sense (Tian's method) | phase_margin_deg |
+| vtoi_loop | the four blocks wired as the top, injection between rtop and fb | phase_margin_deg |
+| noise | whole macro, .noise at sense from 10 Hz to 500 Hz with the reference path carrying its currents | input_noise_uv |
+| startup | vdd ramped in 1 us and in 100 us with en tied to vdd, read 10 us after the ramp | drive_error_pct |
+
+The reference is 1.2 V through 10 kOhm with 5 pF at the pin, en comes through 1 kOhm with 5 ns edges, each bias output feeds an hv nMOS diode, and the plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA, 2 pF over its terminals and 10 pF on ret. Idle and sleep currents come from transients. Note that vtoi_loop repeats the top's wiring, so it must be changed with the top.
