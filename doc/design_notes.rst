@@ -20,7 +20,7 @@ Slow cascode bias
 
 With the plan's cascode bias (a 10 uA pgate copy into a pMOS diode above a 24 kOhm resistor) cgate settled with a time constant of about 0.5 us, because the resistor degenerates the diode to 1/(1/gm + R), about 33 uS against the 13 pF of the cascode gates and the cgate kick capacitor. The pull also raises every pgate copy to about 1.5 times its final current, so cgate sits 0.15 V low at the end of the pull and must recover at that slow rate. The drive moves about 6% per volt of cgate, so the 0.1% band waited on cgate.
 
-A gated resistive divider across vdd settled in about 0.1 us but no longer followed Rref and did not keep the review's fix of a pgate copy. The copy now carries 30 uA into 9 kOhm, which gives the same 0.27 V across every unit with a three times faster cgate. The wake-up is 0.90 us to 1.20 us over the corners in the sign-off run of 2026-12-24. The quiescent current is 288 uA, against 256 uA with the divider.
+A gated resistive divider across vdd settled in about 0.1 us but no longer followed Rref and did not keep the review's fix of a pgate copy. The copy now carries 30 uA into 9 kOhm, which gives the same 0.27 V across every unit with a three times faster cgate. With it the wake-up was 0.90 us to 1.20 us over the corners (cycle bench), before the kick change below. The quiescent current is 288 uA, against 256 uA with the divider.
 
 Return-loop phase margin
 ------------------------
@@ -37,4 +37,4 @@ The larger vtoi pair lowered the V-to-I phase margin to 48 deg at typical (vtoi_
 Kick landing at fast_hot
 ------------------------
 
-The first 12 pF kick capacitor landed pgate 3 mV past the diode's final Vsg at fast_hot, because the pMOS gate capacitance is lower in sleep than in inversion, so the charge-sharing ratio came out near 0.2 instead of 0.14. A 10 pF capacitor lands it 56 mV short at fast_hot and 200 mV short at slow_cold, at a cost of about 0.05 us of wake-up at slow_cold.
+The first 12 pF kick capacitor landed pgate 3 mV past the diode's final Vsg at fast_hot, because the pMOS gate capacitance is lower in sleep than in inversion, so the charge-sharing ratio came out near 0.2 instead of 0.14. A 10 pF capacitor lands it 56 mV short at fast_hot and 200 mV short at slow_cold, at a cost of about 0.05 us of wake-up at slow_cold (1.25 us in the sign-off run of 2026-12-24).

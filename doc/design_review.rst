@@ -21,7 +21,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - serious
      - A kick sized as a capacitor ratio lands at vdd x Ck/(Ck + Cg). Sized for fast_hot at 3.6 V it leaves pgate 0.2 V short of threshold at slow_cold, and sized for the slow end it overshoots to about ten times the drive.
      - A 10 pF kick lands pgate 50 mV to 200 mV short of the diode's final Vsg at every corner, and a pull of about 100 uA through the diode branch finishes it. A sink replica at 1/100 of the sink presets sgate during the pull.
-     - wake_up and rewake rows, cycle bench (``cycle.wake_us``, ``cycle.rewake_us``) at all four corners: 1.20 us and 0.94 us at worst. The crossing runs are still open in ``signoff/pending``.
+     - wake_up and rewake rows, cycle bench (``cycle.wake_us``, ``cycle.rewake_us``) at all four corners: 1.25 us and 0.99 us at worst. The crossing runs are still open in ``signoff/pending``.
    * - DR3
      - serious
      - With fgate at vss at release, the diode recharges a kicked pgate within 100 ns, and the vtoi tail then lifts fgate at 0.25 V/us to 0.4 V/us, so the wake takes 2.7 us to 4.5 us.

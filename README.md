@@ -26,9 +26,9 @@ Every figure below comes from the schematic netlists (transistors, with estimate
 | Drive error, mean and 3 sigma of mismatch | within ±1% | -0.50% | slow_cold |
 | Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -1.05 mV | typical |
 | Return-loop phase margin | at least 60 deg (stretch 67) | 75.4 deg | fast_hot |
-| V-to-I loop phase margin | at least 60 deg | 68.8 deg | fast_hot |
-| Wake-up to 0.1% of the drive | at most 2 us (stretch 1 us) | 1.20 us | slow_cold |
-| Second wake-up after 10 us of sleep | at most 2 us | 0.94 us | slow_cold |
+| V-to-I loop phase margin | at least 60 deg | 68.9 deg | fast_hot |
+| Wake-up to 0.1% of the drive | at most 2 us (stretch 1 us) | 1.25 us | slow_cold |
+| Second wake-up after 10 us of sleep | at most 2 us | 0.99 us | slow_cold |
 | Return-regulator input noise, 10 Hz to 500 Hz | at most 2.2 uV rms | 1.94 uV | slow_hot |
 | Power-down supply current | at most 1 uA | 0.096 uA | fast_hot |
 | Quiescent current less drive and bias outputs | at most 500 uA | 288 uA | typical |
