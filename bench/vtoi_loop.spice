@@ -16,7 +16,7 @@ Cvref vref 0 5p
 xvtoi vdd 0 vssr vref fb pgate fgate rtop tap vtoi
 xmirror vdd 0 pgate cgate drive bias1 bias2 bias3 bias4 mirror
 xregulator vdd 0 pgate tap sense ret sgate return_regulator
-xpower vdd 0 en enbuf pgate cgate fgate sgate rtop ret power_control
+xpower vdd 0 en pgate cgate fgate sgate rtop ret power_control
 Vssr vssr 0 0
 
 * loop probe at fb

@@ -72,3 +72,30 @@ Two changes were made to the plan during design. They are described in the desig
 
 * The plate is held at vss in sleep by an nMOS switch from ret to vss in power_control, so that a wake never starts from a plate that leakage has pulled up to vdd.
 * The cascode bias copy carries 30 uA into a 9 kOhm resistor instead of 20 uA, so that cgate settles within the wake-up.
+
+Both changes were given the same kind of review, with the requirements, the plan and the netlists only. It worked sleep current at fast_hot, first wakes with and without the ret switch, sleeps of 50 ns to 2 us, the edges into and out of sleep, unit and cascode headroom and the start-up ramps through schematic runs at the four corners and eight crossings, and found no fault that moves a row. Its three minor findings are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 25 25
+
+   * - ID
+     - Severity
+     - Finding
+     - Fix
+     - Covered by
+   * - DR11
+     - minor
+     - After the cascode bias change, the cgate kick lands up to 0.20 V below the final cgate at fast_hot, not short of it as its comment said.
+     - The comment was corrected. The kick is kept, because a smaller one lands short at the slow corners, and a low cgate only turns the cascodes on harder.
+     - wake_up and rewake rows, cycle bench.
+   * - DR12
+     - minor
+     - power_control exported enbuf to a top-level net that nothing loaded, left over from a gated divider that was dropped.
+     - The port was removed.
+     - The top and vtoi_loop bench wiring.
+   * - DR13
+     - minor
+     - The wake-up figures in the documents came from a run with the 12 pF kick.
+     - The documents quote the sign-off run with the 10 pF kick.
+     - README results table.

@@ -1,7 +1,7 @@
 * Sleep clamps and start-up
 * Junction areas and perimeters are the kit's automatic values (as=ad=ps=pd=0).
 
-.subckt power_control vdd vss en enbuf pgate cgate fgate sgate rtop ret
+.subckt power_control vdd vss en pgate cgate fgate sgate rtop ret
 
 * en buffer
 * minimum-length inverters turn the clamps over within 3 ns at slow_cold
@@ -27,7 +27,7 @@ XI4P k2 k1 vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI5N kick k2 vss vss sg13_hv_nmos w=10u l=0.45u
 XI5P kick k2 vdd vdd sg13_hv_pmos w=25u l=0.4u
 * 10 pF lands pgate 50 mV to 200 mV short of the diode's final Vsg over the corners
-* 3 pF lands cgate short of its final level
+* 3 pF lands cgate within 0.2 V below its final level, which only turns the cascodes on harder
 XKP pgate kick cap_cmim w=82u l=82u
 XKC cgate kick cap_cmim w=45u l=45u
 

@@ -4,7 +4,7 @@
 xvtoi vdd vss vssr vref rtop pgate fgate rtop tap vtoi
 xmirror vdd vss pgate cgate drive bias1 bias2 bias3 bias4 mirror
 xregulator vdd vss pgate tap sense ret sgate return_regulator
-xpower vdd vss en enbuf pgate cgate fgate sgate rtop ret power_control
+xpower vdd vss en pgate cgate fgate sgate rtop ret power_control
 
 * wire estimates, about 0.2 fF/um of Metal2 over the run of each net
 Cw_pgate pgate vss 0.3p
