@@ -2,6 +2,7 @@ runhallbias dc accuracy
 
 .include ../netlist/runhallbias.spice
 .include plate.spice
+.include loads.spice
 
 * supply and enable
 Vdd vdd 0 {vdd}
@@ -24,19 +25,12 @@ Vsense ret sense 0
 Cret ret 0 10p
 
 * bias loads
-Vbias1 bias1 load1 0
-Vbias2 bias2 load2 0
-Vbias3 bias3 load3 0
-Vbias4 bias4 load4 0
-xload1 load1 load1 0 0 sg13_hv_nmos w=2u l=1u
-xload2 load2 load2 0 0 sg13_hv_nmos w=2u l=1u
-xload3 load3 load3 0 0 sg13_hv_nmos w=2u l=1u
-xload4 load4 load4 0 0 sg13_hv_nmos w=2u l=1u
+xloads bias1 bias2 bias3 bias4 bias_loads
 
 .control
 set num_threads=1
 save sense xdut.rtop vdd#branch vdrive#branch vssr#branch
-+ vbias1#branch vbias2#branch vbias3#branch vbias4#branch
++ v.xloads.vbias1#branch v.xloads.vbias2#branch v.xloads.vbias3#branch v.xloads.vbias4#branch
 tran 10n 15u 0 20n
 
 * average the last microsecond
@@ -45,10 +39,10 @@ meas tran i_rref avg vssr#branch from=14u to=15u
 meas tran v_rtop avg xdut.rtop from=14u to=15u
 meas tran v_sense avg sense from=14u to=15u
 meas tran i_supply avg vdd#branch from=14u to=15u
-meas tran i_bias1 avg vbias1#branch from=14u to=15u
-meas tran i_bias2 avg vbias2#branch from=14u to=15u
-meas tran i_bias3 avg vbias3#branch from=14u to=15u
-meas tran i_bias4 avg vbias4#branch from=14u to=15u
+meas tran i_bias1 avg v.xloads.vbias1#branch from=14u to=15u
+meas tran i_bias2 avg v.xloads.vbias2#branch from=14u to=15u
+meas tran i_bias3 avg v.xloads.vbias3#branch from=14u to=15u
+meas tran i_bias4 avg v.xloads.vbias4#branch from=14u to=15u
 
 * figures
 let i_bias = i_bias1 + i_bias2 + i_bias3 + i_bias4

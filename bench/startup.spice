@@ -2,6 +2,7 @@ runhallbias supply ramp start-up
 
 .include ../netlist/runhallbias.spice
 .include plate.spice
+.include loads.spice
 
 * default ramp
 .param ramp_us=1
@@ -27,14 +28,7 @@ Vsense ret sense 0
 Cret ret 0 10p
 
 * bias loads
-Vbias1 bias1 load1 0
-Vbias2 bias2 load2 0
-Vbias3 bias3 load3 0
-Vbias4 bias4 load4 0
-xload1 load1 load1 0 0 sg13_hv_nmos w=2u l=1u
-xload2 load2 load2 0 0 sg13_hv_nmos w=2u l=1u
-xload3 load3 load3 0 0 sg13_hv_nmos w=2u l=1u
-xload4 load4 load4 0 0 sg13_hv_nmos w=2u l=1u
+xloads bias1 bias2 bias3 bias4 bias_loads
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@ runhallbias V-to-I loop gain
 
 .include ../netlist/runhallbias.spice
 .include plate.spice
+.include loads.spice
 
 * supply and enable
 Vdd vdd 0 {vdd}
@@ -37,14 +38,7 @@ Vsense ret sense 0
 Cret ret 0 10p
 
 * bias loads
-Vbias1 bias1 load1 0
-Vbias2 bias2 load2 0
-Vbias3 bias3 load3 0
-Vbias4 bias4 load4 0
-xload1 load1 load1 0 0 sg13_hv_nmos w=2u l=1u
-xload2 load2 load2 0 0 sg13_hv_nmos w=2u l=1u
-xload3 load3 load3 0 0 sg13_hv_nmos w=2u l=1u
-xload4 load4 load4 0 0 sg13_hv_nmos w=2u l=1u
+xloads bias1 bias2 bias3 bias4 bias_loads
 
 .control
 set num_threads=1

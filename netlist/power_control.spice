@@ -4,7 +4,7 @@
 .subckt power_control vdd vss en pgate cgate fgate sgate rtop ret
 
 * en buffer
-* minimum-length inverters turn the clamps over within 3 ns at slow_cold
+* Wn 2 um, four times the smallest inverter that the delay table gives for 0.2 pF in 5 ns
 XI1N enb en vss vss sg13_hv_nmos w=2u l=0.45u
 XI1P enb en vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI2N enbuf enb vss vss sg13_hv_nmos w=2u l=0.45u
@@ -16,6 +16,7 @@ XCC cgate enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
 XCF fgate enb vss vss sg13_hv_nmos w=4u l=0.45u
 XCS sgate enb vss vss sg13_hv_nmos w=4u l=0.45u
 * plate held at vss in sleep, so a wake never starts from a plate drifted up to vdd
+* 10 um is well under 1 kOhm against the 12 pF on ret
 XCR ret enb vss vss sg13_hv_nmos w=10u l=0.45u
 
 * kick, two inverter delays after the clamps open
