@@ -20,12 +20,12 @@ The plan was reviewed before any design work. The reviewers had only the specifi
    * - DR2
      - serious
      - A kick sized as a capacitor ratio lands at vdd x Ck/(Ck + Cg). Sized for fast_hot at 3.6 V it leaves pgate 0.2 V short of threshold at slow_cold, and sized for the slow end it overshoots to about ten times the drive.
-     - A 10 pF kick lands pgate 50 mV to 200 mV short of the diode's final Vsg at every corner, and a pull of about 100 uA through the diode branch finishes it. A sink replica at 1/100 of the sink presets sgate during the pull.
+     - A 10 pF kick lands pgate 56 mV to 210 mV short of the diode's final Vsg at every corner (cycle transients), and a pull of about 100 uA through the diode branch finishes it. A sink replica at 1/100 of the sink presets sgate during the pull.
      - wake_up and rewake rows, cycle bench (``cycle.wake_us``, ``cycle.rewake_us``) at all four corners: 1.25 us and 0.99 us at worst. The crossing runs are still open in ``signoff/pending``.
    * - DR3
      - serious
      - With fgate at vss at release, the diode recharges a kicked pgate within 100 ns, and the vtoi tail then lifts fgate at 0.25 V/us to 0.4 V/us, so the wake takes 2.7 us to 4.5 us.
-     - The pull holds pgate on the diode until the detector sees rtop at about 2/3 of 1.2 V, so the vtoi tail has its full current while fgate slews.
+     - The pull holds pgate on the diode until the detector sees rtop at 0.89 V to 0.97 V (about 3/4 of 1.2 V, from a DC sweep of power_control at 27 C), so the vtoi tail has its full current while fgate slews.
      - wake_up row, cycle bench. The datasheet plot of pgate, fgate and rtop during wake-up is still open in ``signoff/pending``.
    * - DR4
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - serious
      - The drive follows Rref. At ss, 3.0 V and rppd bcs the drive is 1.10 mA to 1.12 mA and the plate top 2.48 V to 2.52 V, which leaves 0.48 V for the drive stack, worst when hot.
      - The slow_hot corner (ss, 3.0 V, 85 C, res bcs) is added. The unit is sized at gm/ID 11 at slow_hot and the cascode at gm/ID 16.
-     - drive_accuracy row, dc bench (``dc.drive_error_pct``) at slow_hot: -0.017% with the plate top at 2.48 V. The crossing runs are still open.
+     - drive_accuracy row, dc bench (``dc.drive_error_pct``) at slow_hot: -0.017%. The plate top sits at 2.48 V there in a cycle transient. The crossing runs are still open.
    * - DR6
      - serious
      - The tap carries 5/12 of the vtoi input noise and the flicker noise of the Rref string, which flows only with its 100 uA, so a bench with a bare source resistance reads about 2.0 uV where the real path gives 2.9 uV to 3.4 uV.

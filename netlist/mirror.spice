@@ -5,7 +5,7 @@
 
 * diode branch, 4 units of 25 uA
 * unit W from gm/ID 11 at slow_hot (240.6 um), so Vdsat stays under 0.18 V
-* 481 um2 a unit holds the 4:40 ratio near 0.5% at 3 sigma, L 2 um keeps pgate near 50 pF
+* 481 um2 a unit keeps the whole drive error at 0.50% at 3 sigma, and L 2 um keeps pgate at about 68 pF of gates
 XD1 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XD2 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 XD3 dd pgate vdd vdd sg13_hv_pmos w=240u l=2u ng=12
@@ -80,7 +80,7 @@ XG1 gn pgate vdd vdd sg13_hv_pmos w=288u l=2u ng=12
 XG2 gn gn vss vss sg13_hv_nmos w=20u l=2u ng=2
 XG3 cgate gn vss vss sg13_hv_nmos w=20u l=2u ng=2
 * 30 uA x 9 kOhm sets 0.27 V across every unit, and both follow Rref
-* 30 uA rather than 10 uA settles cgate in about 0.1 us after the pull ends
+* 30 uA rather than 10 uA gives cgate a time constant of about 0.13 us after the pull ends
 XGR vdd gs vss rppd w=1u l=34.4u
 * generator at the cascodes' density (136.3 um), so its Vsg copies theirs
 XG4 cgate cgate gs vdd sg13_hv_pmos w=136.8u l=0.5u ng=6

@@ -10,7 +10,7 @@ XI1P enb en vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI2N enbuf enb vss vss sg13_hv_nmos w=2u l=0.45u
 XI2P enbuf enb vdd vdd sg13_hv_pmos w=5u l=0.4u
 
-* sleep clamps, a few kOhm on against the 50 pF of pgate
+* sleep clamps, a few kOhm on against the 68 pF of pgate
 XCP pgate enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
 XCC cgate enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
 XCF fgate enb vss vss sg13_hv_nmos w=4u l=0.45u
@@ -27,13 +27,13 @@ XI4N k2 k1 vss vss sg13_hv_nmos w=2u l=0.45u
 XI4P k2 k1 vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI5N kick k2 vss vss sg13_hv_nmos w=10u l=0.45u
 XI5P kick k2 vdd vdd sg13_hv_pmos w=25u l=0.4u
-* 10 pF lands pgate 50 mV to 200 mV short of the diode's final Vsg over the corners
-* 3 pF lands cgate within 0.2 V below its final level, which only turns the cascodes on harder
+* 10 pF lands pgate 56 mV (fast_hot) to 210 mV (slow_cold) short of the diode's final Vsg
+* 3 pF lands cgate between 0.2 V below and 11 mV above its final level, and low only turns the cascodes on harder
 XKP pgate kick cap_cmim w=82u l=82u
 XKC cgate kick cap_cmim w=45u l=45u
 
-* detector, high until the follower carries about 2/3 of its current
-* weak pull-up of a few uA against the detector at gm/ID 8 (1.7 um), which trips near rtop = 0.8 V
+* detector, high until the follower carries about 3/4 of its current
+* 4.6 uA pull-up against the detector at gm/ID 8 (1.7 um), which trips at rtop = 0.89 V to 0.97 V at 27 C
 XDU det enb vdd vdd sg13_hv_pmos w=0.5u l=10u
 XDR det enb vss vss sg13_hv_nmos w=1u l=0.45u
 XDM det rtop vss vss sg13_hv_nmos w=1.7u l=2u

@@ -50,7 +50,7 @@ DEVICES = [
     dict(block="power_control", name="sink_replica", type="n", id_ua=10.0, gm_id=8.0, l_um=1.0, corner="typical",
          reason="sink density at 1/100 of its current"),
     dict(block="power_control", name="detector", type="n", id_ua=2.0, gm_id=8.0, l_um=2.0, corner="typical",
-         reason="trips at about 2/3 of the final rtop"),
+         reason="trips at about 3/4 of the final rtop"),
 ]
 
 # Passive entries
