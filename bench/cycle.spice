@@ -1,35 +1,21 @@
 runhallbias sleep and wake cycle
 
 .include ../netlist/runhallbias.spice
-.include plate.spice
-.include loads.spice
+.include fixture.spice
 
-* supply and enable
+* supply, enable and reference
 Vdd vdd 0 {vdd}
 Venable enable 0 PWL(0 0 1u 0 1.005u {vdd} 11u {vdd} 11.005u 0 21u 0 21.005u {vdd})
 Renable enable en 1k
-
-* reference
 Vref reference 0 1.2
-Rsource reference vref 10k
-Cvref vref 0 5p
 
-* macro
+* macro with the plate's Kelvin return
 xdut vdd 0 vssr vref en drive ret sense bias1 bias2 bias3 bias4 runhallbias
-Vssr vssr 0 0
-
-* plate with Kelvin return
-Vdrive drive top 0
-xplate top ret left right plate
 Vsense ret sense 0
-Cret ret 0 10p
-
-* bias loads
-xloads bias1 bias2 bias3 bias4 bias_loads
 
 .control
 set num_threads=1
-save vdd en vdd#branch vdrive#branch
+save vdd en vref vdd#branch vdrive#branch
 tran 5n 31u 0 5n
 
 * sleep current
@@ -42,6 +28,22 @@ meas tran i_final avg vdrive#branch from=10.5u to=11u
 let first_on_ma = 1e3*i_final
 echo "first_on_ma = $&first_on_ma"
 
+* enable edges
+let half = vdd[0]/2
+meas tran t_wake when en=$&half rise=1
+meas tran t_rewake when en=$&half rise=2
+
+* largest move of vref after the first edge
+let t_from = t_wake - 0.1u
+meas tran vref_rest avg vref from=$&t_from to=$&t_wake
+meas tran vref_high max vref from=$&t_wake to=11u
+meas tran vref_low min vref from=$&t_wake to=11u
+let vref_kick_mv = 1000*(vref_high - vref_rest)
+if (vref_rest - vref_low) gt (vref_high - vref_rest)
+  let vref_kick_mv = 1000*(vref_low - vref_rest)
+end
+echo "vref_kick_mv = $&vref_kick_mv"
+
 * Report no wake time when the macro never turned on, because a current that stays
 * near zero is within its own 0.1% band from the start.
 if abs(first_on_ma - 1) gt 0.5
@@ -49,11 +51,6 @@ if abs(first_on_ma - 1) gt 0.5
 else
   let upper = 1.001*i_final
   let lower = 0.999*i_final
-
-  * enable edges
-  let half = vdd[0]/2
-  meas tran t_wake when en=$&half rise=1
-  meas tran t_rewake when en=$&half rise=2
 
   * last exit from the band after each edge
   let current = vdrive#branch
@@ -69,24 +66,32 @@ else
       let t_start = t_rewake
       let t_stop = 31u
     end
-    let window = (time ge t_start) and (time lt t_stop)
-    let k = vecmax(index*outside*window)
 
-    * A zero index means that no sample after the edge lies outside the band.
-    if k eq 0
-      echo "$name = 0"
+    * Report a wake only from sleep, with the drive under 1% of its final value just
+    * before the edge, so a macro that never slept shows no wake time.
+    let t_from = t_start - 0.1u
+    meas tran i_before avg vdrive#branch from=$&t_from to=$&t_start
+    if abs(i_before) gt 0.01*abs(i_final)
+      let before_pct = 100*i_before/i_final
+      echo "$name not reported: the drive is at $&before_pct % of its final value before the edge"
     else
-      if time[k+1] ge t_stop
-        echo "$name not reported: the drive current is outside the 0.1% band at the end of the phase"
+      let window = (time ge t_start) and (time lt t_stop)
+      let k = vecmax(index*outside*window)
+      if k eq 0
+        echo "$name not reported: no sample after the edge lies outside the 0.1% band"
       else
-        * interpolate the band crossing
-        let band = lower
-        if current[k] gt upper
-          let band = upper
+        if time[k+1] ge t_stop
+          echo "$name not reported: the drive current is outside the 0.1% band at the end of the phase"
+        else
+          * interpolate the band crossing
+          let band = lower
+          if current[k] gt upper
+            let band = upper
+          end
+          let t_exit = time[k] + (band - current[k])*(time[k+1] - time[k])/(current[k+1] - current[k])
+          let settle = 1e6*(t_exit - t_start)
+          echo "$name = $&settle"
         end
-        let t_exit = time[k] + (band - current[k])*(time[k+1] - time[k])/(current[k+1] - current[k])
-        let settle = 1e6*(t_exit - t_start)
-        echo "$name = $&settle"
       end
     end
   end

@@ -1,31 +1,17 @@
 runhallbias dc accuracy
 
 .include ../netlist/runhallbias.spice
-.include plate.spice
-.include loads.spice
+.include fixture.spice
 
-* supply and enable
+* supply, enable and reference
 Vdd vdd 0 {vdd}
 Venable enable 0 PULSE(0 {vdd} 0.5u 5n 5n 1 2)
 Renable enable en 1k
-
-* reference
 Vref reference 0 1.2
-Rsource reference vref 10k
-Cvref vref 0 5p
 
-* macro
+* macro with the plate's Kelvin return
 xdut vdd 0 vssr vref en drive ret sense bias1 bias2 bias3 bias4 runhallbias
-Vssr vssr 0 0
-
-* plate with Kelvin return
-Vdrive drive top 0
-xplate top ret left right plate
 Vsense ret sense 0
-Cret ret 0 10p
-
-* bias loads
-xloads bias1 bias2 bias3 bias4 bias_loads
 
 .control
 set num_threads=1

@@ -1,30 +1,16 @@
 runhallbias return noise
 
 .include ../netlist/runhallbias.spice
-.include plate.spice
-.include loads.spice
+.include fixture.spice
 
-* supply and enable
+* supply, enable and reference
 Vdd vdd 0 {vdd}
 Renable vdd en 1k
-
-* reference
 Vref reference 0 dc 1.2 ac 1
-Rsource reference vref 10k
-Cvref vref 0 5p
 
-* macro
+* macro with the plate's Kelvin return
 xdut vdd 0 vssr vref en drive ret sense bias1 bias2 bias3 bias4 runhallbias
-Vssr vssr 0 0
-
-* plate with Kelvin return
-Vdrive drive top 0
-xplate top ret left right plate
 Vsense ret sense 0
-Cret ret 0 10p
-
-* bias loads
-xloads bias1 bias2 bias3 bias4 bias_loads
 
 .control
 set num_threads=1
@@ -32,8 +18,10 @@ set num_threads=1
 * check the operating point
 op
 let v_rtop = v(xdut.rtop)
-if abs(v_rtop - 1.2) gt 0.12
-  echo "input_noise_uv not reported: rtop is at $&v_rtop V, so the macro is not in its running state"
+let v_sense = v(sense)
+let v_pull = v(xdut.xcore.xpower.pull)
+if (abs(v_rtop - 1.2) gt 0.12) or (abs(v_sense - 0.5) gt 0.02) or (v_pull gt 0.1*vdd)
+  echo "input_noise_uv not reported: rtop $&v_rtop V, sense $&v_sense V, pull $&v_pull V, so the macro is not in its running state"
 else
   noise v(sense) Vref dec 50 10 500
 

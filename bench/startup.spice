@@ -1,34 +1,20 @@
 runhallbias supply ramp start-up
 
 .include ../netlist/runhallbias.spice
-.include plate.spice
-.include loads.spice
+.include fixture.spice
 
 * default ramp
 .param ramp_us=1
 .csparam ramp_time={ramp_us*1u}
 
-* ramped supply with en tied high
+* ramped supply with en tied high, and the reference
 Vdd vdd 0 PWL(0 0 {ramp_us*1u} {vdd})
 Renable vdd en 1k
-
-* reference
 Vref reference 0 1.2
-Rsource reference vref 10k
-Cvref vref 0 5p
 
-* macro
+* macro with the plate's Kelvin return
 xdut vdd 0 vssr vref en drive ret sense bias1 bias2 bias3 bias4 runhallbias
-Vssr vssr 0 0
-
-* plate with Kelvin return
-Vdrive drive top 0
-xplate top ret left right plate
 Vsense ret sense 0
-Cret ret 0 10p
-
-* bias loads
-xloads bias1 bias2 bias3 bias4 bias_loads
 
 .control
 set num_threads=1

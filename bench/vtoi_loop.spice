@@ -1,44 +1,18 @@
 runhallbias V-to-I loop gain
 
 .include ../netlist/runhallbias.spice
-.include plate.spice
-.include loads.spice
+.include fixture.spice
 
-* supply and enable
+* supply, enable and reference
 Vdd vdd 0 {vdd}
 Renable vdd en 1k
-
-* reference
 Vref reference 0 1.2
-Rsource reference vref 10k
-Cvref vref 0 5p
 
-* macro blocks
-xvtoi vdd 0 vssr vref fb pgate fgate rtop tap vtoi
-xmirror vdd 0 pgate cgate drive bias1 bias2 bias3 bias4 mirror
-xregulator vdd 0 pgate tap sense ret sgate return_regulator
-xpower vdd 0 en pgate cgate fgate sgate rtop ret power_control
-Vssr vssr 0 0
-
-* loop probe at fb
+* macro core with the loop probe between rtop and fb
+xdut vdd 0 vssr vref en drive ret sense bias1 bias2 bias3 bias4 rtop fb runhallbias_core
 Vinject fb rtop dc 0 ac 1
 Iinject 0 fb dc 0 ac 0
-
-* wire estimates of the top
-Cw_pgate pgate 0 0.3p
-Cw_cgate cgate 0 0.2p
-Cw_drive drive 0 0.2p
-Cw_ret ret 0 0.2p
-Cw_sense sense 0 0.1p
-
-* plate with Kelvin return
-Vdrive drive top 0
-xplate top ret left right plate
 Vsense ret sense 0
-Cret ret 0 10p
-
-* bias loads
-xloads bias1 bias2 bias3 bias4 bias_loads
 
 .control
 set num_threads=1
@@ -46,8 +20,10 @@ set num_threads=1
 * check the operating point
 op
 let v_rtop = v(rtop)
-if abs(v_rtop - 1.2) gt 0.12
-  echo "loop figures not reported: rtop is at $&v_rtop V, so the macro is not in its running state"
+let v_sense = v(sense)
+let v_pull = v(xdut.xpower.pull)
+if (abs(v_rtop - 1.2) gt 0.12) or (abs(v_sense - 0.5) gt 0.02) or (v_pull gt 0.1*vdd)
+  echo "loop figures not reported: rtop $&v_rtop V, sense $&v_sense V, pull $&v_pull V, so the macro is not in its running state"
 else
   save fb vinject#branch
   ac dec 50 1 1g
