@@ -10,11 +10,11 @@ SIZES := build/sizing/blocks.txt
 
 .PHONY: all deps tables sizes signoff pytest test pending clean
 
-all: sizes signoff
+all: deps sizes signoff
 
-# Install the Python test runner where it is missing
+# Install the Python packages that the project imports
 deps:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # Build the gm/ID and delay tables from ngspice sweeps
 $(TABLES): sizing/tables.py sizing/ngspice.py sizing/corners.py

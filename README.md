@@ -39,7 +39,7 @@ The wake-up stretch row (1 us) is missed at three corners, the Verilog-A model a
 
 ## Set-up
 
-You need a Debian machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), Python 3.11 with NumPy, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need a Debian machine with ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), Python 3.11, GNU make, and the `signoff` command. The Python packages that the project imports are listed in `requirements.txt`, which both commands below install. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 Two commands do all the set-up and the work:
 
@@ -84,10 +84,11 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | Bench | What it runs | Figures |
 | --- | --- | --- |
 | dc | whole macro, en rises at 0.5 us, averaged over 14 us to 15 us | drive_error_pct, return_error_mv, quiescent_ua, plate_current_ma |
-| cycle | en low, high at 1 us, low from 11 us to 21 us, high again | wake_us, rewake_us, sleep_current_ua |
-| return_loop | whole macro, series and shunt injection at sense (Tian's method) | phase_margin_deg |
-| vtoi_loop | the four blocks wired as the top, injection between rtop and fb | phase_margin_deg |
+| cycle | en low, high at 1 us, low from 11 us to 21 us, high again | wake_us, rewake_us, sleep_current_ua, vref_kick_mv |
+| return_loop | whole macro, series and shunt injection at sense (Tian's method) | phase_margin_deg, unity_gain_mhz |
+| vtoi_loop | the macro's core with the V-to-I loop opened between rtop and fb | phase_margin_deg, unity_gain_mhz |
 | noise | whole macro, .noise at sense from 10 Hz to 500 Hz with the reference path carrying its currents | input_noise_uv |
 | startup | vdd ramped in 1 us and in 100 us with en tied to vdd, read 10 us after the ramp | drive_error_pct |
+| supply | whole macro, .ac from vdd to the drive current, 10 Hz to 10 MHz | supply_rejection_db and its value at 10 Hz, 1 kHz, 1 MHz and 10 MHz |
 
-The reference is 1.2 V through 10 kOhm with 5 pF at the pin, en comes through 1 kOhm with 5 ns edges, each bias output feeds an hv nMOS diode, and the plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA, 2 pF over its terminals and 10 pF on ret. Idle and sleep currents come from transients. Note that vtoi_loop repeats the top's wiring, so it must be changed with the top.
+Every bench includes `bench/fixture.spice`, which holds the reference's source impedance (1.2 V through `rsource`, 10 kOhm by default, with 5 pF at the pin), the plate model with 10 pF on ret and an hv nMOS diode on each bias output. en comes through 1 kOhm with 5 ns edges. The plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA and 2 pF over its terminals. Idle and sleep currents come from transients. A wake-up is reported only when the drive was below 1% of its final value just before the en edge, and the loop, noise and supply benches measure only when rtop, sense and the start-up pull show the running state. The supply rejection is the drive's change per volt of vdd as a share of the drive, in dB.
