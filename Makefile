@@ -50,3 +50,12 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# Sweeps outside CI that write their records into doc
+.PHONY: crossings reference-impedance
+
+crossings:
+	$(PYTHON) -m sweep.crossings
+
+reference-impedance:
+	$(PYTHON) -m sweep.reference_impedance

@@ -1,0 +1,1 @@
+# Sweeps run outside CI
