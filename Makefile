@@ -29,8 +29,31 @@ $(SIZES): $(TABLES) sizing/budgets.py sizing/blocks.py sizing/lookup.py
 
 sizes: $(SIZES)
 
+# Draw the return regulator, then measure its latch-up and wide-line rules
+layout:
+	$(PYTHON) layout/return_regulator.py
+	$(PYTHON) layout/rules.py build/gds/return_regulator.gds
+
+# Draw the layout picture for the documents (outside CI)
+layout-png: layout
+	$(PYTHON) layout/picture.py
+
+# Check the same layout with the kit's KLayout LVS deck (outside CI)
+# The deck reads CDL cards, so the X cards of the kit devices are turned into M, C and R ones.
+# run_lvs.py exits with 0 on a mismatch, so the verdict is read from its log.
+lvs-klayout: layout
+	rm -rf build/lvs_klayout
+	mkdir -p build/lvs_klayout
+	sed -E 's/^X([^ ]+ ([^ ]+ ){4}sg13_hv_[np]mos )/M\1/; s/^X([^ ]+ ([^ ]+ ){2}cap_cmim )/C\1/; s/^X([^ ]+ ([^ ]+ ){3}rppd )/R\1/' \
+	  netlist/return_regulator.spice > build/lvs_klayout/return_regulator.cdl
+	$${PYTHON_EXE:-python3} $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/return_regulator.gds \
+	  --netlist=build/lvs_klayout/return_regulator.cdl --topcell=return_regulator --run_dir=build/lvs_klayout --run_mode=deep
+	grep -q "Netlists match" build/lvs_klayout/return_regulator.log
+
+.PHONY: layout layout-png lvs-klayout
+
 # Run the whole sign-off on every configuration
-signoff: $(SIZES)
+signoff: $(SIZES) layout
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
