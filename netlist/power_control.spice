@@ -1,7 +1,7 @@
 * Sleep clamps and start-up
 * Junction areas and perimeters are the kit's automatic values (as=ad=ps=pd=0).
 
-.subckt power_control vdd vss en pgate cgate fgate sgate rtop ret
+.subckt power_control vdd vss en pgate cgate fgate sgate rtop ret track enb
 
 * en buffer
 * Wn 2 um, four times the smallest inverter that the delay table gives for 0.2 pF in 5 ns
@@ -20,17 +20,37 @@ XCS sgate enb vss vss sg13_hv_nmos w=4u l=0.45u
 XCR ret enb vss vss sg13_hv_nmos w=10u l=0.45u
 
 * kick, two inverter delays after the clamps open
-* last stage sized for the 13 pF of kick capacitors
 XI3N k1 enbuf vss vss sg13_hv_nmos w=2u l=0.45u
 XI3P k1 enbuf vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI4N k2 k1 vss vss sg13_hv_nmos w=2u l=0.45u
 XI4P k2 k1 vdd vdd sg13_hv_pmos w=5u l=0.4u
-XI5N kick k2 vss vss sg13_hv_nmos w=10u l=0.45u
-XI5P kick k2 vdd vdd sg13_hv_pmos w=25u l=0.4u
-* 10 pF lands pgate 56 mV (fast_hot) to 210 mV (slow_cold) short of the diode's final Vsg
-* 3 pF lands cgate between 0.2 V below and 11 mV above its final level, and low only turns the cascodes on harder
-XKP pgate kick cap_cmim w=82u l=82u
-XKC cgate kick cap_cmim w=45u l=45u
+* last stage drives only the gates of the two share switches
+XI5N kick k2 vss vss sg13_hv_nmos w=2u l=0.45u
+XI5P kick k2 vdd vdd sg13_hv_pmos w=5u l=0.4u
+
+* discharge enable, low before the kick and high only after it ends
+* NOR of enbuf and the delayed kick, with pMOS doubled for the series stack
+XI8N kickb kick vss vss sg13_hv_nmos w=2u l=0.45u
+XI8P kickb kick vdd vdd sg13_hv_pmos w=5u l=0.4u
+XI9NA drain enbuf vss vss sg13_hv_nmos w=2u l=0.45u
+XI9NB drain kickb vss vss sg13_hv_nmos w=2u l=0.45u
+XI9PA dp enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
+XI9PB drain kickb dp vdd sg13_hv_pmos w=10u l=0.4u
+
+* kick capacitors on vdd, emptied in sleep and shared onto the gate lines on the kick
+* They stay on pgate and cgate while running, so supply ripple reaches both lines as it reaches vdd.
+* 10 pF lands pgate short of the diode's final Vsg at every corner, drawn as two 58 um squares for MIM.g
+* 3 pF lands cgate near its final level, and low only turns the cascodes on harder
+XKP1 kp vdd cap_cmim w=58u l=58u
+XKP2 kp vdd cap_cmim w=58u l=58u
+XKC kc vdd cap_cmim w=45u l=45u
+* discharge switches, about 10 ns against each capacitor
+XKPD kp drain vss vss sg13_hv_nmos w=2u l=0.45u
+XKCD kc drain vss vss sg13_hv_nmos w=1u l=0.45u
+* share switches, done 25 ns to 45 ns after the en edge, and long enough to leak little from pgate to an empty kp in sleep
+* cgate's scaled to its 3 pF
+XKPS pgate kick kp vdd sg13_hv_pmos w=20u l=0.6u ng=2
+XKCS cgate kick kc vdd sg13_hv_pmos w=6u l=0.6u
 
 * detector, high until the follower carries about 3/4 of its current
 * 4.6 uA pull-up against the detector at gm/ID 8 (1.7 um), which trips at rtop = 0.89 V to 0.97 V at 27 C
@@ -52,5 +72,22 @@ XRC rs pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
 XRS rep detb rs vdd sg13_hv_pmos w=10u l=0.4u
 XRD rep rep vss vss sg13_hv_nmos w=3.7u l=1u
 XRT sgate pull rep vss sg13_hv_nmos w=4u l=0.45u
+
+* hold timer, 0.25 us to 0.4 us from the end of the pull, emptied in sleep and held during the pull
+* 1 uA at the mirror unit's density (9.6 um) into 0.25 pF, through a small switch and reset
+XTW ts pull vdd vdd sg13_hv_pmos w=2u l=0.4u
+XTS tm pgate ts vdd sg13_hv_pmos w=9.6u l=2u
+XTE tm enb vss vss sg13_hv_nmos w=1u l=0.45u
+XTC tm vss cap_cmim w=13u l=13u
+* standard inverter, its input ramps only once per wake
+XI10N tmb tm vss vss sg13_hv_nmos w=2u l=0.45u
+XI10P tmb tm vdd vdd sg13_hv_pmos w=5u l=0.4u
+
+* track, low from a rising en until the timer ends, high in sleep
+* NAND of enbuf and the timer, at the inverter sizes
+XI11NA track enbuf tn vss sg13_hv_nmos w=2u l=0.45u
+XI11NB tn tmb vss vss sg13_hv_nmos w=2u l=0.45u
+XI11PA track enbuf vdd vdd sg13_hv_pmos w=5u l=0.4u
+XI11PB track tmb vdd vdd sg13_hv_pmos w=5u l=0.4u
 
 .ends power_control

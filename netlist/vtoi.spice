@@ -1,14 +1,50 @@
 * Reference V-to-I converter
 * Junction areas and perimeters are the kit's automatic values (as=ad=ps=pd=0).
 
-.subckt vtoi vdd vss vssr vref fb pgate fgate rtop tap
+.subckt vtoi vdd vss vssr vref fb pgate fgate rtop tap track enb
 
 * tail, 20 uA at the mirror unit's density (192.5 um)
 XT vt pgate vdd vdd sg13_hv_pmos w=192u l=2u ng=12
 
-* input pair in its own well, 1600 um2 each for 1/f noise at the tap and under 1 mV of offset at 3 sigma
-XP1 o1 fb vt vt sg13_hv_pmos w=400u l=4u ng=20
-XP2 o2 vref vt vt sg13_hv_pmos w=400u l=4u ng=20
+* input pair, 1600 um2 each for 1/f noise at the tap and under 1 mV of offset at 3 sigma
+* The well is on vdd rather than vt, because vt swings 1.3 V on a wake and a well on vt
+* couples that swing into vref through the gate's accumulation capacitance.
+XP1 o1 fb vt vdd sg13_hv_pmos w=400u l=4u ng=20
+XP2 o2 vg vt vdd sg13_hv_pmos w=400u l=4u ng=20
+
+* hold switch from vref to the pair's gate, open from the wake until track rises
+* 4 um keeps its resistance out of the V-to-I loop, where 1 um cost 2.5 deg of phase margin
+XH vref track vg vss sg13_hv_nmos w=4u l=0.45u
+* dummy of the switch's full size in two halves, which returns the switch's channel charge
+* when it closes, because that charge would otherwise come from vref after the wake
+XHD1 vg hold vg vss sg13_hv_nmos w=2u l=0.45u
+XHD2 vg hold vg vss sg13_hv_nmos w=2u l=0.45u
+
+* follower that charges the pair's gate while the hold switch is open
+* The follower supplies the 0.3 pC that the pair's gate takes on a wake, which vref would
+* otherwise have to deliver through its source resistance. It stays on while the macro
+* runs, so that its input draws no charge from vref when the switches change over.
+* tail, 10 uA at the mirror unit's density (96.3 um)
+XBT bt pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
+* short and wide, so the input device's own inversion charge stays near 10 fC
+XBA ba vref bt vdd sg13_hv_pmos w=80u l=0.5u ng=4
+XBB bo bo bt vdd sg13_hv_pmos w=80u l=0.5u ng=4
+* long and narrow, so ba sits near the 1.2 V of bo and the follower's offset stays small
+XBL1 ba ba vss vss sg13_hv_nmos w=1u l=4u
+XBL2 bo ba vss vss sg13_hv_nmos w=1u l=4u
+* output switch at the smallest size, since the follower's output current is small
+XBS bo hold vg vss sg13_hv_nmos w=1u l=0.45u
+
+* sleep clamps at the smallest size, so that the pair's and the follower's nodes rest at defined levels
+* bt and bo rest on vg rather than on vss, so that the follower wakes and connects without sharing charge.
+XZT vt enb vss vss sg13_hv_nmos w=1u l=0.45u
+XZB bt enb bo vss sg13_hv_nmos w=1u l=0.45u
+XZO bo enb vg vss sg13_hv_nmos w=1u l=0.45u
+
+* hold, one inverter delay behind track, so the follower connects after the hold switch opens
+* smallest inverter, against the 20 fF of switch gates
+XIHN hold track vss vss sg13_hv_nmos w=1u l=0.45u
+XIHP hold track vdd vdd sg13_hv_pmos w=2.5u l=0.4u
 
 * long load at gm/ID 6.5 (26.3 um), so its noise and offset stay small against the pair's
 XL1 o1 o1 vss vss sg13_hv_nmos w=26u l=10u
