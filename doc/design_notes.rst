@@ -38,3 +38,36 @@ Kick landing at fast_hot
 ------------------------
 
 The first 12 pF kick capacitor landed pgate 3 mV past the diode's final Vsg at fast_hot, because the pMOS gate capacitance is lower in sleep than in inversion, so the charge-sharing ratio came out near 0.2 instead of 0.14. A 10 pF capacitor lands it 56 mV short at fast_hot and 200 mV short at slow_cold, at a cost of about 0.05 us of wake-up at slow_cold (1.25 us in the sign-off run of 2026-12-24).
+
+Regulator layout
+----------------
+
+The regulator is drawn by ``layout/return_regulator.py``, which places the kit's PCells and wires them with gdstk. The first builds met these faults in the kit's DRC deck and in the LVS match, each fixed in the script.
+
+* One MIM may hold at most 5625 um2 (MIM.g), so the 95 um by 95 um Miller capacitor failed. It is drawn as two squares of 67.175 um (XCC1 and XCC2, 9025 um2 together), and the schematic lists both.
+* The contacts of abutting ntap1 and ptap1 segments came 0.15 um apart at the ring corners (Cnt.b), because the PCells centre their contacts. The ring segments now keep a 0.3 um gap under continuous Metal1.
+* ptap1 extends pSD only 0.03 um past Activ, so the gaps between ring segments broke pSD.b. pSD is drawn across the gaps.
+* The load mirror's drain rails ended at the last gate finger instead of the last drain strip, which broke M2.c1 and left one drain open in LVS. The rails now run to the end of Activ.
+* The two MIM top plates were 1.5 um apart and the TopMetal1 bus 1.3 um from them (TM1.b). They are now 2.2 um and 2.0 um apart.
+* A PCell added twice gave two cells of one name, which the extraction could not read. Each parameter set is now made once.
+* gdstk writes the build time into the GDS, so rebuilds differed byte by byte. The script writes a fixed timestamp.
+
+The input pair is split into four units a side of ten 19.5 um fingers (XP1A to XP2D, 780 um at 4 um each side as before) in an ABBA/BAAB array, and the load mirror into four single-finger units a side, interdigitated ABBABAAB. The pair's centroids coincide, and the Metal2 ret and vss lines of the sink are 6 um wide against 0.5 um that the kit's current-density rule for Metal2 asks at 1 mA (the script prints both).
+
+The kit's KLayout LVS deck (``make lvs-klayout``) runs on the same GDS but reports a mismatch. It extracts every ntap1 and ptap1 as a device with the well or substrate as its own net, and it keeps the shorted dummies at the row ends, while the simulation schematic has neither. signoff's Magic and netgen match stands in, and ``signoff/pending`` lists the deck's result.
+
+Wake kick on vref
+-----------------
+
+On a wake the vtoi tail node rose from about 0.2 V to 1.9 V, and the pair's gate pushed charge into vref. With the bench's 10 kOhm source vref moved by +118 mV at typical, and with 100 kOhm by +645 mV, where the wake took 3.84 us (cycle bench with ``rsource``). The loop follows vref, so the wake-up grew with the reference's source impedance. Three attempts were run, each at the four corners with 10 kOhm and 100 kOhm.
+
+#. The pair's well was moved from vt to vdd. Most of the charge (5.8 pC) came through the gate's accumulation capacitance to a well that swung with vt, and 0.3 pC is left, the pair's inversion and overlap charge, which no pair of the same area avoids. The kick fell to 16 mV to 27 mV at 10 kOhm, but the wake at 100 kOhm was still 2.74 us to 2.86 us, so 47 kOhm was the highest source that held 2 us at every corner. The change was kept.
+#. A hold switch was placed between vref and the pair's gate, and a follower charged the gate while the switch was open and was switched off at the end of the window (scratch deck with an ideal window of 0.8 us). The kick fell to about 4 mV, but the follower's input device gave its channel charge back to vref when it turned off, and the wake at 100 kOhm stayed near 2 us (1.88 us to 2.02 us). Dropped.
+#. The follower stays on while the macro runs and only its output is switched, and a timer in power_control ends the window 0.25 us to 0.4 us after the pull. A 1 um hold switch cost 2.5 deg of V-to-I phase margin through its resistance, and a 4 um one put its own channel charge onto vref when it closed (wake 1.35 us to 1.42 us at 100 kOhm). A full-size dummy on the gate, driven in antiphase, returns that charge. The kick is now about 3 mV at every corner, and the wake at 100 kOhm is at most 0.84 us. Kept.
+
+The follower and the pair's tail are clamped in sleep, because floating nodes there made the sleep operating point diverge at the sf and cold ff crossings. The follower's tail is clamped to its output rather than to vss, which would have swung it 2.3 V on a wake and doubled the kick. The follower adds 10 uA of quiescent current and costs about 0.7 deg of V-to-I phase margin at fast_hot. The sizing package has no budget entries for the follower and the timer, whose sizes are set in the netlist.
+
+Kick capacitors on vss
+----------------------
+
+While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick capacitors tied pgate and cgate to vss. Supply ripple then moved the mirror's Vsg, and the drive's supply rejection was 63 dB at 1 kHz and 3.6 dB at 1 MHz at typical (supply bench). A slow return of the kick node to vdd would have injected its charge into the diode branch, which the mirror copies tenfold into the drive. The capacitors now keep their bottom plates on vdd, their top plates are emptied to vss in sleep, and pMOS switches share them onto pgate and cgate on a wake and hold them there while running. A NOR of en and the kick drives the discharge switches, so pgate is never tied to vss through both switches. The 82 um kick square broke MIM.g, so the 10 pF capacitor is drawn as two 58 um squares. The rejection at 1 MHz is now 27 dB to 30 dB over the corners.

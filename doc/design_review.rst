@@ -99,3 +99,48 @@ Both changes were given the same kind of review, with the requirements, the plan
      - The wake-up figures in the documents came from a run with the 12 pF kick.
      - The documents quote the sign-off run with the 10 pF kick.
      - README results table.
+
+Review of the landed circuit
+----------------------------
+
+The first transistor cut, as landed, was read again with the requirements, the plan and the netlists, and run at the cycle bench. Its findings DR14 to DR19 are fixed. Figures are from the schematic netlists of vtoi, mirror and power_control with the drawn regulator extracted, in the sign-off run ``signoff run signoff/runhallbias.toml`` of 2026-12-24, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 25 25
+
+   * - ID
+     - Severity
+     - Finding
+     - Fix
+     - Covered by
+   * - DR14
+     - serious
+     - On wake the vtoi tail node vt jumped from about 0.2 V to 1.9 V and kicked vref by +118 mV through the input pair (cycle bench at typical, 10 kOhm source), and by +645 mV with 100 kOhm, where the wake took 3.84 us. The pair's well on vt coupled that swing through the gate's accumulation capacitance (5.8 pC).
+     - The pair's well is on vdd (0.3 pC left). The pair's gate vg is reached from vref through a hold switch with a full-size dummy, and a 10 uA follower on pgate charges vg from a rising en until about 0.4 us after the pull ends, so the pair's inversion charge never comes from vref. Three attempts are recorded in the design notes.
+     - wake_up and rewake rows with ``cycle.vref_kick_mv``, and ``make reference-impedance`` (``doc/reference_impedance.rst``): 2 us holds at every corner up to the highest swept source impedance.
+   * - DR15
+     - moderate
+     - bench/vtoi_loop.spice repeated the top's wiring by hand, and every bench repeated the supply, reference, plate and load lines. The copy had gone stale once.
+     - The top is split into ``runhallbias_core``, which opens the V-to-I loop between its ports rtop and fb, and ``runhallbias``, which ties them. Every bench includes ``bench/fixture.spice``. vtoi_loop instantiates the core itself.
+     - vtoi_phase_margin row, vtoi_loop bench.
+   * - DR16
+     - minor
+     - ``.ci/run`` installed only make and pytest, and numpy was found only because the machine had it.
+     - ``requirements.txt`` lists numpy, gdstk, matplotlib and pytest, and both ``.ci/run`` and ``make deps`` install it.
+     - ``.ci/run`` on a clean clone.
+   * - DR17
+     - moderate
+     - The cycle bench printed ``wake_us = 0`` when no sample after the en edge lay outside the band, so a macro that never slept passed both wake rows wherever power_down is not judged.
+     - A wake figure is printed only when the drive was below 1% of its final value in the 0.1 us before the edge. Otherwise the bench says why and prints none, so the row fails.
+     - wake_up and rewake rows, cycle bench.
+   * - DR18
+     - moderate
+     - While running, the kick node rested at vss, so 10 pF on pgate and 3 pF on cgate tied the mirror's gate lines to vss. The drive's supply rejection was 63 dB at 1 kHz, 3.6 dB at 1 MHz and -3.9 dB at 10 MHz at typical.
+     - The kick capacitors keep their bottom plates on vdd. Their top plates are emptied to vss in sleep and shared onto pgate and cgate through pMOS switches on wake, where they stay while the macro runs. pgate lands 48 mV (fast_hot) to 178 mV (slow_cold) short of its final Vsg.
+     - supply bench (``supply.supply_rejection_db`` and its values at 10 Hz to 10 MHz), and the wake_up row.
+   * - DR19
+     - minor
+     - The noise, return_loop and vtoi_loop benches checked only rtop before they measured.
+     - They also check that sense is within 20 mV of 0.5 V and that the start-up pull is off, and print no figure otherwise. The supply bench does the same.
+     - return_noise, return_phase_margin and vtoi_phase_margin rows.

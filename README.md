@@ -1,11 +1,14 @@
 # runhallbias
 
-runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.95 us to 1.25 us. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.81 us to 0.96 us. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
 
+On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake takes no charge from the reference and does not depend on its source impedance.
+
 ```
  vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
+         │ hold switch, gate follower     │         │                             │
          │ Miller amplifier ─► fgate      ├────────►│ 4 : 40 cascoded pMOS units  ├──► drive ──► plate ──┐
          │ nMOS follower ─► rtop = fb     │         │ 4 bias outputs, cgate bias  ├──► bias1..bias4      │
          │ Rref 12 x 1 kOhm, tap at 5/12  │         └─────────────────────────────┘                      │
@@ -13,29 +16,35 @@ The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V 
             vssr             tap ──►┌────── return_regulator ──────┐◄── sense ◄──── plate return ◄──────┤
                                     │ pMOS pair ─► sgate ─► sink   ├─── ret ────────────────────────────┘
                                     └──────────────────────────────┘
-  en ──► power_control: sleep clamps, charge kick, pull through the diode, sgate preset, detector on rtop
+  en ──► power_control: sleep clamps, charge kick, pull through the diode, sgate preset, detector on rtop, hold timer
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors, with estimated wire loads) in the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24. Each is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. No block is drawn yet, so no figure is from an extracted layout.
+The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24, in which return_regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and power_control are schematic netlists (transistors, with estimated wire loads). signoff prints such a mixed run as "met on the schematic". Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples.
 
-| Row | Limit | Worst (schematic) | Where |
+| Row | Limit | Worst (regulator extracted) | Where |
 | --- | --- | --- | --- |
-| Drive error against 10 Vref/Rref | within ±1% | -0.017% | slow_hot |
-| Drive error, mean and 3 sigma of mismatch | within ±1% | -0.50% | slow_cold |
-| Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -1.05 mV | typical |
-| Return-loop phase margin | at least 60 deg (stretch 67) | 75.4 deg | fast_hot |
-| V-to-I loop phase margin | at least 60 deg | 68.9 deg | fast_hot |
-| Wake-up to 0.1% of the drive | at most 2 us (stretch 1 us) | 1.25 us | slow_cold |
-| Second wake-up after 10 us of sleep | at most 2 us | 0.99 us | slow_cold |
-| Return-regulator input noise, 10 Hz to 500 Hz | at most 2.2 uV rms | 1.94 uV | slow_hot |
-| Power-down supply current | at most 1 uA | 0.096 uA | fast_hot |
-| Quiescent current less drive and bias outputs | at most 500 uA | 288 uA | typical |
+| Drive error against 10 Vref/Rref | within ±1% | -0.016% | slow_hot |
+| Drive error, mean and 3 sigma of mismatch | within ±1% | +0.41% | slow_cold |
+| Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -0.99 mV | typical |
+| Return-loop phase margin | at least 60 deg (stretch 67) | 75.1 deg | fast_hot |
+| V-to-I loop phase margin | at least 60 deg | 67.7 deg | fast_hot |
+| Wake-up to 0.1% of the drive | at most 2 us (stretch 1 us) | 0.96 us | slow_cold |
+| Second wake-up after 10 us of sleep | at most 2 us | 0.93 us | slow_cold |
+| Return-regulator input noise, 10 Hz to 500 Hz | at most 2.2 uV rms | 1.93 uV | slow_hot |
+| Power-down supply current | at most 1 uA | 0.095 uA | fast_hot |
+| Quiescent current less drive and bias outputs | at most 500 uA | 298 uA | typical |
 | Settled plate current | 0.99 mA to 1.01 mA | 0.9998 mA | typical |
-| Drive error 10 us after a 1 us or 100 us supply ramp | within ±1% | -0.017% | slow_hot |
+| Drive error 10 us after a 1 us or 100 us supply ramp | within ±1% | -0.016% | slow_hot |
 
-The wake-up stretch row (1 us) is missed at three corners, the Verilog-A model and its agreement row are not built yet, and the regulator is not drawn yet. These and every other open item are listed in `signoff/pending`, which `make test` prints.
+The drawn regulator alone (`signoff run signoff/return_regulator.toml` of 2026-12-24, extracted) has a phase margin of 74.5 deg at worst (fast_hot), with the plate model and 10 pF on ret, passes the kit's DRC with no error and matches its schematic in LVS. Its area is 32,170 um2 (210 um by 153 um).
+
+![Return regulator layout](doc/return_regulator_layout.png)
+
+The drive's supply rejection (`signoff sim signoff/runhallbias.toml supply` of 2026-12-24, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.6 dB at 1 MHz and 14.5 dB at 10 MHz over the four corners. The runs at the seven crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
+
+The Verilog-A model, its agreement row and the datasheet are not built yet. These and every other open item are listed in `signoff/pending`, which `make test` prints.
 
 ## Set-up
 
