@@ -9,7 +9,7 @@ if not __package__:
 
 from sweep.runs import (  # noqa: E402
     ROOT, LogError, NotReportedError, SweepError, fail, generated_header, list_table, load_config, read_log,
-    read_table, read_values, rows_by_about, run_parallel, run_sim, source_state, write_doc,
+    netlist_sentence, read_table, rows_by_about, run_parallel, run_sim, source_state, write_doc,
 )
 
 CONFIG = "sweep/crossings.toml"
@@ -178,13 +178,6 @@ def findings(config, crossings, tables, runs, benches):
     return lines
 
 
-def netlists(crossings, spec_folders):
-    kinds = set()
-    for corner in crossings:
-        kinds |= {entry["netlist"] for entry in read_values(spec_folders[corner["name"]] / "values.csv")}
-    return sorted(kinds)
-
-
 def main():
     started = datetime.now().astimezone()
     state = source_state()
@@ -208,9 +201,7 @@ def main():
     keys = at_keys(config)
     tables = {name: read_table(spec / "table.md") for name, spec in spec_folders.items()}
     runs = {name: read_crossing(spec, name, benches, keys) for name, spec in spec_folders.items()}
-    kinds = netlists(crossings, spec_folders)
-    if not kinds:
-        raise SweepError("signoff's values name no netlist, so the source of the figures is unknown")
+    sources = netlist_sentence(CONFIG, spec_folders.values())
 
     # write the record
     lines = generated_header("Crossing runs", f"{COMMAND}", SCRIPT, started, state)
@@ -218,8 +209,7 @@ def main():
         "The four sign-off corners move process, supply and temperature together. The crossings below pull "
         "them apart: slow devices cold, fast devices hot at low supply, and resistors and capacitors against "
         "the transistors. Each bench of the sign-off configuration is run once at each crossing, without "
-        f"mismatch samples. Every figure comes from the {' and '.join(kinds)} netlists, as signoff's status "
-        "states, and no figure is from an extracted layout.",
+        f"mismatch samples. {sources}",
         "",
         "A passive that a crossing does not name is typical. The bipolar models follow the process where it "
         "is slow or fast throughout.",

@@ -9,7 +9,7 @@ if not __package__:
 
 from sweep.runs import (  # noqa: E402
     LogError, NotReportedError, SweepError, fail, generated_header, list_table, load_config, read_log,
-    read_values, run_parallel, run_sim, source_state, spice_number, write_doc,
+    netlist_sentence, run_parallel, run_sim, source_state, spice_number, write_doc,
 )
 
 CONFIG = "signoff/runhallbias.toml"
@@ -129,9 +129,7 @@ def main():
 
     # read every run
     results = {corner: read_corner(spec_folders[corner], corner) for corner in corners}
-    kinds = sorted({entry["netlist"] for spec in spec_folders.values() for entry in read_values(spec / "values.csv")})
-    if not kinds:
-        raise SweepError("signoff's values name no netlist, so the source of the figures is unknown")
+    sources = netlist_sentence(CONFIG, spec_folders.values())
     highest, text = verdict(corners, results, limits)
 
     # write the record
@@ -142,8 +140,7 @@ def main():
         "drive can settle. The cycle bench models the source as a resistor "
         f"(parameter ``{PARAMETER}``, 10 kOhm by default). Here it is swept from "
         f"{format_ohms(spice_number(IMPEDANCES[0]))} to {format_ohms(spice_number(IMPEDANCES[-1]))} at each "
-        f"sign-off corner, without mismatch samples. Every figure comes from the {' and '.join(kinds)} "
-        "netlists, as signoff's values state, and no figure is from an extracted layout.",
+        f"sign-off corner, without mismatch samples. {sources}",
         "",
         text,
         "",

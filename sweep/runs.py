@@ -237,6 +237,36 @@ def run_sim(config, benches, out, corner, at=None):
     return spec
 
 
+def netlist_sentence(config, spec_folders):
+    """Which blocks were schematic and which extracted, from signoff sim's closing line."""
+    cells = load_config(config)["library"]["cells"]
+    seen = set()
+    for spec in spec_folders:
+        log_path = Path(spec).parent.with_name(Path(spec).parent.name + ".log")
+        if not log_path.is_file():
+            raise MissingLogError(f"{log_path} is missing")
+        closing = [line for line in log_path.read_text(errors="replace").splitlines() if line.startswith("Not a sign-off.")]
+        if not closing:
+            raise GarbledLogError(f"{log_path}: no closing line names the netlists")
+        seen.add(closing[-1].split("Not a sign-off.", 1)[1].split(";")[0].strip())
+    if len(seen) != 1:
+        raise SweepError(f"the runs used different netlists: {'; '.join(sorted(seen))}")
+    text = seen.pop()
+    if text.startswith("Schematic of "):
+        schematic = [cell.strip() for cell in text[len("Schematic of "):].split(",")]
+    elif text.startswith("Extracted netlists"):
+        schematic = []
+    else:
+        raise GarbledLogError(f"signoff sim named its netlists as {text!r}")
+    drawn = [cell for cell in cells if cell not in schematic]
+    parts = []
+    if schematic:
+        parts.append(f"the schematic netlists of {', '.join(schematic)}")
+    if drawn:
+        parts.append(f"the extracted layout of {', '.join(drawn)}")
+    return f"Every figure comes from {' with '.join(parts)}, as signoff sim states for each run."
+
+
 def run_parallel(tasks, work, label):
     tasks = list(tasks)
     results = {}

@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from sweep.reference_impedance import highest_passing  # noqa: E402
 from sweep.runs import (  # noqa: E402
-    FailedRunError, GarbledLogError, MissingLogError, NotReportedError, SweepError, parse_log, read_log,
-    read_table, spice_number,
+    FailedRunError, GarbledLogError, MissingLogError, NotReportedError, SweepError, netlist_sentence,
+    parse_log, read_log, read_table, spice_number,
 )
 
 CASES = ROOT / "tests" / "cases" / "sweep"
@@ -160,3 +160,29 @@ def test_not_reported_never_passes():
 def test_impedance_without_figures_raises():
     with pytest.raises(SweepError):
         highest_passing({10e3: []})
+
+
+def sim_run(folder, name, closing):
+    spec = folder / name / "spec"
+    spec.mkdir(parents=True)
+    (folder / f"{name}.log").write_text(f"cycle typical: wake_us=0.9\n{closing}\n")
+    return spec
+
+
+def test_netlist_sentence_names_schematic_and_extracted_blocks(tmp_path):
+    closing = "Not a sign-off. Schematic of vtoi, mirror, power_control; runs in build/x/spec"
+    specs = [sim_run(tmp_path, "one", closing), sim_run(tmp_path, "two", closing)]
+    sentence = netlist_sentence("signoff/runhallbias.toml", specs)
+    assert "schematic netlists of vtoi, mirror, power_control" in sentence
+    assert "extracted layout of return_regulator" in sentence
+
+
+def test_netlist_sentence_fails_without_closing_line_or_on_mixed_runs(tmp_path):
+    with pytest.raises(GarbledLogError):
+        netlist_sentence("signoff/runhallbias.toml", [sim_run(tmp_path, "bare", "done")])
+    mixed = [sim_run(tmp_path, "a", "Not a sign-off. Schematic of vtoi; runs in x"),
+             sim_run(tmp_path, "b", "Not a sign-off. Extracted netlists; runs in x")]
+    with pytest.raises(SweepError):
+        netlist_sentence("signoff/runhallbias.toml", mixed)
+    with pytest.raises(MissingLogError):
+        netlist_sentence("signoff/runhallbias.toml", [tmp_path / "absent" / "spec"])

@@ -84,9 +84,21 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | netlist | one hand-written subcircuit for each block, and the top `runhallbias.spice` |
 | bench | the plate model and one ngspice deck for each bench |
 | sizing | the gm/ID and delay tables and the block sizing (see `sizing/README.md`) |
-| signoff | the sign-off configuration, the copied specification limits and `pending` |
-| doc | the design review table and the design notes |
-| tests | pytest tests and their inputs in `tests/cases` |
+| layout | the regulator's gdstk script, its own latch-up and wide-line measurement, and the layout picture |
+| signoff | the two sign-off configurations, the copied specification limits and `pending` |
+| sweep | the crossing and reference-impedance sweeps, which run outside CI |
+| doc | the design review table, the design notes, the sweep records and the layout picture |
+| tests | pytest tests, their inputs in `tests/cases` and the planted faults in `tests/faults` |
+
+## More targets
+
+| Target | What it does |
+| --- | --- |
+| `make layout` | draws build/gds/return_regulator.gds and measures its LU.b distance and wide-line spacings (part of `make test`) |
+| `make layout-png` | redraws `doc/return_regulator_layout.png` |
+| `make lvs-klayout` | runs the kit's KLayout LVS deck on the regulator, outside CI |
+| `make crossings` | runs every bench once at the seven crossings and writes `doc/crossings.rst`, outside CI |
+| `make reference-impedance` | sweeps the reference's source impedance at the four corners and writes `doc/reference_impedance.rst`, outside CI |
 
 ## Benches
 
@@ -99,5 +111,6 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | noise | whole macro, .noise at sense from 10 Hz to 500 Hz with the reference path carrying its currents | input_noise_uv |
 | startup | vdd ramped in 1 us and in 100 us with en tied to vdd, read 10 us after the ramp | drive_error_pct |
 | supply | whole macro, .ac from vdd to the drive current, 10 Hz to 10 MHz | supply_rejection_db and its value at 10 Hz, 1 kHz, 1 MHz and 10 MHz |
+| regulator_loop | the drawn regulator alone, fed 1 mA through a kit pMOS mirror from a 100 uA bench reference, tap from an rppd string, Tian's method at sense | phase_margin_deg, unity_gain_mhz |
 
-Every bench includes `bench/fixture.spice`, which holds the reference's source impedance (1.2 V through `rsource`, 10 kOhm by default, with 5 pF at the pin), the plate model with 10 pF on ret and an hv nMOS diode on each bias output. en comes through 1 kOhm with 5 ns edges. The plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA and 2 pF over its terminals. Idle and sleep currents come from transients. A wake-up is reported only when the drive was below 1% of its final value just before the en edge, and the loop, noise and supply benches measure only when rtop, sense and the start-up pull show the running state. The supply rejection is the drive's change per volt of vdd as a share of the drive, in dB.
+Every bench of the macro includes `bench/fixture.spice`, which holds the reference's source impedance (1.2 V through `rsource`, 10 kOhm by default, with 5 pF at the pin), the plate model with 10 pF on ret and an hv nMOS diode on each bias output. en comes through 1 kOhm with 5 ns edges. The plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA and 2 pF over its terminals. Idle and sleep currents come from transients. A wake-up is reported only when the drive was below 1% of its final value just before the en edge, and the loop, noise and supply benches measure only when rtop, sense and the start-up pull show the running state. The supply rejection is the drive's change per volt of vdd as a share of the drive, in dB. No row judges it, so `signoff run` skips the supply bench, and you run it with `signoff sim signoff/runhallbias.toml supply`.
