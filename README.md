@@ -70,7 +70,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | vdd | supply | 3.0 V to 3.6 V | Supply |
 | vss | ground | 0 V | Power ground, returns the drive |
 | vssr | ground | 0 V | Kelvin return of Rref, tied to vss at one point outside the macro |
-| vref | input | 1.2 V | Reference, from up to 10 kOhm |
+| vref | input | 1.2 V | Reference, from a source of up to 100 kOhm, the highest swept impedance at which the wake-up holds 2 us at every corner (`make reference-impedance`, regulator extracted) |
 | en | input | 0 V or vdd | High runs the macro, low puts it to sleep |
 | drive | output | about 2.3 V | 1 mA into the plate's supply terminal |
 | ret | inout | 0.5 V | Sink drain, to the plate's return terminal, held at vss in sleep |
