@@ -77,8 +77,8 @@ clean:
 # Sweeps outside CI that write their records into doc
 .PHONY: crossings reference-impedance
 
-crossings:
+crossings: layout
 	$(PYTHON) -m sweep.crossings
 
-reference-impedance:
+reference-impedance: layout
 	$(PYTHON) -m sweep.reference_impedance

@@ -44,6 +44,18 @@ if (vref_rest - vref_low) gt (vref_high - vref_rest)
 end
 echo "vref_kick_mv = $&vref_kick_mv"
 
+* largest move of vref after the falling edge into sleep
+meas tran t_sleep when en=$&half fall=1
+let t_from = t_sleep - 0.1u
+meas tran vref_awake avg vref from=$&t_from to=$&t_sleep
+meas tran vref_sleep_high max vref from=$&t_sleep to=21u
+meas tran vref_sleep_low min vref from=$&t_sleep to=21u
+let vref_sleep_kick_mv = 1000*(vref_sleep_high - vref_awake)
+if (vref_awake - vref_sleep_low) gt (vref_sleep_high - vref_awake)
+  let vref_sleep_kick_mv = 1000*(vref_sleep_low - vref_awake)
+end
+echo "vref_sleep_kick_mv = $&vref_sleep_kick_mv"
+
 * Report no wake time when the macro never turned on, because a current that stays
 * near zero is within its own 0.1% band from the start.
 if abs(first_on_ma - 1) gt 0.5

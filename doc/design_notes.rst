@@ -37,7 +37,7 @@ The larger vtoi pair lowered the V-to-I phase margin to 48 deg at typical (vtoi_
 Kick landing at fast_hot
 ------------------------
 
-The first 12 pF kick capacitor landed pgate 3 mV past the diode's final Vsg at fast_hot, because the pMOS gate capacitance is lower in sleep than in inversion, so the charge-sharing ratio came out near 0.2 instead of 0.14. A 10 pF capacitor lands it 56 mV short at fast_hot and 200 mV short at slow_cold, at a cost of about 0.05 us of wake-up at slow_cold (1.25 us in the sign-off run of 2026-12-24).
+The first 12 pF kick capacitor landed pgate 3 mV past the diode's final Vsg at fast_hot, because the pMOS gate capacitance is lower in sleep than in inversion, so the charge-sharing ratio came out near 0.2 instead of 0.14. A 10 pF capacitor lands it 56 mV short at fast_hot and 200 mV short at slow_cold, at a cost of about 0.05 us of wake-up at slow_cold (1.25 us in the sign-off run of the first transistor cut). The kick capacitors were later moved onto vdd (see Kick capacitors on vss), which changes the landing to 48 mV to 178 mV short.
 
 Regulator layout
 ----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. The reviewers had only the specification and the plan, worked concrete cases through it by hand from the kit's model and mismatch libraries, and reported the faults below. No circuit had been simulated at that point. Every finding was fixed in the plan, and the last column names the project's bench and row that now shows the fix. Figures quoted there are from the schematic netlists in the sign-off run of 2026-12-24.
+The plan was reviewed before any design work. The reviewers had only the specification and the plan, worked concrete cases through it by hand from the kit's model and mismatch libraries, and reported the faults below. No circuit had been simulated at that point. Every finding was fixed in the plan, and the last column names the project's bench and row that now shows the fix. Figures quoted in DR1 to DR13 are from the schematic netlists in the sign-off run of the first transistor cut (commit aab60ac), before the changes of DR14 onwards.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - serious
      - A kick sized as a capacitor ratio lands at vdd x Ck/(Ck + Cg). Sized for fast_hot at 3.6 V it leaves pgate 0.2 V short of threshold at slow_cold, and sized for the slow end it overshoots to about ten times the drive.
      - A 10 pF kick lands pgate 56 mV to 210 mV short of the diode's final Vsg at every corner (cycle transients), and a pull of about 100 uA through the diode branch finishes it. A sink replica at 1/100 of the sink presets sgate during the pull.
-     - wake_up and rewake rows, cycle bench (``cycle.wake_us``, ``cycle.rewake_us``) at all four corners: 1.25 us and 0.99 us at worst. The crossing runs are still open in ``signoff/pending``.
+     - wake_up and rewake rows, cycle bench (``cycle.wake_us``, ``cycle.rewake_us``) at all four corners: 1.25 us and 0.99 us at worst. The crossing runs are recorded in the crossings record (``make crossings``).
    * - DR3
      - serious
      - With fgate at vss at release, the diode recharges a kicked pgate within 100 ns, and the vtoi tail then lifts fgate at 0.25 V/us to 0.4 V/us, so the wake takes 2.7 us to 4.5 us.
      - The pull holds pgate on the diode until the detector sees rtop at 0.89 V to 0.97 V (about 3/4 of 1.2 V, from a DC sweep of power_control at 27 C), so the vtoi tail has its full current while fgate slews.
-     - wake_up row, cycle bench. The datasheet plot of pgate, fgate and rtop during wake-up is still open in ``signoff/pending``.
+     - wake_up row, cycle bench. The datasheet plot of pgate, fgate and rtop during wake-up comes with the datasheet, which is still open in ``signoff/pending``.
    * - DR4
      - serious
      - cgate had no release path. With the cascode bias branch on cgate, no cascoded branch can conduct at power-up with en high, and on wake the cascodes wait up to 1.7 us on a 20 uA branch.
@@ -36,7 +36,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - serious
      - The drive follows Rref. At ss, 3.0 V and rppd bcs the drive is 1.10 mA to 1.12 mA and the plate top 2.48 V to 2.52 V, which leaves 0.48 V for the drive stack, worst when hot.
      - The slow_hot corner (ss, 3.0 V, 85 C, res bcs) is added. The unit is sized at gm/ID 11 at slow_hot and the cascode at gm/ID 16.
-     - drive_accuracy row, dc bench (``dc.drive_error_pct``) at slow_hot: -0.017%. The plate top sits at 2.48 V there in a cycle transient. The crossing runs are still open.
+     - drive_accuracy row, dc bench (``dc.drive_error_pct``) at slow_hot: -0.017%. The plate top sits at 2.48 V there in a cycle transient. The crossing runs are recorded in the crossings record (``make crossings``).
    * - DR6
      - serious
      - The tap carries 5/12 of the vtoi input noise and the flicker noise of the Rref string, which flows only with its 100 uA, so a bench with a bare source resistance reads about 2.0 uV where the real path gives 2.9 uV to 3.4 uV.
@@ -61,7 +61,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - moderate
      - The CI time table left out the planted faults, each of which reruns its row at every corner (about 700 CPU s).
      - The table counts them, and each fault aims at a short bench.
-     - CI wall time printed by ``.ci/run``. The faults are not built yet.
+     - CI wall time printed by ``.ci/run``. Two faults are built (the return tap one unit high, aimed at the dc bench, and the regulator's pair well on vdd, caught by LVS), and the fault that moves the model comes with the model.
 
 Thirty mismatch samples estimate sigma only to about 13%, so each mismatch row keeps at least that much margin. Both mismatch rows above do.
 
@@ -103,7 +103,7 @@ Both changes were given the same kind of review, with the requirements, the plan
 Review of the landed circuit
 ----------------------------
 
-The first transistor cut, as landed, was read again with the requirements, the plan and the netlists, and run at the cycle bench. Its findings DR14 to DR19 are fixed. Figures are from the schematic netlists of vtoi, mirror and power_control with the drawn regulator extracted, in the sign-off run ``signoff run signoff/runhallbias.toml`` of 2026-12-24, unless the row names another run.
+The first transistor cut, as landed, was read again with the requirements, the plan and the netlists, and run at the cycle bench. Its findings DR14 to DR19 are fixed. DR20 was found by a reading of those fixes, and is open. Figures are from the schematic netlists of vtoi, mirror and power_control with the drawn regulator extracted, in the sign-off run ``signoff run signoff/runhallbias.toml`` of 2026-12-24, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -118,11 +118,11 @@ The first transistor cut, as landed, was read again with the requirements, the p
      - serious
      - On wake the vtoi tail node vt jumped from about 0.2 V to 1.9 V and kicked vref by +118 mV through the input pair (cycle bench at typical, 10 kOhm source), and by +645 mV with 100 kOhm, where the wake took 3.84 us. The pair's well on vt coupled that swing through the gate's accumulation capacitance (5.8 pC).
      - The pair's well is on vdd (0.3 pC left). The pair's gate vg is reached from vref through a hold switch with a full-size dummy, and a 10 uA follower on pgate charges vg from a rising en until about 0.4 us after the pull ends, so the pair's inversion charge never comes from vref. Three attempts are recorded in the design notes.
-     - wake_up and rewake rows with ``cycle.vref_kick_mv``, and ``make reference-impedance`` (``doc/reference_impedance.rst``): 2 us holds at every corner up to the highest swept source impedance.
+     - wake_up and rewake rows with ``cycle.vref_kick_mv``, and the reference-impedance record of ``make reference-impedance``: 2 us holds at every corner up to 100 kOhm, the highest swept source impedance, after a 10 us sleep.
    * - DR15
      - moderate
      - bench/vtoi_loop.spice repeated the top's wiring by hand, and every bench repeated the supply, reference, plate and load lines. The copy had gone stale once.
-     - The top is split into ``runhallbias_core``, which opens the V-to-I loop between its ports rtop and fb, and ``runhallbias``, which ties them. Every bench includes ``bench/fixture.spice``. vtoi_loop instantiates the core itself.
+     - The top is split into ``runhallbias_core``, which opens the V-to-I loop between its ports rtop and fb, and ``runhallbias``, which ties them. Every bench of the whole macro includes ``bench/fixture.spice``, and vtoi_loop instantiates the core itself. regulator_loop holds the regulator alone with its own bias.
      - vtoi_phase_margin row, vtoi_loop bench.
    * - DR16
      - minor
@@ -144,3 +144,8 @@ The first transistor cut, as landed, was read again with the requirements, the p
      - The noise, return_loop and vtoi_loop benches checked only rtop before they measured.
      - They also check that sense is within 20 mV of 0.5 V and that the start-up pull is off, and print no figure otherwise. The supply bench does the same.
      - return_noise, return_phase_margin and vtoi_phase_margin rows.
+   * - DR20
+     - moderate, open
+     - Found by the review of DR14. The hold switch is closed in sleep, so on the falling en the pair's inversion charge (0.3 pC) returns into vref as the tail and vt are clamped. vref dips 41 mV at typical with 10 kOhm and 44 mV with 100 kOhm (cycle bench, ``cycle.vref_sleep_kick_mv``), and recovers with the source's time constant. After a 10 us sleep the next wake is unaffected, but in scratch runs of the cycle deck at 100 kOhm the rewake took 1.27 us after a 1 us sleep at typical, and 1.84 us after a 0.2 us sleep at slow_cold.
+     - Not fixed yet. Opening the switch in sleep leaves the pair's gate floating on leakage through long sleeps, and the follower would then have to slew it back within the hold window. The README states the reference impedance for sleeps of at least 10 us, and ``signoff/pending`` lists the item.
+     - ``cycle.vref_sleep_kick_mv``, printed by the cycle bench at every corner.

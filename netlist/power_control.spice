@@ -19,12 +19,12 @@ XCS sgate enb vss vss sg13_hv_nmos w=4u l=0.45u
 * 10 um is well under 1 kOhm against the 12 pF on ret
 XCR ret enb vss vss sg13_hv_nmos w=10u l=0.45u
 
-* kick, two inverter delays after the clamps open
+* kick, three inverter delays after the clamps open
 XI3N k1 enbuf vss vss sg13_hv_nmos w=2u l=0.45u
 XI3P k1 enbuf vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI4N k2 k1 vss vss sg13_hv_nmos w=2u l=0.45u
 XI4P k2 k1 vdd vdd sg13_hv_pmos w=5u l=0.4u
-* last stage drives only the gates of the two share switches
+* last stage drives only the gates of the two share switches and the discharge NOR's inverter
 XI5N kick k2 vss vss sg13_hv_nmos w=2u l=0.45u
 XI5P kick k2 vdd vdd sg13_hv_pmos w=5u l=0.4u
 

@@ -26,7 +26,7 @@ XHD2 vg hold vg vss sg13_hv_nmos w=2u l=0.45u
 * runs, so that its input draws no charge from vref when the switches change over.
 * tail, 10 uA at the mirror unit's density (96.3 um)
 XBT bt pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
-* short and wide, so the input device's own inversion charge stays near 10 fC
+* short and wide, so the input device's own inversion charge stays near 17 fC (3.3 mV on 5 pF)
 XBA ba vref bt vdd sg13_hv_pmos w=80u l=0.5u ng=4
 XBB bo bo bt vdd sg13_hv_pmos w=80u l=0.5u ng=4
 * long and narrow, so ba sits near the 1.2 V of bo and the follower's offset stays small
@@ -41,7 +41,8 @@ XZT vt enb vss vss sg13_hv_nmos w=1u l=0.45u
 XZB bt enb bo vss sg13_hv_nmos w=1u l=0.45u
 XZO bo enb vg vss sg13_hv_nmos w=1u l=0.45u
 
-* hold, one inverter delay behind track, so the follower connects after the hold switch opens
+* hold, one inverter delay behind track, so the follower connects after the hold switch opens on a wake
+* When track rises, both switches conduct for that delay, which the follower's small offset allows.
 * smallest inverter, against the 20 fF of switch gates
 XIHN hold track vss vss sg13_hv_nmos w=1u l=0.45u
 XIHP hold track vdd vdd sg13_hv_pmos w=2.5u l=0.4u

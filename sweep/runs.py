@@ -20,7 +20,7 @@ SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 MAX_PROCESSES = 3
 CORES_PER_PROCESS = 2
 
-SOURCE_FOLDERS = ("netlist", "bench", "signoff", "sweep")
+SOURCE_FOLDERS = ("netlist", "bench", "layout", "signoff", "sweep")
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 FAILURE_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)

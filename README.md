@@ -4,7 +4,7 @@ runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field meas
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
 
-On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake takes no charge from the reference and does not depend on its source impedance.
+On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only about 3 mV and hardly depends on the reference's source impedance. Entering sleep still returns the pair's gate charge into vref (about 40 mV), which the source must recover before the next wake.
 
 ```
  vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
@@ -38,7 +38,7 @@ The figures below come from the sign-off run `signoff run signoff/runhallbias.to
 | Settled plate current | 0.99 mA to 1.01 mA | 0.9998 mA | typical |
 | Drive error 10 us after a 1 us or 100 us supply ramp | within ±1% | -0.016% | slow_hot |
 
-The drawn regulator alone (`signoff run signoff/return_regulator.toml` of 2026-12-24, extracted) has a phase margin of 74.5 deg at worst (fast_hot), with the plate model and 10 pF on ret, passes the kit's DRC with no error and matches its schematic in LVS. Its area is 32,170 um2 (210 um by 153 um).
+The drawn regulator alone (`signoff run signoff/return_regulator.toml` of 2026-12-24, extracted) has a phase margin of 74.5 deg at worst (fast_hot), with the plate model and 10 pF on ret, passes the kit's KLayout DRC deck with no error and matches its schematic in signoff's Magic and netgen LVS. Its area is 32,170 um2 (210 um by 153 um).
 
 ![Return regulator layout](doc/return_regulator_layout.png)
 
@@ -53,11 +53,11 @@ You need a Debian machine with ngspice 45, KLayout, Magic and Netgen, the IHP SG
 Two commands do all the set-up and the work:
 
 ```
-make          # builds the gm/ID and delay tables, prints the block sizes, runs the sign-off
-make test     # installs pytest if missing, runs the tests and the sign-off, prints signoff/pending
+make          # installs the Python packages, builds the gm/ID and delay tables, prints the block sizes, draws the regulator, runs the sign-off
+make test     # installs the Python packages, runs the tests and the sign-off, prints signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run` installs the system and Python packages first). The whole sign-off takes about a minute of wall time on eight cores. While you design, run one bench at one corner:
+`make test` is what CI runs (`.ci/run` installs the system and Python packages first). The whole sign-off of both configurations takes about five minutes of wall time on eight cores. While you design, run one bench at one corner:
 
 ```
 signoff sim signoff/runhallbias.toml cycle --corner typical
@@ -70,7 +70,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | vdd | supply | 3.0 V to 3.6 V | Supply |
 | vss | ground | 0 V | Power ground, returns the drive |
 | vssr | ground | 0 V | Kelvin return of Rref, tied to vss at one point outside the macro |
-| vref | input | 1.2 V | Reference, from a source of up to 100 kOhm, the highest swept impedance at which the wake-up holds 2 us at every corner (`make reference-impedance`, regulator extracted) |
+| vref | input | 1.2 V | Reference, from a source of up to 100 kOhm, the highest swept impedance at which the wake-up holds 2 us at every corner after a 10 us sleep (`make reference-impedance`, regulator extracted). Shorter sleeps at high impedance lengthen the next wake. |
 | en | input | 0 V or vdd | High runs the macro, low puts it to sleep |
 | drive | output | about 2.3 V | 1 mA into the plate's supply terminal |
 | ret | inout | 0.5 V | Sink drain, to the plate's return terminal, held at vss in sleep |
@@ -105,7 +105,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | Bench | What it runs | Figures |
 | --- | --- | --- |
 | dc | whole macro, en rises at 0.5 us, averaged over 14 us to 15 us | drive_error_pct, return_error_mv, quiescent_ua, plate_current_ma |
-| cycle | en low, high at 1 us, low from 11 us to 21 us, high again | wake_us, rewake_us, sleep_current_ua, vref_kick_mv |
+| cycle | en low, high at 1 us, low from 11 us to 21 us, high again | wake_us, rewake_us, sleep_current_ua, vref_kick_mv, vref_sleep_kick_mv |
 | return_loop | whole macro, series and shunt injection at sense (Tian's method) | phase_margin_deg, unity_gain_mhz |
 | vtoi_loop | the macro's core with the V-to-I loop opened between rtop and fb | phase_margin_deg, unity_gain_mhz |
 | noise | whole macro, .noise at sense from 10 Hz to 500 Hz with the reference path carrying its currents | input_noise_uv |
