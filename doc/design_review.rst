@@ -118,7 +118,7 @@ The first transistor cut, as landed, was read again with the requirements, the p
      - serious
      - On wake the vtoi tail node vt jumped from about 0.2 V to 1.9 V and kicked vref by +118 mV through the input pair (cycle bench at typical, 10 kOhm source), and by +645 mV with 100 kOhm, where the wake took 3.84 us. The pair's well on vt coupled that swing through the gate's accumulation capacitance (5.8 pC).
      - The pair's well is on vdd (0.3 pC left). The pair's gate vg is reached from vref through a hold switch with a full-size dummy, and a 10 uA follower on pgate charges vg from a rising en until about 0.4 us after the pull ends, so the pair's inversion charge never comes from vref. Three attempts are recorded in the design notes.
-     - wake_up and rewake rows with ``cycle.vref_kick_mv``, and the reference-impedance record of ``make reference-impedance``: 2 us holds at every corner up to 100 kOhm, the highest swept source impedance, after a 10 us sleep.
+     - wake_up and rewake rows, the project rows wake_up_high_impedance (cycle bench with 100 kOhm) and wake_vref_kick (``cycle.vref_kick_mv`` within 10 mV), and the reference-impedance record of ``make reference-impedance``: 2 us holds at every corner up to 100 kOhm, the highest swept source impedance, after a 10 us sleep.
    * - DR15
      - moderate
      - bench/vtoi_loop.spice repeated the top's wiring by hand, and every bench repeated the supply, reference, plate and load lines. The copy had gone stale once.
@@ -138,7 +138,7 @@ The first transistor cut, as landed, was read again with the requirements, the p
      - moderate
      - While running, the kick node rested at vss, so 10 pF on pgate and 3 pF on cgate tied the mirror's gate lines to vss. The drive's supply rejection was 63 dB at 1 kHz, 3.6 dB at 1 MHz and -3.9 dB at 10 MHz at typical.
      - The kick capacitors keep their bottom plates on vdd. Their top plates are emptied to vss in sleep and shared onto pgate and cgate through pMOS switches on wake, where they stay while the macro runs. pgate lands 48 mV (fast_hot) to 178 mV (slow_cold) short of its final Vsg.
-     - supply bench (``supply.supply_rejection_db`` and its values at 10 Hz to 10 MHz), and the wake_up row.
+     - project row supply_rejection (``supply.supply_rejection_db`` at least 10 dB at every corner), and the wake_up row.
    * - DR19
      - minor
      - The noise, return_loop and vtoi_loop benches checked only rtop before they measured.

@@ -113,4 +113,4 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | supply | whole macro, .ac from vdd to the drive current, 10 Hz to 10 MHz | supply_rejection_db and its value at 10 Hz, 1 kHz, 1 MHz and 10 MHz |
 | regulator_loop | the drawn regulator alone, fed 1 mA through a kit pMOS mirror from a 100 uA bench reference, tap from an rppd string, Tian's method at sense | phase_margin_deg, unity_gain_mhz |
 
-Every bench of the macro includes `bench/fixture.spice`, which holds the reference's source impedance (1.2 V through `rsource`, 10 kOhm by default, with 5 pF at the pin), the plate model with 10 pF on ret and an hv nMOS diode on each bias output. en comes through 1 kOhm with 5 ns edges. The plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA and 2 pF over its terminals. Idle and sleep currents come from transients. A wake-up is reported only when the drive was below 1% of its final value just before the en edge, and the loop, noise and supply benches measure only when rtop, sense and the start-up pull show the running state. The supply rejection is the drive's change per volt of vdd as a share of the drive, in dB. No row judges it, so `signoff run` skips the supply bench, and you run it with `signoff sim signoff/runhallbias.toml supply`.
+Every bench of the macro includes `bench/fixture.spice`, which holds the reference's source impedance (1.2 V through `rsource`, 10 kOhm by default, with 5 pF at the pin), the plate model with 10 pF on ret and an hv nMOS diode on each bias output. en comes through 1 kOhm with 5 ns edges. The plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA and 2 pF over its terminals. Idle and sleep currents come from transients. A wake-up is reported only when the drive was below 1% of its final value just before the en edge, and the loop, noise and supply benches measure only when rtop, sense and the start-up pull show the running state. The supply rejection is the drive's change per volt of vdd as a share of the drive, in dB.
