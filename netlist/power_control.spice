@@ -32,10 +32,10 @@ XI5P kick k2 vdd vdd sg13_hv_pmos w=5u l=0.4u
 * NOR of enbuf and the delayed kick, with pMOS doubled for the series stack
 XI8N kickb kick vss vss sg13_hv_nmos w=2u l=0.45u
 XI8P kickb kick vdd vdd sg13_hv_pmos w=5u l=0.4u
-XI9NA drain enbuf vss vss sg13_hv_nmos w=2u l=0.45u
-XI9NB drain kickb vss vss sg13_hv_nmos w=2u l=0.45u
+XI9NA discharge enbuf vss vss sg13_hv_nmos w=2u l=0.45u
+XI9NB discharge kickb vss vss sg13_hv_nmos w=2u l=0.45u
 XI9PA dp enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
-XI9PB drain kickb dp vdd sg13_hv_pmos w=10u l=0.4u
+XI9PB discharge kickb dp vdd sg13_hv_pmos w=10u l=0.4u
 
 * kick capacitors on vdd, emptied in sleep and shared onto the gate lines on the kick
 * They stay on pgate and cgate while running, so supply ripple reaches both lines as it reaches vdd.
@@ -45,8 +45,8 @@ XKP1 kp vdd cap_cmim w=58u l=58u
 XKP2 kp vdd cap_cmim w=58u l=58u
 XKC kc vdd cap_cmim w=45u l=45u
 * discharge switches, about 10 ns against each capacitor
-XKPD kp drain vss vss sg13_hv_nmos w=2u l=0.45u
-XKCD kc drain vss vss sg13_hv_nmos w=1u l=0.45u
+XKPD kp discharge vss vss sg13_hv_nmos w=2u l=0.45u
+XKCD kc discharge vss vss sg13_hv_nmos w=1u l=0.45u
 * share switches, done 25 ns to 45 ns after the en edge, and long enough to leak little from pgate to an empty kp in sleep
 * cgate's scaled to its 3 pF
 XKPS pgate kick kp vdd sg13_hv_pmos w=20u l=0.6u ng=2

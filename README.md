@@ -21,7 +21,7 @@ On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's g
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24, in which return_regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and power_control are schematic netlists (transistors, with estimated wire loads). signoff prints such a mixed run as "met on the schematic". Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples.
+The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24 made by `.ci/run` on a clean clone of commit 0b37d16, in which return_regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and power_control are schematic netlists (transistors, with estimated wire loads). signoff prints such a mixed run as "met on the schematic". Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples.
 
 | Row | Limit | Worst (regulator extracted) | Where |
 | --- | --- | --- | --- |
@@ -37,12 +37,15 @@ The figures below come from the sign-off run `signoff run signoff/runhallbias.to
 | Quiescent current less drive and bias outputs | at most 500 uA | 298 uA | typical |
 | Settled plate current | 0.99 mA to 1.01 mA | 0.9998 mA | typical |
 | Drive error 10 us after a 1 us or 100 us supply ramp | within ±1% | -0.016% | slow_hot |
+| Wake-up with the reference fed from 100 kOhm (project row) | at most 2 us | 0.84 us | slow_cold |
+| Largest move of vref after the en edge (project row) | within ±10 mV | +3.3 mV | fast_hot |
+| Drive's supply rejection, 10 Hz to 10 MHz (project row) | at least 10 dB | 14.5 dB | slow_cold |
 
-The drawn regulator alone (`signoff run signoff/return_regulator.toml` of 2026-12-24, extracted) has a phase margin of 74.5 deg at worst (fast_hot), with the plate model and 10 pF on ret, passes the kit's KLayout DRC deck with no error and matches its schematic in signoff's Magic and netgen LVS. Its area is 32,170 um2 (210 um by 153 um).
+The drawn regulator alone (`signoff run signoff/return_regulator.toml` of the same CI run, extracted) has a phase margin of 74.5 deg at worst (fast_hot), with the plate model and 10 pF on ret, passes the kit's KLayout DRC deck with no error and matches its schematic in signoff's Magic and netgen LVS. Its area is 32,170 um2 (210 um by 153 um).
 
 ![Return regulator layout](doc/return_regulator_layout.png)
 
-The drive's supply rejection (`signoff sim signoff/runhallbias.toml supply` of 2026-12-24, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.6 dB at 1 MHz and 14.5 dB at 10 MHz over the four corners. The runs at the seven crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
+The drive's supply rejection (supply bench in the same run, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.6 dB at 1 MHz and 14.5 dB at 10 MHz over the four corners. The runs at the seven crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
 The Verilog-A model, its agreement row and the datasheet are not built yet. These and every other open item are listed in `signoff/pending`, which `make test` prints.
 
