@@ -103,7 +103,7 @@ Both changes were given the same kind of review, with the requirements, the plan
 Review of the landed circuit
 ----------------------------
 
-The first transistor cut, as landed, was read again with the requirements, the plan and the netlists, and run at the cycle bench. Its findings DR14 to DR19 are fixed. DR20 was found by a reading of those fixes, and is open. Figures are from the schematic netlists of vtoi, mirror and power_control with the drawn regulator extracted, in the sign-off run ``signoff run signoff/runhallbias.toml`` of 2026-12-24, unless the row names another run.
+The first transistor cut, as landed, was read again with the requirements, the plan and the netlists, and run at the cycle bench. Its findings DR14 to DR19 are fixed. DR20 was found by a reading of those fixes, and is open. Figures of a failing case are from bench runs of the first cut (commit aab60ac, schematic netlists). Figures of a fix are from the schematic netlists of vtoi, mirror and power_control with the drawn regulator extracted, in the sign-off run that ``.ci/run`` made on a clean clone of commit 0b37d16, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The first transistor cut, as landed, was read again with the requirements, the p
    * - DR14
      - serious
      - On wake the vtoi tail node vt jumped from about 0.2 V to 1.9 V and kicked vref by +118 mV through the input pair (cycle bench at typical, 10 kOhm source), and by +645 mV with 100 kOhm, where the wake took 3.84 us. The pair's well on vt coupled that swing through the gate's accumulation capacitance (5.8 pC).
-     - The pair's well is on vdd (0.3 pC left). The pair's gate vg is reached from vref through a hold switch with a full-size dummy, and a 10 uA follower on pgate charges vg from a rising en until about 0.4 us after the pull ends, so the pair's inversion charge never comes from vref. Three attempts are recorded in the design notes.
+     - The pair's well is on vdd (0.3 pC left, from cycle transients of that change). The pair's gate vg is reached from vref through a hold switch with a full-size dummy, and a 10 uA follower on pgate charges vg from a rising en until about 0.4 us after the pull ends, so the pair's inversion charge never comes from vref. Three attempts are recorded in the design notes.
      - wake_up and rewake rows, the project rows wake_up_high_impedance (cycle bench with 100 kOhm) and wake_vref_kick (``cycle.vref_kick_mv`` within 10 mV), and the reference-impedance record of ``make reference-impedance``: 2 us holds at every corner up to 100 kOhm, the highest swept source impedance, after a 10 us sleep.
    * - DR15
      - moderate
@@ -137,7 +137,7 @@ The first transistor cut, as landed, was read again with the requirements, the p
    * - DR18
      - moderate
      - While running, the kick node rested at vss, so 10 pF on pgate and 3 pF on cgate tied the mirror's gate lines to vss. The drive's supply rejection was 63 dB at 1 kHz, 3.6 dB at 1 MHz and -3.9 dB at 10 MHz at typical.
-     - The kick capacitors keep their bottom plates on vdd. Their top plates are emptied to vss in sleep and shared onto pgate and cgate through pMOS switches on wake, where they stay while the macro runs. pgate lands 48 mV (fast_hot) to 178 mV (slow_cold) short of its final Vsg.
+     - The kick capacitors keep their bottom plates on vdd. Their top plates are emptied to vss in sleep and shared onto pgate and cgate through pMOS switches on wake, where they stay while the macro runs. pgate lands 48 mV (fast_hot) to 178 mV (slow_cold) short of its final Vsg in cycle transients of the fix.
      - project row supply_rejection (``supply.supply_rejection_db`` at least 10 dB at every corner), and the wake_up row.
    * - DR19
      - minor
