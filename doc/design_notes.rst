@@ -25,12 +25,12 @@ A gated resistive divider across vdd settled in about 0.1 us but no longer follo
 Return-loop phase margin
 ------------------------
 
-The first return regulator had a phase margin of 33 deg at 9.9 MHz at typical (return_loop bench). The load mirror, with 800 um2 devices at 30 uA, has its pole near 8 MHz, and the unity-gain frequency sat above it. The Miller capacitor was raised to 13.4 pF for about 5 MHz with the pair's gm, and the nulling resistor to 2.4 kOhm, which puts the zero near the crossover. The margin is 75 deg to 84 deg over the corners in the sign-off run of 2026-12-24.
+The first return regulator had a phase margin of 33 deg at 9.9 MHz at typical (return_loop bench). The load mirror, with 800 um2 devices at 30 uA, has its pole near 8 MHz, and the unity-gain frequency sat above it. The Miller capacitor was raised to 13.4 pF for about 5 MHz with the pair's gm, and the nulling resistor to 2.4 kOhm, which puts the zero near the crossover. The margin is 75 deg to 84 deg over the corners in the sign-off run of the first transistor cut (commit aab60ac).
 
 Noise at sense
 --------------
 
-The first cut read 2.40 uV rms at sense at typical (noise bench) against 2.2 uV. Splitting the noise by probe point showed 3.6 uV at rtop, which reaches the tap at 5/12, and 1.84 uV from the regulator itself. The vtoi pair of 360 um2 a device and its 120 um2 load each gave about half of the vtoi's flicker noise, and the regulator's pair and load about half each of its own. The vtoi pair was raised to 1600 um2 and its load lengthened to 10 um, and the regulator pair to 3120 um2 with a 10 um load at gm/ID 6. The noise is 1.51 uV to 1.94 uV over the corners in the sign-off run of 2026-12-24, highest at slow_hot.
+The first cut read 2.40 uV rms at sense at typical (noise bench) against 2.2 uV. Splitting the noise by probe point showed 3.6 uV at rtop, which reaches the tap at 5/12, and 1.84 uV from the regulator itself. The vtoi pair of 360 um2 a device and its 120 um2 load each gave about half of the vtoi's flicker noise, and the regulator's pair and load about half each of its own. The vtoi pair was raised to 1600 um2 and its load lengthened to 10 um, and the regulator pair to 3120 um2 with a 10 um load at gm/ID 6. The noise is 1.51 uV to 1.94 uV over the corners in the sign-off run of the first transistor cut (commit aab60ac), highest at slow_hot.
 
 The larger vtoi pair lowered the V-to-I phase margin to 48 deg at typical (vtoi_loop bench), through the added capacitance at the first stage's output. A nulling resistor of 7.9 kOhm, from a sweep of Cc and Rz, restored 69 deg to 82 deg over the corners.
 
@@ -63,11 +63,11 @@ On a wake the vtoi tail node rose from about 0.2 V to 1.9 V, and the pair's gate
 
 #. The pair's well was moved from vt to vdd. Most of the charge (5.8 pC) came through the gate's accumulation capacitance to a well that swung with vt, and 0.3 pC is left, the pair's inversion and overlap charge, which no pair of the same area avoids. The kick fell to 16 mV to 27 mV at 10 kOhm, but the wake at 100 kOhm was still 2.74 us to 2.86 us, so 47 kOhm was the highest source that held 2 us at every corner. The change was kept.
 #. A hold switch was placed between vref and the pair's gate, and a follower charged the gate while the switch was open and was switched off at the end of the window (scratch deck with an ideal window of 0.8 us). The kick fell to about 4 mV, but the follower's input device gave its channel charge back to vref when it turned off, and the wake at 100 kOhm stayed near 2 us (1.88 us to 2.02 us). Dropped.
-#. The follower stays on while the macro runs and only its output is switched, and a timer in power_control ends the window 0.25 us to 0.4 us after the pull. A 1 um hold switch cost 2.5 deg of V-to-I phase margin through its resistance, and a 4 um one put its own channel charge onto vref when it closed (wake 1.35 us to 1.42 us at 100 kOhm). A full-size dummy on the gate, driven in antiphase, returns that charge. The kick is now about 3 mV at every corner, and the wake at 100 kOhm is at most 0.84 us. Kept.
+#. The follower stays on while the macro runs and only its output is switched, and a timer in power_control ends the window 0.25 us to 0.4 us after the pull. A 1 um hold switch cost 2.5 deg of V-to-I phase margin through its resistance, and a 4 um one put its own channel charge onto vref when it closed (wake 1.35 us to 1.42 us at 100 kOhm). A full-size dummy on the gate, driven in antiphase, returns that charge. In the sign-off run that ``.ci/run`` made on a clean clone of commit 0b37d16 (regulator extracted), the kick is 2.8 mV to 3.6 mV in magnitude over the corners with 10 kOhm and 100 kOhm, and the wake at 100 kOhm is at most 0.84 us. Kept.
 
 The follower and the pair's tail are clamped in sleep, because floating nodes there made the sleep operating point diverge at the sf and cold ff crossings. The follower's tail is clamped to its output rather than to vss, which would have swung it 2.3 V on a wake and doubled the kick. The follower adds 10 uA of quiescent current and costs about 0.7 deg of V-to-I phase margin at fast_hot. The sizing package has no budget entries for the follower and the timer, whose sizes are set in the netlist.
 
 Kick capacitors on vss
 ----------------------
 
-While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick capacitors tied pgate and cgate to vss. Supply ripple then moved the mirror's Vsg, and the drive's supply rejection was 63 dB at 1 kHz and 3.6 dB at 1 MHz at typical (supply bench). A slow return of the kick node to vdd would have injected its charge into the diode branch, which the mirror copies tenfold into the drive. The capacitors now keep their bottom plates on vdd, their top plates are emptied to vss in sleep, and pMOS switches share them onto pgate and cgate on a wake and hold them there while running. A NOR of en and the kick drives the discharge switches, so pgate is never tied to vss through both switches. The 82 um kick square broke MIM.g, so the 10 pF capacitor is drawn as two 58 um squares. The rejection at 1 MHz is now 27 dB to 30 dB over the corners.
+While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick capacitors tied pgate and cgate to vss. Supply ripple then moved the mirror's Vsg, and the drive's supply rejection was 63 dB at 1 kHz and 3.6 dB at 1 MHz at typical (supply bench). A slow return of the kick node to vdd would have injected its charge into the diode branch, which the mirror copies tenfold into the drive. The capacitors now keep their bottom plates on vdd, their top plates are emptied to vss in sleep, and pMOS switches share them onto pgate and cgate on a wake and hold them there while running. A NOR of en and the kick drives the discharge switches, so pgate is never tied to vss through both switches. The 82 um kick square broke MIM.g, so the 10 pF capacitor is drawn as two 58 um squares. In the same sign-off run the rejection at 1 MHz is 26.6 dB to 29.5 dB over the corners, and 14.5 dB to 16.1 dB at 10 MHz.
