@@ -7,8 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := build/sizing/tables.stamp
 SIZES := build/sizing/blocks.txt
+MODEL := build/model/runhallbias.osdi
 
-.PHONY: all deps tables sizes signoff pytest test pending clean
+.PHONY: all deps tables sizes model signoff pytest test pending clean
 
 all: deps sizes signoff
 
@@ -29,6 +30,13 @@ $(SIZES): $(TABLES) sizing/budgets.py sizing/blocks.py sizing/lookup.py
 
 sizes: $(SIZES)
 
+# Compile the behavioural model for ngspice
+$(MODEL): model/runhallbias.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL)
+
 # Draw the return regulator, then measure its latch-up and wide-line rules
 layout:
 	$(PYTHON) layout/return_regulator.py
@@ -38,22 +46,21 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/picture.py
 
-# Check the same layout with the kit's KLayout LVS deck (outside CI)
-# The deck reads CDL cards, so the X cards of the kit devices are turned into M, C and R ones.
+# Check the same layout with the kit's KLayout LVS deck
+# The deck reads CDL with the kit's taps and the dummies, which layout/lvs_netlist.py adds to the simulation netlist.
 # run_lvs.py exits with 0 on a mismatch, so the verdict is read from its log.
 lvs-klayout: layout
 	rm -rf build/lvs_klayout
 	mkdir -p build/lvs_klayout
-	sed -E 's/^X([^ ]+ ([^ ]+ ){4}sg13_hv_[np]mos )/M\1/; s/^X([^ ]+ ([^ ]+ ){2}cap_cmim )/C\1/; s/^X([^ ]+ ([^ ]+ ){3}rppd )/R\1/' \
-	  netlist/return_regulator.spice > build/lvs_klayout/return_regulator.cdl
+	$(PYTHON) layout/lvs_netlist.py netlist/return_regulator.spice build/lvs_klayout/return_regulator.cdl
 	$${PYTHON_EXE:-python3} $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/return_regulator.gds \
 	  --netlist=build/lvs_klayout/return_regulator.cdl --topcell=return_regulator --run_dir=build/lvs_klayout --run_mode=deep
-	grep -q "Netlists match" build/lvs_klayout/return_regulator.log
+	grep "Netlists match" build/lvs_klayout/return_regulator.log
 
 .PHONY: layout layout-png lvs-klayout
 
 # Run the whole sign-off on every configuration
-signoff: $(SIZES) layout
+signoff: $(SIZES) layout $(MODEL)
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
@@ -69,16 +76,35 @@ pending:
 	@echo "signoff/pending (open items):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest lvs-klayout signoff pending
 
 clean:
 	rm -rf build
 
 # Sweeps outside CI that write their records into doc
-.PHONY: crossings reference-impedance
+.PHONY: crossings reference-impedance drive-range datasheet-plots
 
 crossings: layout
 	$(PYTHON) -m sweep.crossings
 
 reference-impedance: layout
 	$(PYTHON) -m sweep.reference_impedance
+
+drive-range: layout
+	$(PYTHON) -m sweep.drive_range
+
+# Draw the datasheet plots from runs that already exist
+datasheet-plots:
+	$(PYTHON) -m sweep.datasheet_plots
+
+.PHONY: average-current
+
+average-current: layout model
+	$(PYTHON) -m sweep.average_current
+
+# Sign off, then write the datasheet's characteristics and plots from that run (outside CI)
+.PHONY: datasheet
+
+datasheet: signoff
+	$(PYTHON) -m sweep.characteristics
+	$(PYTHON) -m sweep.datasheet_plots

@@ -5,7 +5,8 @@ runhallbias sleep and wake cycle
 
 * supply, enable and reference
 Vdd vdd 0 {vdd}
-Venable enable 0 PWL(0 0 1u 0 1.005u {vdd} 11u {vdd} 11.005u 0 21u 0 21.005u {vdd})
+.param sleep=10u
+Venable enable 0 PWL(0 0 1u 0 1.005u {vdd} 11u {vdd} 11.005u 0 {11u+sleep} 0 {11.005u+sleep} {vdd})
 Renable enable en 1k
 Vref reference 0 1.2
 
@@ -18,20 +19,26 @@ set num_threads=1
 save vdd en vref vdd#branch vdrive#branch
 tran 5n 31u 0 5n
 
-* sleep current
-meas tran i_sleep avg vdd#branch from=15u to=21u
-let sleep_current_ua = -1e6*i_sleep
-echo "sleep_current_ua = $&sleep_current_ua"
+* enable edges
+let half = vdd[0]/2
+meas tran t_wake when en=$&half rise=1
+meas tran t_sleep when en=$&half fall=1
+meas tran t_rewake when en=$&half rise=2
+
+* sleep current over the last 6 us of a sleep of at least 10 us
+let t_quiet = t_rewake - 6u
+if t_quiet lt t_sleep + 3.9u
+  echo "sleep_current_ua not reported: the sleep is too short for the supply current to settle"
+else
+  meas tran i_sleep avg vdd#branch from=$&t_quiet to=$&t_rewake
+  let sleep_current_ua = -1e6*i_sleep
+  echo "sleep_current_ua = $&sleep_current_ua"
+end
 
 * first on-phase current
 meas tran i_final avg vdrive#branch from=10.5u to=11u
 let first_on_ma = 1e3*i_final
 echo "first_on_ma = $&first_on_ma"
-
-* enable edges
-let half = vdd[0]/2
-meas tran t_wake when en=$&half rise=1
-meas tran t_rewake when en=$&half rise=2
 
 * largest move of vref after the first edge
 let t_from = t_wake - 0.1u
@@ -45,11 +52,10 @@ end
 echo "vref_kick_mv = $&vref_kick_mv"
 
 * largest move of vref after the falling edge into sleep
-meas tran t_sleep when en=$&half fall=1
 let t_from = t_sleep - 0.1u
 meas tran vref_awake avg vref from=$&t_from to=$&t_sleep
-meas tran vref_sleep_high max vref from=$&t_sleep to=21u
-meas tran vref_sleep_low min vref from=$&t_sleep to=21u
+meas tran vref_sleep_high max vref from=$&t_sleep to=$&t_rewake
+meas tran vref_sleep_low min vref from=$&t_sleep to=$&t_rewake
 let vref_sleep_kick_mv = 1000*(vref_sleep_high - vref_awake)
 if (vref_awake - vref_sleep_low) gt (vref_sleep_high - vref_awake)
   let vref_sleep_kick_mv = 1000*(vref_sleep_low - vref_awake)

@@ -12,8 +12,9 @@ Cvref vref 0 5p
 Vssr vssr 0 0
 
 * plate, its Kelvin return left to the deck
+.param plate_arm=1800
 Vdrive drive top 0
-xplate top ret left right plate
+xplate top ret left right plate arm={plate_arm}
 Cret ret 0 10p
 
 * bias loads

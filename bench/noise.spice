@@ -25,6 +25,12 @@ if (abs(v_rtop - 1.2) gt 0.12) or (abs(v_sense - 0.5) gt 0.02) or (v_pull gt 0.1
 else
   noise v(sense) Vref dec 50 10 500
 
+  * write the density at sense for the datasheet's plot
+  setplot noise1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_density.txt onoise_spectrum
+
   * integrated noise at sense
   setplot noise2
   let input_noise_uv = 1e6*onoise_total

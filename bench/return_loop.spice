@@ -42,6 +42,11 @@ else
   let dc_gain_db = loop_db[0]
   echo "dc_gain_db = $&dc_gain_db"
 
+  * write the loop gain for the datasheet's plot
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain.txt loop_db loop_deg
+
   * unity-gain crossing
   if (vecmax(loop_db) gt 0) and (vecmin(loop_db) lt 0)
     meas ac f_unity when loop_db=0 cross=last

@@ -54,7 +54,7 @@ The regulator is drawn by ``layout/return_regulator.py``, which places the kit's
 
 The input pair is split into four units a side of ten 19.5 um fingers (XP1A to XP2D, 780 um at 4 um each side as before) in an ABBA/BAAB array, and the load mirror into four single-finger units a side, interdigitated ABBABAAB. The pair's centroids coincide, and the Metal2 ret and vss lines of the sink are 6 um wide against 0.5 um that the kit's current-density rule for Metal2 asks at 1 mA (the script prints both).
 
-The kit's KLayout LVS deck (``make lvs-klayout``) runs on the same GDS but reports a mismatch. It extracts every ntap1 and ptap1 as a device with the well or substrate as its own net, and it keeps the shorted dummies at the row ends, while the simulation schematic has neither. signoff's Magic and netgen match stands in, and ``signoff/pending`` lists the deck's result.
+The kit's KLayout LVS deck (``make lvs-klayout``) first reported a mismatch on the same GDS. It extracts every ntap1 and ptap1 as a device between its tie and the well or substrate below it, with the tap's area and perimeter, and it keeps the dummies at the pair's row ends, whose bulk is the pair's well. The simulation netlist has neither. ``layout/lvs_netlist.py`` now writes the LVS netlist from the simulation netlist, with every device unchanged except that each bulk and rppd body sits on its well or substrate node, and with the taps and dummies added as drawn. The deck then reports a match, and ``make test`` runs it. The tap sizes are copied from the rings that the layout script draws, so a change of the rings must be copied into that table, or the deck reports a mismatch.
 
 Wake kick on vref
 -----------------
@@ -65,9 +65,31 @@ On a wake the vtoi tail node rose from about 0.2 V to 1.9 V, and the pair's gate
 #. A hold switch was placed between vref and the pair's gate, and a follower charged the gate while the switch was open and was switched off at the end of the window (scratch deck with an ideal window of 0.8 us). The kick fell to about 4 mV, but the follower's input device gave its channel charge back to vref when it turned off, and the wake at 100 kOhm stayed near 2 us (1.88 us to 2.02 us). Dropped.
 #. The follower stays on while the macro runs and only its output is switched, and a timer in power_control ends the window 0.25 us to 0.4 us after the pull. A 1 um hold switch cost 2.5 deg of V-to-I phase margin through its resistance, and a 4 um one put its own channel charge onto vref when it closed (wake 1.35 us to 1.42 us at 100 kOhm). A full-size dummy on the gate, driven in antiphase, returns that charge. In the sign-off run that ``.ci/run`` made on a clean clone of commit 0b37d16 (regulator extracted), the kick is 2.8 mV to 3.6 mV in magnitude over the corners with 10 kOhm and 100 kOhm, and the wake at 100 kOhm is at most 0.84 us. Kept.
 
-The follower and the pair's tail are clamped in sleep, because floating nodes there made the sleep operating point diverge at the sf and cold ff crossings. The follower's tail is clamped to its output rather than to vss, which would have swung it 2.3 V on a wake and doubled the kick. The follower adds 10 uA of quiescent current and costs about 0.7 deg of V-to-I phase margin at fast_hot. The sizing package has no budget entries for the follower and the timer, whose sizes are set in the netlist.
+The follower and the pair's tail are clamped in sleep, because floating nodes there made the sleep operating point diverge at the sf and cold ff crossings. The follower's tail is clamped to its output rather than to vss, which would have swung it 2.3 V on a wake and doubled the kick. The follower's 10 uA of quiescent current (20 uA since the sleep-entry fix below) cost about 0.7 deg of V-to-I phase margin at fast_hot. The sizing package has no budget entries for the follower and the timer, whose sizes are set in the netlist.
 
 Kick capacitors on vss
 ----------------------
 
 While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick capacitors tied pgate and cgate to vss. Supply ripple then moved the mirror's Vsg, and the drive's supply rejection was 63 dB at 1 kHz and 3.6 dB at 1 MHz at typical (supply bench). A slow return of the kick node to vdd would have injected its charge into the diode branch, which the mirror copies tenfold into the drive. The capacitors now keep their bottom plates on vdd, their top plates are emptied to vss in sleep, and pMOS switches share them onto pgate and cgate on a wake and hold them there while running. A NOR of en and the kick drives the discharge switches, so pgate is never tied to vss through both switches. The 82 um kick square broke MIM.g, so the 10 pF capacitor is drawn as two 58 um squares. In the same sign-off run the rejection at 1 MHz is 26.6 dB to 29.5 dB over the corners, and 14.5 dB to 16.1 dB at 10 MHz.
+
+Model wake-up at slow_cold
+--------------------------
+
+The first model ramped the drive to its first peak and then settled it in two exponential modes fitted to the transistors' waveform from that peak on. It agreed with the transistors within 3.7% at typical and 1.2% at slow_hot, but missed the model_agreement limit at slow_cold, where the model settled in 0.81 us against the transistors' 0.96 us (16.0%, model bench in a scratch configuration with the regulator extracted). The transistors' drive sits 0.07% to 0.09% below its final value at 0.9 us there, and a glitch of about 10 ns, when track rises and the hold switch closes on the V-to-I amplifier's input, carries it 0.13% below for a moment. That glitch sets the transistors' wake-up at slow_cold, while the two modes alone stay inside the 0.1% band. The model now adds a release glitch, whose time, depth and recovery the bench measures against the settling fit after track rises. The model wake then follows the transistors within 3.7% at every corner. The model's wake run steps at 1 ns at most, because the glitch is a function of the model's wake timer, which ngspice's step control does not see. At 5 ns the run stepped over it.
+
+Sleep-entry kick on vref
+------------------------
+
+The hold switch that keeps the V-to-I pair's gate on vref was closed in sleep. When en fell, the pair's tail was clamped, and the pair's channel charge returned into vref through that switch. vref dipped by 41 mV at typical with a 10 kOhm source, and with 100 kOhm the next wake after a 0.2 us sleep took 1.84 us at slow_cold (scratch deck of the cycle bench with a short sleep, regulator extracted). track, which closes the hold switch, is now the NOR of enb and the running timer, so it is low in sleep. The switch opens one gate delay after en falls, well before the 1 um tail clamp has emptied the tail, and the charge lands on the pair's own gate. The follower restores that gate on the next wake, as it already did for the charge that the pair takes. In the same scratch decks, still with the 10 uA follower described below, the dip fell to 6.8 mV to 8.8 mV, and the rewake after a 0.2 us sleep at 100 kOhm to 0.76 us to 0.85 us at slow_cold and typical. The gate now floats in sleep. Over a 1 ms sleep it moved from 1.07 V to 1.19 V at fast_hot and stayed near 1.09 V at slow_cold, and the next wake took 0.62 us and 0.93 us. The cycle bench takes the sleep length as a parameter, and a project row holds the rewake after a 0.2 us sleep at 100 kOhm.
+
+The floating gate brought two more failures, each fixed in turn.
+
+#. The first wake after power-up started wherever the operating point had left the gate, 1.73 V to 2.48 V in the cycle bench against 1.07 V to 1.13 V after a sleep entry. With the follower's 10 uA tail that wake took 1.02 us at slow_cold, over the 1 us stretch row (sign-off run of the work tree with this change, regulator extracted). The follower's tail was doubled to 20 uA, which brought it to 0.97 us in a scratch run of the cycle deck, for 10 uA more quiescent current. The V-to-I phase margin at fast_hot stayed at 67.7 deg.
+#. The next sign-off run of the work tree failed. In 9 of the 30 mismatch samples of the dc bench the sleep operating point did not converge, not even through ngspice's transient fallback. A bleed from vref now holds the gate in sleep. Four forms were run before the one that is kept, each in a sign-off run of the work tree unless said otherwise.
+
+   * A pMOS of 0.3 um by 20 um with its gate on vss and its well on vdd conducted too little to hold the gate. The gate stayed about 0.08 V below vref over a 1 ms sleep at typical and slow_cold and rose 0.09 V above it at fast_hot (scratch deck), and the V-to-I loop bench's running operating point failed at typical ("trouble with node vref").
+   * An nMOS of 0.3 um by 100 um gated by enb held the gate at vref, but its channel charge moved vref by -12.9 mV to -17.9 mV on a wake, over the wake_vref_kick row (scratch deck).
+   * The same pMOS with its well on vref broke the running operating points of the return_loop, noise and supply benches at typical ("trouble with node vref").
+   * A 1 MOhm rhigh resistor, always connected, let every operating point converge, but during a wake it loaded a 100 kOhm reference with the follower's error, and the wake at 100 kOhm grew to 1.10 us to 1.58 us.
+
+   The kept form is the same 1 MOhm resistor with a small nMOS switch in series, closed only in sleep. In its sign-off run of the work tree every run of the sign-off converged without the transient fallback. The dip on vref on entering sleep is -6.5 mV to -10.7 mV with 10 kOhm, the kick on a wake 3.4 mV to 5.4 mV, and the wake at 100 kOhm 0.87 us to 1.22 us, against 0.84 us at worst before the change. The rewake after a 0.2 us sleep at 100 kOhm is 0.71 us to 1.04 us.

@@ -26,7 +26,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - serious
      - With fgate at vss at release, the diode recharges a kicked pgate within 100 ns, and the vtoi tail then lifts fgate at 0.25 V/us to 0.4 V/us, so the wake takes 2.7 us to 4.5 us.
      - The pull holds pgate on the diode until the detector sees rtop at 0.89 V to 0.97 V (about 3/4 of 1.2 V, from a DC sweep of power_control at 27 C), so the vtoi tail has its full current while fgate slews.
-     - wake_up row, cycle bench. The datasheet plot of pgate, fgate and rtop during wake-up comes with the datasheet, which is still open in ``signoff/pending``.
+     - wake_up row, cycle bench. The datasheet plots pgate, fgate and rtop during the wake-up at the four corners (``doc/wake_corners.png``, from the model bench's transistor runs).
    * - DR4
      - serious
      - cgate had no release path. With the cascode bias branch on cgate, no cascoded branch can conduct at power-up with en high, and on wake the cascodes wait up to 1.7 us on a 20 uA branch.
@@ -56,12 +56,12 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - moderate
      - The model's 50 us window had no basis, and its supply current stepped to the quiescent value without the drive.
      - The window is the wake-up plus a number of modulator clocks (32 by default, plotted from 8 to 64), and the active current is drive plus bias outputs plus quiescent current.
-     - model_average_current row of the model bench, not built yet (``verilog_a_model`` in ``signoff/pending``).
+     - model_average_current row of the model bench (``model.average_supply_ua``), and the window sweep from 8 to 64 clocks (``make average-current``, ``doc/average_current.rst``).
    * - DR10
      - moderate
      - The CI time table left out the planted faults, each of which reruns its row at every corner (about 700 CPU s).
      - The table counts them, and each fault aims at a short bench.
-     - CI wall time printed by ``.ci/run``. Two faults are built (the return tap one unit high, aimed at the dc bench, and the regulator's pair well on vdd, caught by LVS), and the fault that moves the model comes with the model.
+     - CI wall time printed by ``.ci/run``. Three faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold (which moves the quiescent current that the model takes) aim at the dc bench, and the regulator's pair well on vdd is caught by LVS.
 
 Thirty mismatch samples estimate sigma only to about 13%, so each mismatch row keeps at least that much margin. Both mismatch rows above do.
 
@@ -103,7 +103,7 @@ Both changes were given the same kind of review, with the requirements, the plan
 Review of the landed circuit
 ----------------------------
 
-The first transistor cut, as landed, was read again with the requirements, the plan and the netlists, and run at the cycle bench. Its findings DR14 to DR19 are fixed. DR20 was found by a reading of those fixes, and is open. Figures of a failing case are from bench runs of the first cut (commit aab60ac, schematic netlists). Figures of a fix are from the schematic netlists of vtoi, mirror and power_control with the drawn regulator extracted, in the sign-off run that ``.ci/run`` made on a clean clone of commit 0b37d16, unless the row names another run.
+The first transistor cut, as landed, was read again with the requirements, the plan and the netlists, and run at the cycle bench. Its findings DR14 to DR19 are fixed. DR20 was found by a reading of those fixes, and is fixed too. Figures of a failing case are from bench runs of the first cut (commit aab60ac, schematic netlists). Figures of a fix are from the schematic netlists of vtoi, mirror and power_control with the drawn regulator extracted, in the sign-off run that ``.ci/run`` made on a clean clone of commit 0b37d16, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ The first transistor cut, as landed, was read again with the requirements, the p
      - They also check that sense is within 20 mV of 0.5 V and that the start-up pull is off, and print no figure otherwise. The supply bench does the same.
      - return_noise, return_phase_margin and vtoi_phase_margin rows.
    * - DR20
-     - moderate, open
+     - moderate
      - Found by the review of DR14. The hold switch is closed in sleep, so on the falling en the pair's inversion charge (0.3 pC) returns into vref as the tail and vt are clamped. vref dips 41 mV at typical with 10 kOhm and 44 mV with 100 kOhm (cycle bench, ``cycle.vref_sleep_kick_mv``), and recovers with the source's time constant. After a 10 us sleep the next wake is unaffected, but in scratch runs of the cycle deck at 100 kOhm the rewake took 1.27 us after a 1 us sleep at typical, and 1.84 us after a 0.2 us sleep at slow_cold.
-     - Not fixed yet. Opening the switch in sleep leaves the pair's gate floating on leakage through long sleeps, and the follower would then have to slew it back within the hold window. The README states the reference impedance for sleeps of at least 10 us, and ``signoff/pending`` lists the item.
-     - ``cycle.vref_sleep_kick_mv``, printed by the cycle bench at every corner.
+     - track is now low in sleep, so the hold switch opens as en falls and the pair's charge lands on its own gate. The follower recharges the gate on the next wake, as it already did, and its tail is doubled to 20 uA. A 1 MOhm bleed, switched in only in sleep, returns the gate to vref slowly and gives the sleep operating point a defined gate. The wake at 100 kOhm rose from 0.84 us to 1.22 us at worst. The design notes record the forms that were run, and the datasheet gives the sign-off figures.
+     - rewake_short_sleep project row, cycle bench at 100 kOhm with a 0.2 us sleep (``cycle.rewake_us``), at every corner. ``cycle.vref_sleep_kick_mv`` is printed at every corner.

@@ -243,7 +243,7 @@ for row, pattern in enumerate(ORDER):
         left, right = gate_bar(device.fingers, edge, side, reach)
         sources, drains = device.strips[0::2], device.strips[1::2]
 
-        # Put a dummy's gate, source and drain on rt, so LVS drops it
+        # Put a dummy's gate, source and drain on rt
         if place == "D":
             outer = 0 if x == row_x0 else -1
             strap(device.strips[outer], device.fingers[outer], edge, reach)

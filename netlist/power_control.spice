@@ -83,11 +83,13 @@ XTC tm vss cap_cmim w=13u l=13u
 XI10N tmb tm vss vss sg13_hv_nmos w=2u l=0.45u
 XI10P tmb tm vdd vdd sg13_hv_pmos w=5u l=0.4u
 
-* track, low from a rising en until the timer ends, high in sleep
-* NAND of enbuf and the timer, at the inverter sizes
-XI11NA track enbuf tn vss sg13_hv_nmos w=2u l=0.45u
-XI11NB tn tmb vss vss sg13_hv_nmos w=2u l=0.45u
-XI11PA track enbuf vdd vdd sg13_hv_pmos w=5u l=0.4u
-XI11PB track tmb vdd vdd sg13_hv_pmos w=5u l=0.4u
+* track, high only once the timer has ended with en high, low in sleep
+* Low in sleep, so the hold switch is open when the pair turns off and the pair's
+* channel charge lands on its own gate rather than on vref.
+* NOR of enb and the timer, with pMOS doubled for the series stack
+XI11NA track enb vss vss sg13_hv_nmos w=2u l=0.45u
+XI11NB track tmb vss vss sg13_hv_nmos w=2u l=0.45u
+XI11PA tp enb vdd vdd sg13_hv_pmos w=10u l=0.4u
+XI11PB track tmb tp vdd sg13_hv_pmos w=10u l=0.4u
 
 .ends power_control

@@ -12,20 +12,28 @@ XT vt pgate vdd vdd sg13_hv_pmos w=192u l=2u ng=12
 XP1 o1 fb vt vdd sg13_hv_pmos w=400u l=4u ng=20
 XP2 o2 vg vt vdd sg13_hv_pmos w=400u l=4u ng=20
 
-* hold switch from vref to the pair's gate, open from the wake until track rises
+* hold switch from vref to the pair's gate, open in sleep and from the wake until track rises
 * 4 um keeps its resistance out of the V-to-I loop, where 1 um cost 2.5 deg of phase margin
 XH vref track vg vss sg13_hv_nmos w=4u l=0.45u
 * dummy of the switch's full size in two halves, which returns the switch's channel charge
 * when it closes, because that charge would otherwise come from vref after the wake
 XHD1 vg hold vg vss sg13_hv_nmos w=2u l=0.45u
 XHD2 vg hold vg vss sg13_hv_nmos w=2u l=0.45u
+* 1 MOhm bleed from vref to the pair's gate in sleep, which holds the gate at vref
+* The gate takes the pair's charge on entering sleep, and the bleed returns it from vref
+* slowly, so the source sees a trickle rather than a step. The bleed is switched off while
+* the macro runs, because during a wake it loaded a 100 kOhm reference with the follower's error.
+XHB vref bl vss rhigh w=0.5u l=340u
+XHS bl enb vg vss sg13_hv_nmos w=0.5u l=0.45u
 
 * follower that charges the pair's gate while the hold switch is open
 * The follower supplies the 0.3 pC that the pair's gate takes on a wake, which vref would
 * otherwise have to deliver through its source resistance. It stays on while the macro
 * runs, so that its input draws no charge from vref when the switches change over.
-* tail, 10 uA at the mirror unit's density (96.3 um)
-XBT bt pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
+* tail, 20 uA at the mirror unit's density (192.5 um)
+* 20 uA rather than 10 uA, so that it restores in time a gate that a short sleep left
+* about 0.1 V below vref
+XBT bt pgate vdd vdd sg13_hv_pmos w=192u l=2u ng=12
 * short and wide, so the input device's own inversion charge stays near 17 fC (3.3 mV on 5 pF)
 XBA ba vref bt vdd sg13_hv_pmos w=80u l=0.5u ng=4
 XBB bo bo bt vdd sg13_hv_pmos w=80u l=0.5u ng=4
@@ -41,7 +49,7 @@ XZT vt enb vss vss sg13_hv_nmos w=1u l=0.45u
 XZB bt enb bo vss sg13_hv_nmos w=1u l=0.45u
 XZO bo enb vg vss sg13_hv_nmos w=1u l=0.45u
 
-* hold, one inverter delay behind track, so the follower connects after the hold switch opens on a wake
+* hold, one inverter delay behind track, so the follower connects after the hold switch opens
 * When track rises, both switches conduct for that delay, which the follower's small offset allows.
 * smallest inverter, against the 20 fF of switch gates
 XIHN hold track vss vss sg13_hv_nmos w=1u l=0.45u

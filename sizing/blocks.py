@@ -18,6 +18,33 @@ def round_up(value, grid=GRID_UM):
     return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
+def cmim_squares(capacitance_f):
+    """Fewest equal cap_cmim squares, side on the layout grid, that give at least capacitance_f."""
+    if not (capacitance_f > 0 and math.isfinite(capacitance_f)):
+        raise SizingError(f"cap_cmim needs a positive capacitance, not {capacitance_f!r}")
+    area_um2 = capacitance_f / budgets.CMIM_F_PER_UM2
+    grid = budgets.LAYOUT_GRID_UM
+
+    # largest side that keeps one MIM within MIM.g
+    largest = round(math.floor(math.sqrt(budgets.MIM_MAX_AREA_UM2) / grid + 1e-6) * grid, 6)
+
+    # smallest side that meets MIM.a and MIM.f
+    smallest = round_up(max(budgets.MIM_MIN_WIDTH_UM, math.sqrt(budgets.MIM_MIN_AREA_UM2)), grid)
+
+    # add squares until the rounded side fits under MIM.g
+    count = max(1, math.ceil(area_um2 / budgets.MIM_MAX_AREA_UM2 - 1e-9))
+    while round_up(math.sqrt(area_um2 / count), grid) > largest:
+        count += 1
+    return count, max(round_up(math.sqrt(area_um2 / count), grid), smallest)
+
+
+def cmim_geometry(capacitance_f):
+    count, side = cmim_squares(capacitance_f)
+    drawn = count * side * side * budgets.CMIM_F_PER_UM2
+    squares = "square" if count == 1 else "squares"
+    return f"cap_cmim {count} {squares} of side {side:g} um, {engineering(drawn, 'F')} drawn"
+
+
 @dataclass
 class SizedDevice:
     block: str
@@ -163,8 +190,7 @@ def size_passive(library, entry, devices):
         gm_s = source.gm_us * 1e-6
         if kind == "miller":
             capacitance = budgets.miller_cc_f(gm_s, entry["gbw_hz"])
-            side = budgets.cmim_side_um(capacitance)
-            geometry = f"cap_cmim {side:.1f} x {side:.1f} um, gm {source.gm_us:.1f} uS"
+            geometry = f"{cmim_geometry(capacitance)}, gm {source.gm_us:.1f} uS"
             return SizedPassive(value=capacitance, unit="F", geometry=geometry, **common)
         resistance = budgets.nulling_rz_ohm(gm_s, entry.get("factor", 1.0))
         geometry = f"gm {source.gm_us:.1f} uS, factor {entry.get('factor', 1.0):g}"
@@ -172,8 +198,7 @@ def size_passive(library, entry, devices):
 
     if kind == "kick":
         capacitance = budgets.kick_cap_f(entry["gate_pf"] * 1e-12, entry["ratio"])
-        side = budgets.cmim_side_um(capacitance)
-        geometry = f"cap_cmim {side:.1f} x {side:.1f} um"
+        geometry = cmim_geometry(capacitance)
         return SizedPassive(value=capacitance, unit="F", geometry=geometry, **common)
 
     if kind == "inverter":
@@ -262,7 +287,9 @@ def report(devices, passives):
             section.append(format_table(PASSIVE_HEADER, block_passives))
         sections.append("\n\n".join(section))
     notes = ("gm_id and vdsat are read at the final W, vdsat is 2/(gm/ID), gm is at typical.\n"
-             f"rppd lengths use {budgets.RPPD_SHEET_OHM:g} ohm/sq and leave out the head resistance.")
+             f"rppd lengths use {budgets.RPPD_SHEET_OHM:g} ohm/sq and leave out the head resistance.\n"
+             f"cap_cmim uses {budgets.CMIM_F_PER_UM2 * 1e15:g} fF/um2 and is split into equal squares of at most "
+             f"{budgets.MIM_MAX_AREA_UM2:g} um2 (MIM.g).")
     return "\n\n\n".join(sections) + "\n\n" + notes + "\n"
 
 

@@ -87,6 +87,12 @@ PASSIVES = [
 # Process constants
 RPPD_SHEET_OHM = 260.0
 CMIM_F_PER_UM2 = 1.5e-15
+LAYOUT_GRID_UM = 0.005
+
+# MIM layer limits per cap_cmim device, from the kit's DRC deck
+MIM_MIN_WIDTH_UM = 1.14     # MIM.a
+MIM_MIN_AREA_UM2 = 1.3      # MIM.f
+MIM_MAX_AREA_UM2 = 5625.0   # MIM.g
 
 
 # Formulas
@@ -105,7 +111,3 @@ def nulling_rz_ohm(gm_s, factor):
 
 def kick_cap_f(gate_f, ratio):
     return gate_f * ratio / (1 - ratio)
-
-
-def cmim_side_um(capacitance_f):
-    return math.sqrt(capacitance_f / CMIM_F_PER_UM2)

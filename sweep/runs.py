@@ -20,7 +20,7 @@ SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 MAX_PROCESSES = 3
 CORES_PER_PROCESS = 2
 
-SOURCE_FOLDERS = ("netlist", "bench", "layout", "signoff", "sweep")
+SOURCE_FOLDERS = ("netlist", "bench", "layout", "model", "signoff", "sweep")
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 FAILURE_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
@@ -215,8 +215,10 @@ def run_sim(config, benches, out, corner, at=None):
     out = ROOT / out
     command = [SIGNOFF, "sim", str(config), *benches, "--corner", corner, "--samples", "0",
                "--out", str(out.relative_to(ROOT)), "-j", str(CORES_PER_PROCESS)]
-    if at:
-        command += ["--at", at]
+    sweeps = [at] if isinstance(at, str) else list(at or [])
+    for sweep in sweeps:
+        if sweep:
+            command += ["--at", sweep]
 
     # empty the run folder first, so no table of an earlier run is read
     shutil.rmtree(out, ignore_errors=True)

@@ -1,0 +1,159 @@
+runhallbias datasheet
+=====================
+
+runhallbias is the Hall-plate drive and bias macro of a magnetic-field measurement chip in IHP SG13G2, built from sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents for the next stages. Between measurements it sleeps with only leakage flowing, and on a rising en it wakes to a drive settled within 0.1% in under 1 us. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+
+The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink. It holds the sensed return terminal at the 0.5 V tap of the Rref string. The drive's accuracy therefore rests on the ratio of the reference to the on-chip Rref, and the return voltage on a ratio of rppd units.
+
+Block diagram
+-------------
+
+::
+
+   vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
+           │ hold switch, gate follower     │         │                             │
+           │ Miller amplifier ─► fgate      ├────────►│ 4 : 40 cascoded pMOS units  ├──► drive ──► plate ──┐
+           │ nMOS follower ─► rtop = fb     │         │ 4 bias outputs, cgate bias  ├──► bias1..bias4      │
+           │ Rref 12 x 1 kOhm, tap at 5/12  │         └─────────────────────────────┘                      │
+           └────┬───────────────┬───────────┘                                                              │
+              vssr             tap ──►┌────── return_regulator ──────┐◄── sense ◄──── plate return ◄──────┤
+                                      │ pMOS pair ─► sgate ─► sink   ├─── ret ────────────────────────────┘
+                                      └──────────────────────────────┘
+    en ──► power_control: sleep clamps, charge kick, pull through the diode, sgate preset, detector on rtop, hold timer
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 3.0 V to 3.6 V
+     - Supply
+   * - vss
+     - ground
+     - 0 V
+     - Power ground, returns the drive
+   * - vssr
+     - ground
+     - 0 V
+     - Kelvin return of Rref, tied to vss at one point outside the macro
+   * - vref
+     - input
+     - 1.2 V
+     - Reference, from a source of up to 100 kOhm
+   * - en
+     - input
+     - 0 V or vdd
+     - High runs the macro, low puts it to sleep
+   * - drive
+     - output
+     - about 2.3 V
+     - 1 mA into the plate's supply terminal
+   * - ret
+     - inout
+     - 0.5 V
+     - Sink drain, to the plate's return terminal, held at vss in sleep
+   * - sense
+     - input
+     - 0.5 V
+     - Kelvin sense of the plate's return terminal
+   * - bias1 to bias4
+     - output
+     - 0 V to vdd - 0.6 V
+     - 10 uA sourced into the next stage
+
+Conditions of use
+-----------------
+
+The circuit assumes the following. Outside these conditions the figures below do not apply.
+
+* vref must be present before en rises. The start-up detector ends the wake's pull when rtop, the top of Rref, reaches about 3/4 of the reference, so a wake with no reference leaves the pull on until the reference arrives.
+* en is a vdd-level input with its threshold near vdd/2. Logic on a lower supply needs a level shifter in front of it.
+* The reference's source impedance may be up to 100 kOhm. The wake-up then holds 2 us after a sleep of 10 us, and the second wake-up after a sleep of 0.2 us.
+* The plate's resistance between drive and ret is 1.8 kOhm nominal. The drive stays within 1% of 10 Vref/Rref at 3.0 V for plate resistances up to the value given under Plate range below.
+* ret and sense are joined at the plate's return terminal, with no resistance in the sense line that carries current.
+* Each bias output drives a gate-drain connected nMOS or a similar load that keeps it below vdd - 0.6 V.
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the sign-off run (``make datasheet``, script ``sweep/characteristics.py``). Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
+
+.. include:: characteristics.rst
+   :start-line: 3
+
+Plate range and reference impedance
+-----------------------------------
+
+PLATE_RANGE_TEXT
+
+The wake-up holds 2 us at every corner for every swept reference source impedance up to 100 kOhm, after a 10 us sleep (``make reference-impedance``, record in ``doc/reference_impedance.rst``, cycle bench with the regulator extracted, commit d219354).
+
+Wake-up
+-------
+
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots by 25% to 55% at the end of this pull and then settles under the two loops. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+
+.. figure:: wake_corners.png
+
+   Drive current, pgate, fgate and rtop after the en edge at the four corners (transistors, regulator extracted; model bench's transistor run, ``make datasheet``, script ``sweep/datasheet_plots.py``).
+
+Drive accuracy
+--------------
+
+.. figure:: drive_error.png
+
+   Drive error against supply and temperature at each process corner (dc bench, transistors, regulator extracted; ``make drive-range``, script ``sweep/drive_range.py``, plotted by ``sweep/datasheet_plots.py``).
+
+Loops and noise
+---------------
+
+.. figure:: return_loop.png
+
+   Return-loop gain and phase with the plate model and 10 pF on ret (return_loop bench, Tian's method, transistors, regulator extracted; ``make datasheet``, script ``sweep/datasheet_plots.py``).
+
+.. figure:: noise_density.png
+
+   Noise density at sense, which is the regulator's input noise with its reference path (noise bench, .noise, transistors, regulator extracted; ``make datasheet``, script ``sweep/datasheet_plots.py``).
+
+Behavioural model
+-----------------
+
+``model/runhallbias.va`` is a Verilog-A model of the whole macro with the same pins, for system simulations and records too long for the transistors. ``make model`` compiles it with OpenVAF into ``build/model/runhallbias.osdi``. Load it in ngspice with ``pre_osdi build/model/runhallbias.osdi`` in the deck's control section (or ``osdi`` in ``.spiceinit``), then instantiate it as::
+
+   .model macro runhallbias rref=12000 drive_ratio=10
+   Nmacro vdd vss vssr vref en drive ret sense bias1 bias2 bias3 bias4 macro
+
+en is read as a continuous input against vdd/2. While en is high, a wake timer inside the model counts the time since the edge, and every output current is its settled value times a wake shape of that time. The shape stays at zero for a delay, ramps to the first peak while the kick and pull charge pgate, settles from that peak in a fast and a slow exponential mode, and adds the release glitch when the hold switch closes. The settled currents are the reference current V(vref, vssr)/rref, the drive at drive_ratio times it, each bias output at its own ratio and a quiescent current from vdd to vss. In sleep only sleep_current flows, and ret is held at vss. sense is held at return_ratio times vref while the macro runs.
+
+The model bench (``model`` in ``signoff/runhallbias.toml``) fits every parameter from a transistor run of the whole macro at the same corner and sample, with the regulator extracted, and then runs the model through the same wake. The parameters of each run are written to ``parameters.txt`` in its run folder. The model's wake-up agrees with the transistors' within the 15% limit of the specification at every corner (row Model wake-up against transistors above).
+
+.. figure:: model_wake.png
+
+   Drive after the en edge as a share of its settled value, transistors and Verilog-A model at the four corners, with the 0.1% band (model bench, ``make datasheet``, script ``sweep/datasheet_plots.py``).
+
+Average current
+---------------
+
+The chip measures at 2 kHz, so the macro wakes once in each 500 us frame, stays awake for its wake-up and a window of the 128 kHz modulator's clocks, and sleeps for the rest. The model bench runs a 100 ms record of such frames through the model and averages the supply current. With the 32 clocks of the default window the macro is awake for about half of each frame, so the average is about half of the running current.
+
+AVERAGE_TEXT
+
+.. figure:: average_current.png
+
+   Average supply current of the 100 ms record against the window (model, parameters from the transistors at typical; ``make average-current``, script ``sweep/average_current.py``, plotted by ``sweep/datasheet_plots.py``).
+
+Layout
+------
+
+The return regulator is drawn (``make layout``, script ``layout/return_regulator.py``) and measures 210 um by 153 um (32,170 um2). Its input pair is placed in common centroid with dummies, with 4 plus 4 units in one well. vtoi, mirror and power_control are not drawn yet, so their figures come from schematic netlists with estimated wire loads.
+
+.. figure:: return_regulator_layout.png
+
+   Return regulator layout (``make layout-png``, script ``layout/picture.py``).

@@ -1,0 +1,124 @@
+# Datasheet electrical characteristics
+
+import sys
+from datetime import datetime
+from pathlib import Path
+
+if not __package__:
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sweep.runs import (  # noqa: E402
+    ROOT, LogError, SweepError, fail, generated_header, list_table, load_config, read_log, read_values,
+    source_state, write_doc,
+)
+
+CONFIG = "signoff/runhallbias.toml"
+RUN = Path("build/signoff/runhallbias")
+DOC = Path("doc/characteristics.rst")
+COMMAND = "make datasheet"
+SCRIPT = "sweep/characteristics.py"
+TRANSISTORS = "transistors, regulator extracted"
+MODEL = "model"
+
+# parameter, conditions, bench, figure, unit, source, digits
+CORNER_FIGURES = [
+    ("Plate current", "settled", "dc", "plate_current_ma", "mA", TRANSISTORS, 4),
+    ("Drive error against 10 Vref/Rref", "same corner", "dc", "drive_error_pct", "%", TRANSISTORS, 2),
+    ("Return-node voltage", "at sense", "model", "return_v", "V", TRANSISTORS, 4),
+    ("Bias output current, lowest of four", "hv nMOS diode load", "model", "bias_min_ua", "uA", TRANSISTORS, 4),
+    ("Bias output current, highest of four", "hv nMOS diode load", "model", "bias_max_ua", "uA", TRANSISTORS, 4),
+    ("Quiescent current", "less drive and bias outputs", "dc", "quiescent_ua", "uA", TRANSISTORS, 3),
+    ("Sleep current", "en low", "cycle", "sleep_current_ua", "uA", TRANSISTORS, 2),
+    ("Wake-up to 0.1% of the drive", "reference from 10 kOhm", "cycle", "wake_us", "us", TRANSISTORS, 3),
+    ("Second wake-up", "after 10 us of sleep", "cycle", "rewake_us", "us", TRANSISTORS, 3),
+    ("Move of vref after the en edge", "reference from 10 kOhm", "cycle", "vref_kick_mv", "mV", TRANSISTORS, 2),
+    ("Move of vref on entering sleep", "reference from 10 kOhm", "cycle", "vref_sleep_kick_mv", "mV", TRANSISTORS, 2),
+    ("Return-loop phase margin", "plate model, 10 pF on ret", "return_loop", "phase_margin_deg", "deg", TRANSISTORS, 3),
+    ("Return-loop unity-gain frequency", "plate model, 10 pF on ret", "return_loop", "unity_gain_mhz", "MHz", TRANSISTORS, 3),
+    ("V-to-I loop phase margin", "opened between rtop and fb", "vtoi_loop", "phase_margin_deg", "deg", TRANSISTORS, 3),
+    ("V-to-I loop unity-gain frequency", "opened between rtop and fb", "vtoi_loop", "unity_gain_mhz", "MHz",
+     TRANSISTORS, 3),
+    ("Noise at sense", "10 Hz to 500 Hz, rms", "noise", "input_noise_uv", "uV", TRANSISTORS, 3),
+    ("Drive's supply rejection", "worst, 10 Hz to 10 MHz", "supply", "supply_rejection_db", "dB", TRANSISTORS, 3),
+    ("Drive's supply rejection", "at 1 MHz", "supply", "rejection_1mhz_db", "dB", TRANSISTORS, 3),
+    ("Drive's supply rejection", "at 10 MHz", "supply", "rejection_10mhz_db", "dB", TRANSISTORS, 3),
+    ("Model wake-up against transistors", "magnitude of the difference", "model", "wake_error_pct", "%", MODEL, 2),
+    ("Average supply current", "100 ms record at 2 kHz, 32 clocks a frame", "model", "average_supply_ua", "uA", MODEL, 4),
+]
+
+# parameter, conditions, row of the mismatch run, unit
+MISMATCH_FIGURES = [
+    ("Drive error, mean and 3 sigma of mismatch", "30 samples at each corner", "drive_accuracy_mismatch", "%"),
+    ("Return-node error, mean and 3 sigma of mismatch", "30 samples at typical", "return_error", "mV"),
+]
+
+
+def corner_values(bench, figure, corners):
+    """A figure's value at each corner, from the nominal run of each."""
+    values = {}
+    for corner in corners:
+        folder = ROOT/RUN/"spec"/bench/corner
+        log = folder/("command.log" if bench == "model" else "run.log")
+        values[corner] = read_log(log).value(figure)
+    return values
+
+
+def mismatch_values(rows, row):
+    """Least and greatest bound of a mismatch row over its corners, from values.csv."""
+    values = [float(entry["value"]) for entry in rows if entry["row"] == row]
+    if not values:
+        raise SweepError(f"{RUN/'spec/values.csv'} has no value of the row {row}")
+    return min(values), max(values)
+
+
+def number(value, digits):
+    return f"{value:.{digits}g}"
+
+
+def main():
+    started = datetime.now().astimezone()
+    state = source_state()
+    config = load_config(CONFIG)
+    corners = [corner["name"] for corner in config["corner"]]
+    report = ROOT/RUN/"report.json"
+    if not report.is_file():
+        raise SweepError(f"{report.relative_to(ROOT)} is missing, so there is no sign-off run to read (make signoff)")
+    print(f"characteristics: reading {RUN} at {', '.join(corners)}", flush=True)
+
+    # collect min, typical and max over the corners
+    rows = []
+    for parameter, conditions, bench, figure, unit, source, digits in CORNER_FIGURES:
+        values = corner_values(bench, figure, corners)
+        rows.append([parameter, conditions, number(min(values.values()), digits),
+                     number(values["typical"], digits), number(max(values.values()), digits), unit,
+                     f"``{bench}.{figure}``, {source}"])
+    table = read_values(ROOT/RUN/"spec/values.csv")
+    for parameter, conditions, row, unit in MISMATCH_FIGURES:
+        low, high = mismatch_values(table, row)
+        rows.append([parameter, conditions, number(low, 3), "", number(high, 3), unit,
+                     f"row ``{row}``, {TRANSISTORS}"])
+
+    # write the record
+    when = datetime.fromtimestamp(report.stat().st_mtime).astimezone().strftime("%Y-%m-%d %H:%M %Z")
+    lines = generated_header("Electrical characteristics", COMMAND, SCRIPT, started, state)
+    lines += [
+        f"The figures are read from the sign-off run ``signoff run {CONFIG}`` whose report was written on "
+        f"{when}, which ``{COMMAND}`` makes just before. Minimum and maximum are taken over the four "
+        f"sign-off corners ({', '.join(corners)}), and the typical value is the typical corner's. In that run "
+        "the return regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and "
+        "power_control are schematic netlists. The last two rows give the least and greatest bound of mean "
+        "plus and minus 3 sigma over 30 fixed-seed mismatch samples.",
+        "",
+    ]
+    lines += list_table("Electrical characteristics over the sign-off corners",
+                        ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Figure and source"], rows)
+    write_doc(DOC, lines)
+    print("characteristics: done", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SweepError, LogError, KeyError) as error:
+        sys.exit(fail(error))

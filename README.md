@@ -4,7 +4,7 @@ runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field meas
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
 
-On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only about 3 mV and hardly depends on the reference's source impedance. Entering sleep still returns the pair's gate charge into vref (about 40 mV), which the source must recover before the next wake.
+On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only about 3 mV and hardly depends on the reference's source impedance. On entering sleep the hold switch opens first, so the pair's channel charge stays on its own gate rather than returning into vref.
 
 ```
  vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
@@ -47,11 +47,11 @@ The drawn regulator alone (`signoff run signoff/return_regulator.toml` of the sa
 
 The drive's supply rejection (supply bench in the same run, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.6 dB at 1 MHz and 14.5 dB at 10 MHz over the four corners. The runs at the seven crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
-The Verilog-A model, its agreement row and the datasheet are not built yet. These and every other open item are listed in `signoff/pending`, which `make test` prints.
+The Verilog-A model (`model/runhallbias.va`) takes its parameters from a transistor run of the whole macro at each corner, made by the model bench in the same sign-off run. Its figures are in the table above, marked "model". The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is `doc/datasheet.rst`. Every open item is listed in `signoff/pending`, which `make test` prints.
 
 ## Set-up
 
-You need a Debian machine with ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), Python 3.11, GNU make, and the `signoff` command. The Python packages that the project imports are listed in `requirements.txt`, which both commands below install. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need a Debian machine with ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), Python 3.11, GNU make, and the `signoff` command. The Python packages that the project imports are listed in `requirements.txt`, which both commands below install. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 Two commands do all the set-up and the work:
 
@@ -73,7 +73,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | vdd | supply | 3.0 V to 3.6 V | Supply |
 | vss | ground | 0 V | Power ground, returns the drive |
 | vssr | ground | 0 V | Kelvin return of Rref, tied to vss at one point outside the macro |
-| vref | input | 1.2 V | Reference, from a source of up to 100 kOhm, the highest swept impedance at which the wake-up holds 2 us at every corner after a 10 us sleep (`make reference-impedance`, regulator extracted). Shorter sleeps at high impedance lengthen the next wake. |
+| vref | input | 1.2 V | Reference, from a source of up to 100 kOhm, the highest swept impedance at which the wake-up holds 2 us at every corner after a 10 us sleep (`make reference-impedance`, regulator extracted). A project row holds the rewake after a 0.2 us sleep at 100 kOhm. |
 | en | input | 0 V or vdd | High runs the macro, low puts it to sleep |
 | drive | output | about 2.3 V | 1 mA into the plate's supply terminal |
 | ret | inout | 0.5 V | Sink drain, to the plate's return terminal, held at vss in sleep |
@@ -89,8 +89,9 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | sizing | the gm/ID and delay tables and the block sizing (see `sizing/README.md`) |
 | layout | the regulator's gdstk script, its own latch-up and wide-line measurement, and the layout picture |
 | signoff | the two sign-off configurations, the copied specification limits and `pending` |
-| sweep | the crossing and reference-impedance sweeps, which run outside CI |
-| doc | the design review table, the design notes, the sweep records and the layout picture |
+| sweep | the sweeps and datasheet generators, which run outside CI |
+| model | the Verilog-A model and its command bench, with the fit and the waveform measurements |
+| doc | the datasheet and its plots, the design review table, the design notes, the sweep records and the layout picture |
 | tests | pytest tests, their inputs in `tests/cases` and the planted faults in `tests/faults` |
 
 ## More targets
@@ -99,9 +100,14 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | --- | --- |
 | `make layout` | draws build/gds/return_regulator.gds and measures its LU.b distance and wide-line spacings (part of `make test`) |
 | `make layout-png` | redraws `doc/return_regulator_layout.png` |
-| `make lvs-klayout` | runs the kit's KLayout LVS deck on the regulator, outside CI |
+| `make lvs-klayout` | runs the kit's KLayout LVS deck on the regulator, with the LVS netlist that `layout/lvs_netlist.py` writes (part of `make test`) |
 | `make crossings` | runs every bench once at the seven crossings and writes `doc/crossings.rst`, outside CI |
 | `make reference-impedance` | sweeps the reference's source impedance at the four corners and writes `doc/reference_impedance.rst`, outside CI |
+| `make model` | compiles `model/runhallbias.va` with OpenVAF into build/model/runhallbias.osdi (part of `make test`) |
+| `make average-current` | runs the model bench at typical for measurement windows of 8 to 64 modulator clocks and writes `doc/average_current.rst`, outside CI |
+| `make drive-range` | sweeps the drive error over supply and temperature, and over the plate's resistance at 3.0 V, and writes `doc/drive_range.rst`, outside CI |
+| `make datasheet` | runs the sign-off, then writes `doc/characteristics.rst` and the datasheet's plots from that run, outside CI |
+| `make datasheet-plots` | redraws the datasheet's plots from the runs already in build, outside CI |
 
 ## Benches
 
@@ -114,6 +120,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | noise | whole macro, .noise at sense from 10 Hz to 500 Hz with the reference path carrying its currents | input_noise_uv |
 | startup | vdd ramped in 1 us and in 100 us with en tied to vdd, read 10 us after the ramp | drive_error_pct |
 | supply | whole macro, .ac from vdd to the drive current, 10 Hz to 10 MHz | supply_rejection_db and its value at 10 Hz, 1 kHz, 1 MHz and 10 MHz |
+| model | whole macro as transistors through one cycle, then the Verilog-A model with parameters fitted from that run, through the same cycle and through a 100 ms record of 2 kHz frames | wake_error_pct, average_supply_ua, model_wake_us, transistor_wake_us, the fitted parameters |
 | regulator_loop | the drawn regulator alone, fed 1 mA through a kit pMOS mirror from a 100 uA bench reference, tap from an rppd string, Tian's method at sense | phase_margin_deg, unity_gain_mhz |
 
 Every bench of the macro includes `bench/fixture.spice`, which holds the reference's source impedance (1.2 V through `rsource`, 10 kOhm by default, with 5 pF at the pin), the plate model with 10 pF on ret and an hv nMOS diode on each bias output. en comes through 1 kOhm with 5 ns edges. The plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA and 2 pF over its terminals. Idle and sleep currents come from transients. A wake-up is reported only when the drive was below 1% of its final value just before the en edge, and the loop, noise and supply benches measure only when rtop, sense and the start-up pull show the running state. The supply rejection is the drive's change per volt of vdd as a share of the drive, in dB.

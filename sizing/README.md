@@ -27,6 +27,6 @@ python3 -m sizing blocks --tables build/sizing --csv build/sizing/blocks.csv
 
 For each device, ID/W is interpolated at the target gm/ID for the given L and corner, and W = ID/(ID/W) is rounded up to 0.1 um. If the entry has an area floor, W is raised to meet it, or L is raised at the same gm/ID when the entry says `floor_by="l"`. A corner of `"worst"` takes the largest W over the four corners. The printout gives W, L, W*L, gm/ID and Vdsat at typical and at the target corner (both read at the final W), gm at typical and the reason, one table per block. `--csv` writes the same results to a file.
 
-The passives follow the formulas at the end of `budgets.py`. A Miller capacitor is gm1/(2 pi GBW) and a nulling resistor is a factor over gm2, both with the typical gm of the named device. A kick capacitor is Cg x/(1 - x). rppd lengths use 260 ohm/sq and leave out the head resistance, which makes a 1 kOhm unit at w 8 um read about 0.7% high in simulation. The en inverter is the smallest Wn whose slower edge meets the target delay at the load.
+The passives follow the formulas at the end of `budgets.py`. A Miller capacitor is gm1/(2 pi GBW) and a nulling resistor is a factor over gm2, both with the typical gm of the named device. A kick capacitor is Cg x/(1 - x). Every capacitor is drawn as cap_cmim at 1.5 fF/um2, split into the fewest equal squares that each stay within the kit's MIM.g limit of 5625 um2 per MIM device (a 75 um square). The side is rounded up to the 5 nm layout grid and is at least 1.145 um, which meets MIM.a (1.14 um width) and MIM.f (1.3 um2). The printout gives the count, the side and the capacitance drawn, for example `cap_cmim 2 squares of side 57.835 um` for 10.03 pF, and a capacitance that is not positive raises an error. rppd lengths use 260 ohm/sq and leave out the head resistance, which makes a 1 kOhm unit at w 8 um read about 0.7% high in simulation. The en inverter is the smallest Wn whose slower edge meets the target delay at the load.
 
 Lengths between table lengths are interpolated as log value against log L, which is exact for the square law. A target outside the table raises an error instead of extrapolating, and so does a missing or malformed table.
