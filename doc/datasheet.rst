@@ -91,14 +91,14 @@ The table is generated from the sign-off run (``make datasheet``, script ``sweep
 Plate range and reference impedance
 -----------------------------------
 
-PLATE_RANGE_TEXT
+At 3.0 V the drive stays within 1% of 10 Vref/Rref for plate resistances up to 2.1 kOhm at every corner. At 2.2 kOhm the drive stack runs out of headroom, and the drive falls 2.9% short at slow_hot and 2.8% at fast_hot. Over supply (3.0 V to 3.6 V) and temperature (-20 C to 85 C) at each process corner the drive error stays within 0.016%. These figures come from the dc bench, transistors with the regulator extracted (``make drive-range``, record in ``doc/drive_range.rst``, commit b33c925).
 
 The wake-up holds 2 us at every corner for every swept reference source impedance up to 100 kOhm, after a 10 us sleep (``make reference-impedance``, record in ``doc/reference_impedance.rst``, cycle bench with the regulator extracted, commit d219354).
 
 Wake-up
 -------
 
-On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots by 25% to 55% at the end of this pull and then settles under the two loops. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots by 26% to 54% at the end of this pull, 0.27 us to 0.50 us after the edge, and then settles under the two loops (model bench's transistor runs in the sign-off run, regulator extracted). When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
 
 .. figure:: wake_corners.png
 
@@ -143,7 +143,7 @@ Average current
 
 The chip measures at 2 kHz, so the macro wakes once in each 500 us frame, stays awake for its wake-up and a window of the 128 kHz modulator's clocks, and sleeps for the rest. The model bench runs a 100 ms record of such frames through the model and averages the supply current. With the 32 clocks of the default window the macro is awake for about half of each frame, so the average is about half of the running current.
 
-AVERAGE_TEXT
+At the typical corner the average is 170 uA with a window of 8 clocks, 676 uA with the default 32 clocks and 1348 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model, with its parameters fitted from the transistors at typical (``make average-current``, record in ``doc/average_current.rst``, commit b33c925). The characteristics table gives the default window at every corner.
 
 .. figure:: average_current.png
 

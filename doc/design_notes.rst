@@ -75,7 +75,9 @@ While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick cap
 Model wake-up at slow_cold
 --------------------------
 
-The first model ramped the drive to its first peak and then settled it in two exponential modes fitted to the transistors' waveform from that peak on. It agreed with the transistors within 3.7% at typical and 1.2% at slow_hot, but missed the model_agreement limit at slow_cold, where the model settled in 0.81 us against the transistors' 0.96 us (16.0%, model bench in a scratch configuration with the regulator extracted). The transistors' drive sits 0.07% to 0.09% below its final value at 0.9 us there, and a glitch of about 10 ns, when track rises and the hold switch closes on the V-to-I amplifier's input, carries it 0.13% below for a moment. That glitch sets the transistors' wake-up at slow_cold, while the two modes alone stay inside the 0.1% band. The model now adds a release glitch, whose time, depth and recovery the bench measures against the settling fit after track rises. The model wake then follows the transistors within 3.7% at every corner. The model's wake run steps at 1 ns at most, because the glitch is a function of the model's wake timer, which ngspice's step control does not see. At 5 ns the run stepped over it.
+The first model ramped the drive to its first peak and then settled it in two exponential modes fitted to the transistors' waveform from that peak on. It agreed with the transistors within 3.7% at typical and 1.2% at slow_hot, but missed the model_agreement limit at slow_cold, where the model settled in 0.81 us against the transistors' 0.96 us (16.0%, model bench in a scratch configuration with the regulator extracted). The transistors' drive sits 0.07% to 0.09% below its final value at 0.9 us there, and a glitch of about 10 ns, when track rises and the hold switch closes on the V-to-I amplifier's input, carries it 0.13% below for a moment. That glitch sets the transistors' wake-up at slow_cold, while the two modes alone stay inside the 0.1% band. The model now adds a release glitch, whose time, depth and recovery the bench measures against the settling fit after track rises. The model wake then follows the transistors within 3.7% at every corner.
+
+At first the bench took the glitch on the side of 1 where the settling fit lay. At the crossing of ff at 85 C and 3.6 V with the capacitors at wcs (``make crossings``) the fit lay just below 1 while the transistors' drive lay above it, and the bench took a small dip there instead of the spike that set the transistors' wake-up. The model then settled in 0.64 us against 0.76 us (15.9%). The bench now takes the sample after track rises where the drive lies farthest from its settled value, and the model's wake-up follows the transistors within 2.3% at the four corners and the seven crossings (the fit replayed on the same transistor runs). The model's wake run steps at 1 ns at most, because the glitch is a function of the model's wake timer, which ngspice's step control does not see. At 5 ns the run stepped over it.
 
 Sleep-entry kick on vref
 ------------------------

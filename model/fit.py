@@ -82,13 +82,13 @@ def fit_wake(time, drive, edge, stop, track=None):
     if track is None:
         return wake
 
-    # take the glitch's extreme against the fit, on the side the settling error already lies
+    # take the glitch where the drive lies farthest from its settled value after track rises,
+    # so that the model reaches the same excursion against the 0.1% band
     residual = share - shape(age, **{key: value for key, value in wake.items() if key != "final"})
     near = np.nonzero((age >= track - edge) & (age <= track - edge + RELEASE_WINDOW))[0]
     if len(near) < 2:
         raise WaveformError("no samples of the drive just after track rises")
-    side = np.sign(shape(track - edge, delay, kick_time, peak, wake["fast_time"], wake["slow_time"], mix) - 1)
-    pick = near[np.argmax(residual[near]*side)] if side else near[np.argmax(np.abs(residual[near]))]
+    pick = near[np.argmax(np.abs(share[near] - 1))]
     step = residual[pick]
 
     # measure its recovery to 1/e of the step

@@ -52,7 +52,9 @@ def read_crossing(spec, corner, benches, keys):
         for name in found:
             label = run_label(name, corner, keys)
             try:
-                runs[bench][label] = read_log(folder / name / "run.log")
+                # a command bench logs to command.log, a deck to run.log
+                log = folder / name / "command.log"
+                runs[bench][label] = read_log(log if log.is_file() else folder / name / "run.log")
             except LogError as error:
                 runs[bench][label] = error
     return runs
