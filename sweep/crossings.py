@@ -162,7 +162,7 @@ def findings(config, crossings, tables, runs, benches):
     lines = []
     for corner in crossings:
         for entry in tables[corner["name"]]:
-            if entry["Status"].startswith("met"):
+            if entry["Status"].startswith(("met", "measured")):
                 continue
             row = abouts[entry["Row"]]
             value = f"{entry['Worst']} {entry['Unit']}" if entry["Worst"] else "no figure"
@@ -175,7 +175,7 @@ def findings(config, crossings, tables, runs, benches):
                 if isinstance(run, Exception):
                     lines.append(f"- ``{corner['name']}``: the {where} run failed ({failure(run)}).")
                 elif run.not_reported:
-                    lines.append(f"- ``{corner['name']}``: the {where} bench stopped reporting: "
+                    lines.append(f"- ``{corner['name']}``: the {where} run reported no figure for: "
                                  f"{'; '.join(run.not_reported)}")
     return lines
 
