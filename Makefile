@@ -105,6 +105,6 @@ average-current: layout model
 # Sign off, then write the datasheet's characteristics and plots from that run (outside CI)
 .PHONY: datasheet
 
-datasheet: signoff
+datasheet: signoff drive-range average-current
 	$(PYTHON) -m sweep.characteristics
 	$(PYTHON) -m sweep.datasheet_plots

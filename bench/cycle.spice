@@ -25,12 +25,13 @@ meas tran t_wake when en=$&half rise=1
 meas tran t_sleep when en=$&half fall=1
 meas tran t_rewake when en=$&half rise=2
 
-* sleep current over the last 6 us of a sleep of at least 10 us
-let t_quiet = t_rewake - 6u
-if t_quiet lt t_sleep + 3.9u
+* sleep current over 6 us that end 0.1 us before the next en edge, in a sleep of at least 10 us
+let t_end = t_rewake - 0.1u
+let t_quiet = t_end - 6u
+if t_quiet lt t_sleep + 3.8u
   echo "sleep_current_ua not reported: the sleep is too short for the supply current to settle"
 else
-  meas tran i_sleep avg vdd#branch from=$&t_quiet to=$&t_rewake
+  meas tran i_sleep avg vdd#branch from=$&t_quiet to=$&t_end
   let sleep_current_ua = -1e6*i_sleep
   echo "sleep_current_ua = $&sleep_current_ua"
 end

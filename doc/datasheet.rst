@@ -1,7 +1,7 @@
 runhallbias datasheet
 =====================
 
-runhallbias is the Hall-plate drive and bias macro of a magnetic-field measurement chip in IHP SG13G2, built from sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents for the next stages. Between measurements it sleeps with only leakage flowing, and on a rising en it wakes to a drive settled within 0.1% in under 1 us. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+runhallbias is the Hall-plate drive and bias macro of a magnetic-field measurement chip in IHP SG13G2, built from sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents for the next stages. Between measurements it sleeps with only leakage flowing, and on a rising en it wakes to a drive settled within 0.1% in under 1 us with the reference fed from 10 kOhm. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink. It holds the sensed return terminal at the 0.5 V tap of the Rref string. The drive's accuracy therefore rests on the ratio of the reference to the on-chip Rref, and the return voltage on a ratio of rppd units.
 
@@ -93,7 +93,7 @@ Plate range and reference impedance
 
 At 3.0 V the drive stays within 1% of 10 Vref/Rref for plate resistances up to 2.1 kOhm at every corner. At 2.2 kOhm the drive stack runs out of headroom, and the drive falls 2.9% short at slow_hot and 2.8% at fast_hot. Over supply (3.0 V to 3.6 V) and temperature (-20 C to 85 C) at each process corner the drive error stays within 0.016%. These figures come from the dc bench, transistors with the regulator extracted (``make drive-range``, record in ``doc/drive_range.rst``, commit b33c925).
 
-The wake-up holds 2 us at every corner for every swept reference source impedance up to 100 kOhm, after a 10 us sleep (``make reference-impedance``, record in ``doc/reference_impedance.rst``, cycle bench with the regulator extracted, commit d219354).
+The wake-up holds 2 us at every corner for every swept reference source impedance up to 100 kOhm, after a 10 us sleep (``make reference-impedance``, record in ``doc/reference_impedance.rst``, cycle bench with the regulator extracted, commit b33c925). The wake-up takes longer from a high-impedance source, up to about 1.2 us at 100 kOhm, and the characteristics table gives the second wake-up after a 0.2 us sleep at 100 kOhm.
 
 Wake-up
 -------

@@ -75,18 +75,18 @@ While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick cap
 Model wake-up at slow_cold
 --------------------------
 
-The first model ramped the drive to its first peak and then settled it in two exponential modes fitted to the transistors' waveform from that peak on. It agreed with the transistors within 3.7% at typical and 1.2% at slow_hot, but missed the model_agreement limit at slow_cold, where the model settled in 0.81 us against the transistors' 0.96 us (16.0%, model bench in a scratch configuration with the regulator extracted). The transistors' drive sits 0.07% to 0.09% below its final value at 0.9 us there, and a glitch of about 10 ns, when track rises and the hold switch closes on the V-to-I amplifier's input, carries it 0.13% below for a moment. That glitch sets the transistors' wake-up at slow_cold, while the two modes alone stay inside the 0.1% band. The model now adds a release glitch, whose time, depth and recovery the bench measures against the settling fit after track rises. The model wake then follows the transistors within 3.7% at every corner.
+The first model ramped the drive to its first peak and then settled it in two exponential modes fitted to the transistors' waveform from that peak on. It agreed with the transistors within 3.7% at typical and 1.2% at slow_hot, but missed the model_agreement limit at slow_cold, where the model settled in 0.81 us against the transistors' 0.96 us (16.0%, model bench in a scratch configuration with the regulator extracted). In that run, made before the sleep-entry change below, the transistors' drive sat 0.07% to 0.09% below its final value at 0.9 us, and a glitch of about 10 ns, when track rises and the hold switch closes on the V-to-I amplifier's input, carried it 0.13% below for a moment. That glitch set the transistors' wake-up at slow_cold, while the two modes alone stay inside the 0.1% band. The model now adds a release glitch, whose time, depth and recovery the bench measures against the settling fit after track rises. The model wake then follows the transistors within 3.7% at every corner.
 
 At first the bench took the glitch on the side of 1 where the settling fit lay. At the crossing of ff at 85 C and 3.6 V with the capacitors at wcs (``make crossings``) the fit lay just below 1 while the transistors' drive lay above it, and the bench took a small dip there instead of the spike that set the transistors' wake-up. The model then settled in 0.64 us against 0.76 us (15.9%). The bench now takes the sample after track rises where the drive lies farthest from its settled value, and the model's wake-up follows the transistors within 2.3% at the four corners and the seven crossings (the fit replayed on the same transistor runs). The model's wake run steps at 1 ns at most, because the glitch is a function of the model's wake timer, which ngspice's step control does not see. At 5 ns the run stepped over it.
 
 Sleep-entry kick on vref
 ------------------------
 
-The hold switch that keeps the V-to-I pair's gate on vref was closed in sleep. When en fell, the pair's tail was clamped, and the pair's channel charge returned into vref through that switch. vref dipped by 41 mV at typical with a 10 kOhm source, and with 100 kOhm the next wake after a 0.2 us sleep took 1.84 us at slow_cold (scratch deck of the cycle bench with a short sleep, regulator extracted). track, which closes the hold switch, is now the NOR of enb and the running timer, so it is low in sleep. The switch opens one gate delay after en falls, well before the 1 um tail clamp has emptied the tail, and the charge lands on the pair's own gate. The follower restores that gate on the next wake, as it already did for the charge that the pair takes. In the same scratch decks, still with the 10 uA follower described below, the dip fell to 6.8 mV to 8.8 mV, and the rewake after a 0.2 us sleep at 100 kOhm to 0.76 us to 0.85 us at slow_cold and typical. The gate now floats in sleep. Over a 1 ms sleep it moved from 1.07 V to 1.19 V at fast_hot and stayed near 1.09 V at slow_cold, and the next wake took 0.62 us and 0.93 us. The cycle bench takes the sleep length as a parameter, and a project row holds the rewake after a 0.2 us sleep at 100 kOhm.
+The hold switch that keeps the V-to-I pair's gate on vref was closed in sleep. When en fell, the pair's tail was clamped, and the pair's channel charge returned into vref through that switch. vref dipped by 41 mV at typical with a 10 kOhm source, and with 100 kOhm the next wake after a 0.2 us sleep took 1.84 us at slow_cold (scratch deck of the cycle bench with a short sleep, regulator extracted). track, which closes the hold switch, is now the NOR of enb and the running timer, so it is low in sleep. The switch opens two gate delays after en falls (the en inverter, then the NOR), while the 1 um tail clamp, driven by enb, has only begun to empty the tail, so most of the charge lands on the pair's own gate. The rest is the remaining dip. The follower restores that gate on the next wake, as it already did for the charge that the pair takes. In the same scratch decks, still with the 10 uA follower described below, the dip fell to 6.8 mV to 8.8 mV, and the rewake after a 0.2 us sleep at 100 kOhm to 0.76 us to 0.85 us at slow_cold and typical. The gate was then left floating in sleep. Over a 1 ms sleep it moved from 1.07 V to 1.19 V at fast_hot and stayed near 1.09 V at slow_cold, and the next wake took 0.62 us and 0.93 us. The cycle bench takes the sleep length as a parameter, and a project row holds the rewake after a 0.2 us sleep at 100 kOhm.
 
-The floating gate brought two more failures, each fixed in turn.
+The floating gate brought two more failures, each fixed in turn. The gate is now held in sleep by a switched bleed (the second item).
 
-#. The first wake after power-up started wherever the operating point had left the gate, 1.73 V to 2.48 V in the cycle bench against 1.07 V to 1.13 V after a sleep entry. With the follower's 10 uA tail that wake took 1.02 us at slow_cold, over the 1 us stretch row (sign-off run of the work tree with this change, regulator extracted). The follower's tail was doubled to 20 uA, which brought it to 0.97 us in a scratch run of the cycle deck, for 10 uA more quiescent current. The V-to-I phase margin at fast_hot stayed at 67.7 deg.
+#. The first wake after power-up started wherever the operating point had left the gate, 1.73 V to 2.48 V in the cycle bench against 1.07 V to 1.13 V after a sleep entry. With the follower's 10 uA tail that wake took 1.02 us at slow_cold, over the 1 us stretch row (sign-off run of the work tree with this change, regulator extracted). The follower's tail was doubled to 20 uA, which brought it to 0.97 us in a scratch run of the cycle deck, for 10 uA more quiescent current. The V-to-I phase margin at fast_hot stayed at 67.7 deg. Once the bleed below held the gate, the first wake no longer started far from vref, but the 20 uA tail was kept, because after a short sleep the gate still sits about 0.1 V below vref and must be restored within the wake.
 #. The next sign-off run of the work tree failed. In 9 of the 30 mismatch samples of the dc bench the sleep operating point did not converge, not even through ngspice's transient fallback. A bleed from vref now holds the gate in sleep. Four forms were run before the one that is kept, each in a sign-off run of the work tree unless said otherwise.
 
    * A pMOS of 0.3 um by 20 um with its gate on vss and its well on vdd conducted too little to hold the gate. The gate stayed about 0.08 V below vref over a 1 ms sleep at typical and slow_cold and rose 0.09 V above it at fast_hot (scratch deck), and the V-to-I loop bench's running operating point failed at typical ("trouble with node vref").

@@ -61,7 +61,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - moderate
      - The CI time table left out the planted faults, each of which reruns its row at every corner (about 700 CPU s).
      - The table counts them, and each fault aims at a short bench.
-     - CI wall time printed by ``.ci/run``. Three faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold (which moves the quiescent current that the model takes) aim at the dc bench, and the regulator's pair well on vdd is caught by LVS.
+     - CI wall time printed by ``.ci/run``. Three faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold aim at the dc bench, and the regulator's pair well on vdd is caught by LVS. The tenfold load moves the quiescent current that the model takes from the transistors. In a scratch run of the model bench at typical with that patch applied (commit ec304b3), the model's own supply current rose from 208 uA to 571 uA and its average current from 676 uA to 858 uA.
 
 Thirty mismatch samples estimate sigma only to about 13%, so each mismatch row keeps at least that much margin. Both mismatch rows above do.
 

@@ -196,7 +196,7 @@ def main():
         "window_clocks": clocks,
         "average_supply_ua": average*1e6,
         **settled_figures,
-        "quiescent_ua": parameters["quiescent_current"]*1e6,
+        "quiescent_less_reference_ua": parameters["quiescent_current"]*1e6,
         "sleep_ua": parameters["sleep_current"]*1e6,
         "delay_us": parameters["delay"]*1e6,
         "kick_us": parameters["kick_time"]*1e6,

@@ -77,7 +77,7 @@ def main():
              f"{result['average_supply_ua']:.4g}", awake_note(result)] for result in results]
     lines += list_table(f"Average supply current at {CORNER}, from the model",
                         ["Clocks", "Window (ms)", "Model wake-up (us)", "Average current (uA)", "Sleep"], rows)
-    lines += [f"The sweep took {seconds:.0f} s of wall time in one signoff sim process of two runs."]
+    lines += [f"The sweep took {seconds:.0f} s of wall time in one signoff sim process, two runs at a time."]
     write_doc(DOC, lines)
     print(f"average current: done in {seconds:.0f} s", flush=True)
     return 0

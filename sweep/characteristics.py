@@ -31,6 +31,9 @@ CORNER_FIGURES = [
     ("Sleep current", "en low", "cycle", "sleep_current_ua", "uA", TRANSISTORS, 2),
     ("Wake-up to 0.1% of the drive", "reference from 10 kOhm", "cycle", "wake_us", "us", TRANSISTORS, 3),
     ("Second wake-up", "after 10 us of sleep", "cycle", "rewake_us", "us", TRANSISTORS, 3),
+    ("Wake-up to 0.1% of the drive", "reference from 100 kOhm", "cycle:rsource_100k", "wake_us", "us", TRANSISTORS, 3),
+    ("Second wake-up", "after 0.2 us of sleep, reference from 100 kOhm", "cycle:rsource_100k_sleep_0.2u", "rewake_us",
+     "us", TRANSISTORS, 3),
     ("Move of vref after the en edge", "reference from 10 kOhm", "cycle", "vref_kick_mv", "mV", TRANSISTORS, 2),
     ("Move of vref on entering sleep", "reference from 10 kOhm", "cycle", "vref_sleep_kick_mv", "mV", TRANSISTORS, 2),
     ("Return-loop phase margin", "plate model, 10 pF on ret", "return_loop", "phase_margin_deg", "deg", TRANSISTORS, 3),
@@ -53,11 +56,13 @@ MISMATCH_FIGURES = [
 ]
 
 
-def corner_values(bench, figure, corners):
-    """A figure's value at each corner, from the nominal run of each."""
+def corner_values(bench, figure, corners, spec=None):
+    """A figure's value at each corner, from the nominal run of each (bench:suffix names a swept run)."""
+    spec = spec or ROOT/RUN/"spec"
+    bench, _, suffix = bench.partition(":")
     values = {}
     for corner in corners:
-        folder = ROOT/RUN/"spec"/bench/corner
+        folder = spec/bench/(f"{corner}_{suffix}" if suffix else corner)
         log = folder/("command.log" if bench == "model" else "run.log")
         values[corner] = read_log(log).value(figure)
     return values
@@ -91,7 +96,7 @@ def main():
         values = corner_values(bench, figure, corners)
         rows.append([parameter, conditions, number(min(values.values()), digits),
                      number(values["typical"], digits), number(max(values.values()), digits), unit,
-                     f"``{bench}.{figure}``, {source}"])
+                     f"``{bench.partition(':')[0]}.{figure}``, {source}"])
     table = read_values(ROOT/RUN/"spec/values.csv")
     for parameter, conditions, row, unit in MISMATCH_FIGURES:
         low, high = mismatch_values(table, row)

@@ -4,7 +4,7 @@ runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field meas
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
 
-On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only about 3 mV and hardly depends on the reference's source impedance. On entering sleep the hold switch opens first, so the pair's channel charge stays on its own gate rather than returning into vref.
+On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only about 3 mV and hardly depends on the reference's source impedance. On entering sleep the hold switch opens two gate delays after en falls, so most of the pair's channel charge stays on its own gate rather than returning into vref, and a switched 1 MOhm bleed returns the gate to vref slowly during the sleep.
 
 ```
  vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
@@ -57,7 +57,7 @@ Two commands do all the set-up and the work:
 
 ```
 make          # installs the Python packages, builds the gm/ID and delay tables, prints the block sizes, draws the regulator, runs the sign-off
-make test     # installs the Python packages, runs the tests and the sign-off, prints signoff/pending
+make test     # installs the Python packages, runs the tests, the kit's KLayout LVS on the regulator and the sign-off, prints signoff/pending
 ```
 
 `make test` is what CI runs (`.ci/run` installs the system and Python packages first). The whole sign-off of both configurations takes about five minutes of wall time on eight cores. While you design, run one bench at one corner:
