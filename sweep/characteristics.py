@@ -100,15 +100,15 @@ def main():
     table = read_values(ROOT/RUN/"spec/values.csv")
     for parameter, conditions, row, unit in MISMATCH_FIGURES:
         low, high = mismatch_values(table, row)
-        rows.append([parameter, conditions, number(low, 3), "", number(high, 3), unit,
+        rows.append([parameter, conditions, number(low, 3), "-", number(high, 3), unit,
                      f"row ``{row}``, {TRANSISTORS}"])
 
     # write the record
     when = datetime.fromtimestamp(report.stat().st_mtime).astimezone().strftime("%Y-%m-%d %H:%M %Z")
     lines = generated_header("Electrical characteristics", COMMAND, SCRIPT, started, state)
     lines += [
-        f"The figures are read from the sign-off run ``signoff run {CONFIG}`` whose report was written on "
-        f"{when}, which ``{COMMAND}`` makes just before. Minimum and maximum are taken over the four "
+        f"The figures are read from the sign-off run ``signoff run {CONFIG}`` left in ``{RUN}``, whose report "
+        f"was written on {when}. ``{COMMAND}`` makes that run just before it reads it. Minimum and maximum are taken over the four "
         f"sign-off corners ({', '.join(corners)}), and the typical value is the typical corner's. In that run "
         "the return regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and "
         "power_control are schematic netlists. The last two rows give the least and greatest bound of mean "
