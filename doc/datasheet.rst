@@ -83,7 +83,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 Electrical characteristics
 --------------------------
 
-The table is generated from the sign-off run (``make datasheet``, script ``sweep/characteristics.py``). Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
+The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run that ``.ci/run`` made on a clean clone of commit 484e8c2, and the commit it names differs from that one only in the generator's wording. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
 
 .. include:: characteristics.rst
    :start-line: 3
@@ -98,7 +98,7 @@ The wake-up holds 2 us at every corner for every swept reference source impedanc
 Wake-up
 -------
 
-On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots by 26% to 54% at the end of this pull, 0.27 us to 0.50 us after the edge, and then settles under the two loops (model bench's transistor runs in the sign-off run, regulator extracted). When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots by 26% to 54% at the end of this pull, 0.27 us to 0.50 us after the edge, and then settles under the two loops (model bench's transistor runs in the same sign-off run, regulator extracted). When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
 
 .. figure:: wake_corners.png
 

@@ -147,5 +147,5 @@ The first transistor cut, as landed, was read again with the requirements, the p
    * - DR20
      - moderate
      - Found by the review of DR14. The hold switch is closed in sleep, so on the falling en the pair's inversion charge (0.3 pC) returns into vref as the tail and vt are clamped. vref dips 41 mV at typical with 10 kOhm and 44 mV with 100 kOhm (cycle bench, ``cycle.vref_sleep_kick_mv``), and recovers with the source's time constant. After a 10 us sleep the next wake is unaffected, but in scratch runs of the cycle deck at 100 kOhm the rewake took 1.27 us after a 1 us sleep at typical, and 1.84 us after a 0.2 us sleep at slow_cold.
-     - track is now low in sleep, so the hold switch opens as en falls and the pair's charge lands on its own gate. The follower recharges the gate on the next wake, as it already did, and its tail is doubled to 20 uA. A 1 MOhm bleed, switched in only in sleep, returns the gate to vref slowly and gives the sleep operating point a defined gate. The wake at 100 kOhm rose from 0.84 us to 1.22 us at worst. The design notes record the forms that were run, and the datasheet gives the sign-off figures.
+     - track is now low in sleep, so the hold switch opens as en falls and the pair's charge lands on its own gate. The follower recharges the gate on the next wake, as it already did, and its tail is doubled to 20 uA. A 1 MOhm bleed, switched in only in sleep, returns the gate to vref slowly and gives the sleep operating point a defined gate. The wake at 100 kOhm rose from 0.84 us to 1.22 us at worst (sign-off run of the clean-clone CI of commit 484e8c2). The design notes record the forms that were run, and the datasheet gives the sign-off figures.
      - rewake_short_sleep project row, cycle bench at 100 kOhm with a 0.2 us sleep (``cycle.rewake_us``), at every corner. ``cycle.vref_sleep_kick_mv`` is printed at every corner.

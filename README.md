@@ -1,10 +1,10 @@
 # runhallbias
 
-runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.81 us to 0.96 us. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.66 us to 0.96 us with the reference fed from 10 kOhm. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
 
-On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only about 3 mV and hardly depends on the reference's source impedance. On entering sleep the hold switch opens two gate delays after en falls, so most of the pair's channel charge stays on its own gate rather than returning into vref, and a switched 1 MOhm bleed returns the gate to vref slowly during the sleep.
+On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only 3.4 mV to 5.4 mV. On entering sleep the hold switch opens two gate delays after en falls, so most of the pair's channel charge stays on its own gate rather than returning into vref, and a switched 1 MOhm bleed returns the gate to vref slowly during the sleep.
 
 ```
  vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
@@ -21,31 +21,34 @@ On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's g
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24 made by `.ci/run` on a clean clone of commit 0b37d16, in which return_regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and power_control are schematic netlists (transistors, with estimated wire loads). signoff prints such a mixed run as "met on the schematic". Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples.
+The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24 made by `.ci/run` on a clean clone of commit 484e8c2, in which return_regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and power_control are schematic netlists (transistors, with estimated wire loads). signoff prints such a mixed run as "met on the schematic". Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last two rows come from the Verilog-A model, with its parameters fitted from the transistors at each corner in the same run.
 
 | Row | Limit | Worst (regulator extracted) | Where |
 | --- | --- | --- | --- |
 | Drive error against 10 Vref/Rref | within ±1% | -0.016% | slow_hot |
-| Drive error, mean and 3 sigma of mismatch | within ±1% | +0.41% | slow_cold |
-| Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -0.99 mV | typical |
+| Drive error, mean and 3 sigma of mismatch | within ±1% | -0.32% | slow_cold |
+| Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -0.84 mV | typical |
 | Return-loop phase margin | at least 60 deg (stretch 67) | 75.1 deg | fast_hot |
 | V-to-I loop phase margin | at least 60 deg | 67.7 deg | fast_hot |
 | Wake-up to 0.1% of the drive | at most 2 us (stretch 1 us) | 0.96 us | slow_cold |
-| Second wake-up after 10 us of sleep | at most 2 us | 0.93 us | slow_cold |
+| Second wake-up after 10 us of sleep | at most 2 us | 0.92 us | slow_cold |
 | Return-regulator input noise, 10 Hz to 500 Hz | at most 2.2 uV rms | 1.93 uV | slow_hot |
-| Power-down supply current | at most 1 uA | 0.095 uA | fast_hot |
-| Quiescent current less drive and bias outputs | at most 500 uA | 298 uA | typical |
+| Power-down supply current | at most 1 uA | 0.093 uA | fast_hot |
+| Quiescent current less drive and bias outputs | at most 500 uA | 308 uA | typical |
 | Settled plate current | 0.99 mA to 1.01 mA | 0.9998 mA | typical |
 | Drive error 10 us after a 1 us or 100 us supply ramp | within ±1% | -0.016% | slow_hot |
-| Wake-up with the reference fed from 100 kOhm (project row) | at most 2 us | 0.84 us | slow_cold |
-| Largest move of vref after the en edge (project row) | within ±10 mV | +3.3 mV | fast_hot |
-| Drive's supply rejection, 10 Hz to 10 MHz (project row) | at least 10 dB | 14.5 dB | slow_cold |
+| Wake-up with the reference fed from 100 kOhm (project row) | at most 2 us | 1.22 us | slow_hot |
+| Second wake-up after a 0.2 us sleep, reference from 100 kOhm (project row) | at most 2 us | 1.04 us | fast_hot |
+| Largest move of vref after the en edge (project row) | within ±10 mV | +5.4 mV | fast_hot |
+| Drive's supply rejection, 10 Hz to 10 MHz (project row) | at least 10 dB | 14.6 dB | slow_cold |
+| Model against transistors on wake-up time (model) | at most 15% | 0.85% | fast_hot |
+| Average supply current, 100 ms at 2 kHz, 32 clocks a frame (model, stretch, no limit) | none | 619 uA to 743 uA | slow_cold to fast_hot |
 
 The drawn regulator alone (`signoff run signoff/return_regulator.toml` of the same CI run, extracted) has a phase margin of 74.5 deg at worst (fast_hot), with the plate model and 10 pF on ret, passes the kit's KLayout DRC deck with no error and matches its schematic in signoff's Magic and netgen LVS. Its area is 32,170 um2 (210 um by 153 um).
 
 ![Return regulator layout](doc/return_regulator_layout.png)
 
-The drive's supply rejection (supply bench in the same run, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.6 dB at 1 MHz and 14.5 dB at 10 MHz over the four corners. The runs at the seven crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
+The drive's supply rejection (supply bench in the same run, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.5 dB at 1 MHz and 14.6 dB at 10 MHz over the four corners. The runs at the seven crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
 The Verilog-A model (`model/runhallbias.va`) takes its parameters from a transistor run of the whole macro at each corner, made by the model bench in the same sign-off run. Its figures are in the table above, marked "model". The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is `doc/datasheet.rst`. Every open item is listed in `signoff/pending`, which `make test` prints.
 
