@@ -50,7 +50,7 @@ The drawn regulator alone (`signoff run signoff/return_regulator.toml` of the sa
 
 The drive's supply rejection (supply bench in the same run, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.5 dB at 1 MHz and 14.6 dB at 10 MHz over the four corners. The runs at the seven crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
-The Verilog-A model (`model/runhallbias.va`) takes its parameters from a transistor run of the whole macro at each corner, made by the model bench in the same sign-off run. Its figures are in the table above, marked "model". The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). Every open item is listed in `signoff/pending`, which `make test` prints.
+The Verilog-A model (`model/runhallbias.va`) takes its parameters from a transistor run of the whole macro at each corner, made by the model bench in the same sign-off run. Its figures are in the table above, marked "model". The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no item of the specification is open.
 
 ## Set-up
 
