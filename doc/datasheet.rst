@@ -1,7 +1,7 @@
 runhallbias datasheet
 =====================
 
-runhallbias is the Hall-plate drive and bias macro of a magnetic-field measurement chip in IHP SG13G2, built from sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents for the next stages. Between measurements it sleeps with only leakage flowing, and on a rising en it wakes to a drive settled within 0.1% in under 1 us with the reference fed from 10 kOhm. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+runhallbias is the Hall-plate drive and bias macro of a magnetic-field measurement chip in IHP SG13G2, built from sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents for the next stages. Between measurements it sleeps with only leakage flowing, and on a rising en it wakes to a drive settled within 0.1% in under 1 us with the reference fed from 10 kOhm (0.96 us at worst in the characteristics below, transistors with the regulator extracted). It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink. It holds the sensed return terminal at the 0.5 V tap of the Rref string. The drive's accuracy therefore rests on the ratio of the reference to the on-chip Rref, and the return voltage on a ratio of rppd units.
 

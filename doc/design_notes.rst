@@ -86,7 +86,7 @@ The hold switch that keeps the V-to-I pair's gate on vref was closed in sleep. W
 
 The floating gate brought two more failures, each fixed in turn. The gate is now held in sleep by a switched bleed (the second item).
 
-#. The first wake after power-up started wherever the operating point had left the gate, 1.73 V to 2.48 V in the cycle bench against 1.07 V to 1.13 V after a sleep entry. With the follower's 10 uA tail that wake took 1.02 us at slow_cold, over the 1 us stretch row (sign-off run of the work tree with this change, regulator extracted). The follower's tail was doubled to 20 uA, which brought it to 0.97 us in a scratch run of the cycle deck, for 10 uA more quiescent current. The V-to-I phase margin at fast_hot stayed at 67.7 deg. Once the bleed below held the gate, the first wake no longer started far from vref, but the 20 uA tail was kept, because after a short sleep the gate still sits about 0.1 V below vref and must be restored within the wake.
+#. The first wake after power-up started wherever the operating point had left the gate, 1.73 V to 2.48 V in the cycle bench against 1.07 V to 1.13 V after a sleep entry. With the follower's 10 uA tail that wake took 1.02 us at slow_cold, over the 1 us stretch row (sign-off run of the work tree with this change, regulator extracted). The follower's tail was doubled to 20 uA, which brought it to 0.97 us in a scratch run of the cycle deck, for 10 uA more quiescent current. The V-to-I phase margin at fast_hot stayed at 67.7 deg. Once the bleed below held the gate, the first wake no longer started far from vref, but the 20 uA tail was kept. After a short sleep the gate still sits about 0.1 V below vref, and the 10 uA tail was not run again with the bleed.
 #. The next sign-off run of the work tree failed. In 9 of the 30 mismatch samples of the dc bench the sleep operating point did not converge, not even through ngspice's transient fallback. A bleed from vref now holds the gate in sleep. Four forms were run before the one that is kept, each in a sign-off run of the work tree unless said otherwise.
 
    * A pMOS of 0.3 um by 20 um with its gate on vss and its well on vdd conducted too little to hold the gate. The gate stayed about 0.08 V below vref over a 1 ms sleep at typical and slow_cold and rose 0.09 V above it at fast_hot (scratch deck), and the V-to-I loop bench's running operating point failed at typical ("trouble with node vref").

@@ -23,7 +23,9 @@ XHD2 vg hold vg vss sg13_hv_nmos w=2u l=0.45u
 * The gate takes the pair's charge on entering sleep, and the bleed returns it from vref
 * slowly, so the source sees a trickle rather than a step. The bleed is switched off while
 * the macro runs, because during a wake it loaded a 100 kOhm reference with the follower's error.
+* 340 squares of 0.46 um effective width at 1360 ohm/sq
 XHB vref bl vss rhigh w=0.5u l=340u
+* smallest switch, whose channel charge (about 2 fC by hand) moves vref by under 0.5 mV on 5 pF
 XHS bl enb vg vss sg13_hv_nmos w=0.5u l=0.45u
 
 * follower that charges the pair's gate while the hold switch is open
@@ -31,8 +33,9 @@ XHS bl enb vg vss sg13_hv_nmos w=0.5u l=0.45u
 * otherwise have to deliver through its source resistance. It stays on while the macro
 * runs, so that its input draws no charge from vref when the switches change over.
 * tail, 20 uA at the mirror unit's density (192.5 um)
-* 20 uA rather than 10 uA, so that it restores in time a gate that a short sleep left
-* about 0.1 V below vref
+* 20 uA rather than 10 uA, because 10 uA restored a gate that started a wake far from vref
+* only after 1.02 us at slow_cold. The bleed now holds the gate in sleep, and 10 uA was not
+* run again with it.
 XBT bt pgate vdd vdd sg13_hv_pmos w=192u l=2u ng=12
 * short and wide, so the input device's own inversion charge stays near 17 fC (3.3 mV on 5 pF)
 XBA ba vref bt vdd sg13_hv_pmos w=80u l=0.5u ng=4

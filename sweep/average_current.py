@@ -10,7 +10,7 @@ if not __package__:
 
 from model.bench import CLOCK_HZ, FRAME  # noqa: E402
 from sweep.runs import (  # noqa: E402
-    ROOT, LogError, SweepError, fail, generated_header, list_table, netlist_sentence, read_log, run_sim,
+    ROOT, SweepError, generated_header, list_table, netlist_sentence, read_log, run_script, run_sim,
     source_state, write_doc,
 )
 
@@ -84,7 +84,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SweepError, LogError) as error:
-        sys.exit(fail(error))
+    sys.exit(run_script(main))

@@ -8,7 +8,7 @@ if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sweep.runs import (  # noqa: E402
-    ROOT, LogError, SweepError, fail, generated_header, list_table, load_config, read_log, read_values,
+    ROOT, SweepError, generated_header, list_table, load_config, read_log, read_values, run_script,
     source_state, write_doc,
 )
 
@@ -123,7 +123,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SweepError, LogError, KeyError) as error:
-        sys.exit(fail(error))
+    sys.exit(run_script(main, also=(KeyError,)))

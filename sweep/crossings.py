@@ -8,8 +8,9 @@ if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sweep.runs import (  # noqa: E402
-    ROOT, LogError, NotReportedError, SweepError, fail, generated_header, list_table, load_config, read_log,
-    netlist_sentence, read_table, rows_by_about, run_parallel, run_sim, source_state, write_doc,
+    LogError, NotReportedError, ROOT, SweepError, fail, generated_header, list_table, load_config,
+    netlist_sentence, read_log, read_table, rows_by_about, run_parallel, run_script, run_sim, source_state,
+    write_doc,
 )
 
 CONFIG = "sweep/crossings.toml"
@@ -257,7 +258,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SweepError as error:
-        sys.exit(fail(error))
+    sys.exit(run_script(main))

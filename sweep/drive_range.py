@@ -13,8 +13,8 @@ if not __package__:
 
 from sweep.reference_impedance import format_ohms  # noqa: E402
 from sweep.runs import (  # noqa: E402
-    FAILURE_LINE, ROOT, GarbledLogError, LogError, MissingLogError, NotReportedError, SweepError, fail,
-    generated_header, list_table, load_config, netlist_sentence, read_log, run_parallel, run_sim,
+    FAILURE_LINE, GarbledLogError, MissingLogError, NotReportedError, ROOT, SweepError,
+    generated_header, list_table, load_config, netlist_sentence, read_log, run_parallel, run_script, run_sim,
     source_state, spice_number, write_doc,
 )
 
@@ -331,7 +331,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SweepError, LogError) as error:
-        sys.exit(fail(error))
+    sys.exit(run_script(main))

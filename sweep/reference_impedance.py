@@ -8,8 +8,8 @@ if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sweep.runs import (  # noqa: E402
-    LogError, NotReportedError, SweepError, fail, generated_header, list_table, load_config, read_log,
-    netlist_sentence, run_parallel, run_sim, source_state, spice_number, write_doc,
+    NotReportedError, SweepError, generated_header, list_table, load_config, netlist_sentence, read_log,
+    run_parallel, run_script, run_sim, source_state, spice_number, write_doc,
 )
 
 CONFIG = "signoff/runhallbias.toml"
@@ -161,7 +161,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SweepError, LogError) as error:
-        sys.exit(fail(error))
+    sys.exit(run_script(main))

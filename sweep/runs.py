@@ -334,3 +334,11 @@ def write_doc(path, lines):
 def fail(error):
     print(f"error: {error}", file=sys.stderr, flush=True)
     return 1
+
+
+def run_script(main, also=()):
+    """Exit code of a sweep's main, with a sweep or log error (or one of also) printed as a failure."""
+    try:
+        return main()
+    except (SweepError, *also) as error:
+        return fail(error)

@@ -1,10 +1,10 @@
 # runhallbias
 
-runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.66 us to 0.96 us with the reference fed from 10 kOhm. It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.66 us to 0.96 us with the reference fed from 10 kOhm (transistors with the drawn regulator extracted, in the sign-off run that `.ci/run` made on a clean clone of commit 484e8c2). It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
 
-On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only 3.4 mV to 5.4 mV. On entering sleep the hold switch opens two gate delays after en falls, so most of the pair's channel charge stays on its own gate rather than returning into vref, and a switched 1 MOhm bleed returns the gate to vref slowly during the sleep.
+On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only 3.4 mV to 5.4 mV in the same run. On entering sleep the hold switch opens two gate delays after en falls, so most of the pair's channel charge stays on its own gate rather than returning into vref, and a switched 1 MOhm bleed returns the gate to vref slowly during the sleep.
 
 ```
  vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
