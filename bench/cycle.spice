@@ -16,7 +16,7 @@ Vsense ret sense 0
 
 .control
 set num_threads=1
-save vdd en vref vdd#branch vdrive#branch
+save vdd en vref top vdd#branch vdrive#branch
 tran 5n 31u 0 5n
 
 * enable edges
@@ -40,6 +40,13 @@ end
 meas tran i_final avg vdrive#branch from=10.5u to=11u
 let first_on_ma = 1e3*i_final
 echo "first_on_ma = $&first_on_ma"
+
+* wake overshoot of the drive and the plate's top, which the drive stack cannot follow above vdd
+meas tran i_peak max vdrive#branch from=$&t_wake to=11u
+meas tran top_max max top from=$&t_wake to=11u
+let drive_peak_pct = 100*(i_peak/i_final - 1)
+echo "drive_peak_pct = $&drive_peak_pct"
+echo "plate_top_peak_v = $&top_max"
 
 * largest move of vref after the first edge
 let t_from = t_wake - 0.1u

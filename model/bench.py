@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import fit, waveform
+from model import blocks, waveform
 
 ROOT = Path.cwd()
 OSDI = ROOT/"build/model/runhallbias.osdi"
@@ -16,9 +16,9 @@ CLOCK_HZ = 128e3
 FRAME = 500e-6
 RECORD = 100e-3
 
-# en edges of the wake run, as in the cycle bench
-WAKE_EDGE, SLEEP_EDGE, REWAKE_EDGE = 1e-6, 11e-6, 21e-6
-EN_WAKE = "PWL(0 0 1u 0 1.005u {vdd} 11u {vdd} 11.005u 0 21u 0 21.005u {vdd})"
+# en edges of the comparison: a wake, then a rewake after 0.2 us of sleep
+WAKE_EDGE, SLEEP_EDGE, REWAKE_EDGE, STOP = 1e-6, 11e-6, 11.2e-6, 14e-6
+EN_WAKE = "PWL(0 0 1u 0 1.005u {vdd} 11u {vdd} 11.005u 0 11.2u 0 11.205u {vdd})"
 
 # macro in its fixture, the instance line left to each deck
 FIXTURE = """\
@@ -37,11 +37,36 @@ MODEL = "Ndut vdd 0 vssr vref en drive ret sense bias1 bias2 bias3 bias4 macro"
 PROBES = ["v(en)", "v(vref)", "v(sense)", "i(vdd)", "i(vdrive)", "i(vssr)",
           "i(v.xloads.vbias1)", "i(v.xloads.vbias2)", "i(v.xloads.vbias3)", "i(v.xloads.vbias4)"]
 
-TRACK = "v(xdut.xcore.track)"
-INNER = [TRACK, "v(xdut.xcore.pgate)", "v(xdut.xcore.fgate)", "v(xdut.rtop)"]
+INNER = ["v(xdut.xcore.track)", "v(xdut.xcore.pgate)", "v(xdut.xcore.fgate)", "v(xdut.rtop)"]
+
+# model parameters with their units and the block runs that set them
+SOURCES = {
+    "diode_is": ("A", "mirror"), "diode_vt": ("V", "mirror"), "diode_n": ("", "mirror"),
+    "pgate_capacitance": ("F", "mirror, vtoi and return_regulator"),
+    "drive_ratio": ("", "mirror, vtoi"), "bias_ratio1": ("", "mirror, vtoi"), "bias_ratio2": ("", "mirror, vtoi"),
+    "bias_ratio3": ("", "mirror, vtoi"), "bias_ratio4": ("", "mirror, vtoi"),
+    "cascode_capacitance": ("F", "mirror"), "cascode_conductance": ("S", "mirror"),
+    "cascode_threshold": ("V", "mirror"), "cascode_overdrive": ("V", "mirror"), "cascode_drop": ("V", "mirror"),
+    "cascode_gain": ("1/V", "mirror"), "cascode_coupling": ("F", "mirror"), "compliance": ("V", "mirror"),
+    "mirror_current": ("A", "mirror"), "mirror_sleep": ("A", "mirror"),
+    "rref": ("Ohm", "vtoi"), "pair_offset": ("V", "vtoi"), "follower_offset": ("V", "vtoi"),
+    "tap_ratio": ("", "vtoi"), "loop_unity_gain": ("Hz", "vtoi"), "loop_phase_margin": ("deg", "vtoi"),
+    "start_level": ("V", "vtoi_wake"), "start_time": ("s", "vtoi_wake"), "memory_share": ("", "vtoi_wake"),
+    "memory_time": ("s", "vtoi_wake"), "slew_rate": ("V/s", "vtoi_wake"),
+    "release_step": ("", "vtoi"), "release_time": ("s", "vtoi"),
+    "vtoi_current": ("A", "vtoi"), "vtoi_sleep": ("A", "vtoi_wake"),
+    "kick_capacitance": ("F", "power_control, mirror"), "cascode_kick_capacitance": ("F", "power_control, mirror"),
+    "kick_time": ("s", "power_control"), "pull_conductance": ("S", "power_control, mirror"),
+    "detector_trip": ("V", "power_control"), "hold_time": ("s", "power_control, mirror"),
+    "clamp_time": ("s", "power_control"), "control_current": ("A", "power_control"),
+    "control_sleep": ("A", "power_control"),
+    "return_unity_gain": ("Hz", "return_regulator"), "regulator_current": ("A", "return_regulator"),
+    "regulator_sleep": ("A", "return_regulator"),
+}
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                    r"unable to find definition|unknown model type|no such command|could not find", re.I | re.M)
+                    r"unable to find definition|unknown model type|no such command|could not find|"
+                    r"unrecognized parameter", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -87,58 +112,75 @@ def deck(title, header, cells, instance, enable, analysis, probes, output):
     return "\n".join(lines)
 
 
-def transistor_figures(wave):
-    """Settled currents and the wake fit from the transistor run."""
-    time = wave["time"]
-    supply = -wave["i(vdd)"]
-    drive = wave["i(vdrive)"]
-    reference = wave["i(vssr)"]
-    bias = [wave[f"i(v.xloads.vbias{n})"] for n in range(1, 5)]
+def block_parameters(folder, env, header, netlist, supply, temperature):
+    """Every model parameter from the block runs, in the order that each run needs the last."""
+    folder = folder/"blocks"
+    folder.mkdir(exist_ok=True)
+    print("model: vtoi block with the mirror as load", flush=True)
+    vtoi = blocks.vtoi(folder, env, header, netlist, supply)
+    reference = vtoi.pop("reference_current")
+    print("model: mirror block with the plate and the bias loads", flush=True)
+    mirror = blocks.mirror(folder, env, header, netlist, supply, temperature, reference)
+    print("model: return_regulator block with the plate", flush=True)
+    regulator = blocks.return_regulator(folder, env, header, netlist, mirror["vsg"], mirror["drive_current"],
+                                        vtoi["tap_ratio"]*1.2)
+    print("model: vtoi wakes with the tails at their running current", flush=True)
+    wake = blocks.vtoi_wake(folder, env, header, netlist, supply, mirror["vsg"])
+    print("model: power_control block with the mirror as load", flush=True)
+    control = blocks.power_control(folder, env, header, netlist, supply, vtoi["rref"], mirror["drive_ratio"], reference,
+                                   mirror["mirror_pgate_capacitance"], mirror["cascode_capacitance"])
 
-    # settled on-phase and sleep
+    # pgate carries the mirror's gates and the tails of vtoi and the regulator
+    admittance, frequency = vtoi.pop("pgate_admittance")
+    vtoi_capacitance = admittance.imag/(2*3.141592653589793*frequency) - mirror["mirror_pgate_capacitance"]
+    pgate = mirror["mirror_pgate_capacitance"] + vtoi_capacitance + regulator.pop("regulator_pgate_capacitance")
+    for name in ["vsg", "drive_current", "mirror_pgate_capacitance"]:
+        mirror.pop(name)
+    parameters = {**mirror, **vtoi, **wake, **control, **regulator, "pgate_capacitance": pgate}
+    missing = set(SOURCES) ^ set(parameters)
+    if missing:
+        raise BenchError(f"parameters without a block, or blocks without a parameter: {', '.join(sorted(missing))}")
+    return {name: parameters[name] for name in SOURCES}
+
+
+def transistor_figures(wave):
+    """Wake, rewake and settled figures of the transistor run."""
+    time, drive = wave["time"], wave["i(vdrive)"]
+
     def on(signal):
         return waveform.settled(time, signal, WAKE_EDGE, SLEEP_EDGE)
 
-    i_reference = on(reference)
-    if i_reference <= 0:
-        raise BenchError(f"the vssr current is {i_reference:g} A in the on-phase")
-    i_bias = [on(signal) for signal in bias]
-    quiescent = on(supply) - on(drive) - sum(i_bias) - i_reference
-    sleep = waveform.average(time, supply, SLEEP_EDGE + 4e-6, REWAKE_EDGE)
-
-    # wake shape after the first en edge
-    edge = waveform.crossing(time, wave["v(en)"], wave["v(en)"].max()/2, rising=True)
-    track = waveform.crossing(time, wave[TRACK], wave["v(en)"].max()/2, rising=True)
-    wake = fit.fit_wake(time, drive, edge, SLEEP_EDGE, track)
-    settle = waveform.settling_time(time, drive, edge, SLEEP_EDGE)
-
-    parameters = {
-        "rref": on(wave["v(vref)"])/i_reference,
-        "drive_ratio": on(drive)/i_reference,
-        **{f"bias_ratio{n}": current/i_reference for n, current in enumerate(i_bias, start=1)},
-        "quiescent_current": quiescent,
-        "sleep_current": sleep,
-        "return_ratio": on(wave["v(sense)"])/on(wave["v(vref)"]),
-        **{key: value for key, value in wake.items() if key != "final"},
-    }
-    settled_figures = {
+    bias = [on(wave[f"i(v.xloads.vbias{n})"]) for n in range(1, 5)]
+    figures = {
         "drive_ma": on(drive)*1e3,
         "return_v": on(wave["v(sense)"]),
-        "bias_min_ua": min(i_bias)*1e6,
-        "bias_max_ua": max(i_bias)*1e6,
+        "bias_min_ua": min(bias)*1e6,
+        "bias_max_ua": max(bias)*1e6,
     }
-    return parameters, settle, settled_figures
+    return (*wake_times(wave), figures)
 
 
-def wake_error_pct(model, transistors):
-    """Difference of the model's wake-up from the transistors', in % of the transistors'."""
+def wake_times(wave):
+    """Settling of the drive to 0.1% after the first and the second rising en edge, against the first on-phase."""
+    time, drive, en = wave["time"], wave["i(vdrive)"], wave["v(en)"]
+    final = waveform.settled(time, drive, WAKE_EDGE, SLEEP_EDGE)
+    if not final > 0:
+        raise BenchError(f"the drive settles at {final:g} A, so the macro did not turn on")
+    edges = [waveform.crossing(time, en, en.max()/2, rising=True, count=k) for k in (1, 2)]
+    wake = waveform.settling_time(time, drive, edges[0], SLEEP_EDGE, final=final)
+    rewake = waveform.settling_time(time, drive, edges[1], STOP, final=final)
+    return wake, rewake
+
+
+def error_pct(model, transistors):
+    """Difference of the model's time from the transistors', in % of the transistors'."""
     if not transistors > 0:
-        raise BenchError(f"the transistors' wake-up is {transistors:g} s")
+        raise BenchError(f"the transistors' time is {transistors:g} s")
     return 100*abs(model - transistors)/transistors
 
 
 def model_card(parameters):
-    """Model card of the compiled Verilog-A model with the fitted parameters."""
+    """Model card of the compiled Verilog-A model."""
     values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
     return f".model macro runhallbias {values}"
 
@@ -146,30 +188,36 @@ def model_card(parameters):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    cells = [os.environ["SIGNOFF_NETLIST"], ROOT/"netlist/runhallbias.spice"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     clocks = float(os.environ.get("SIGNOFF_CLOCKS") or 32)
     if clocks != int(clocks) or clocks <= 0:
         raise BenchError(f"a window of {clocks:g} clocks, where a whole number above zero is needed")
     clocks = int(clocks)
     env = environment(header, folder)
 
-    # transistor wake
-    print("model: transistor wake", flush=True)
-    simulate("transistors", deck("* transistor wake", header, cells, TRANSISTORS, EN_WAKE, "tran 5n 31u 0 5n",
-                                 PROBES + INNER, "transistors.txt"), folder, env)
-    parameters, transistor_wake, settled_figures = transistor_figures(waveform.read(folder/"transistors.txt", PROBES + INNER))
-    (folder/"parameters.txt").write_text("".join(f"{key} = {value:.9g}\n" for key, value in parameters.items()))
+    # parameters, each from a block run at this corner and sample
+    parameters = block_parameters(folder, env, header, netlist, supply, temperature)
+    lines = []
+    for name, value in parameters.items():
+        unit, source = SOURCES[name]
+        lines.append(f"{name} = {value:.9g} {unit} ({source})".replace("  ", " "))
+        print(f"model parameter {name}: {value:.6g} {unit} from the {source} block".replace("  ", " "))
+    (folder/"parameters.txt").write_text("\n".join(lines) + "\n")
 
-    # model wake with the fitted parameters
-    print("model: model wake", flush=True)
+    # transistor wake and rewake, compared with the model on the same edges
+    print("model: transistor wake and rewake", flush=True)
+    cells = [netlist, ROOT/"netlist/runhallbias.spice"]
+    simulate("transistors", deck("* transistor wake", header, cells, TRANSISTORS, EN_WAKE, f"tran 5n {STOP*1e6:g}u 0 5n",
+                                 PROBES + INNER, "transistors.txt"), folder, env)
+    transistor_wake, transistor_rewake, settled = transistor_figures(waveform.read(folder/"transistors.txt", PROBES + INNER))
+
+    print("model: model wake and rewake", flush=True)
     card = model_card(parameters)
-    # Step at 1 ns at most, because the glitch is a function of the wake timer, which
-    # the step control does not see.
-    simulate("model_wake", deck("* model wake", header, [], MODEL + "\n" + card, EN_WAKE, "tran 1n 31u 0 1n",
+    simulate("model_wake", deck("* model wake", header, [], MODEL + "\n" + card, EN_WAKE, f"tran 2n {STOP*1e6:g}u 0 2n",
                                 PROBES, "model_wake.txt"), folder, env)
-    wave = waveform.read(folder/"model_wake.txt", PROBES)
-    edge = waveform.crossing(wave["time"], wave["v(en)"], wave["v(en)"].max()/2, rising=True)
-    model_wake = waveform.settling_time(wave["time"], wave["i(vdrive)"], edge, SLEEP_EDGE)
+    model_wake, model_rewake = wake_times(waveform.read(folder/"model_wake.txt", PROBES))
 
     # duty-cycled record, awake for the wake-up and the modulator's clocks in each frame
     print(f"model: {RECORD*1e3:g} ms record, {clocks} clocks a frame", flush=True)
@@ -188,25 +236,16 @@ def main():
     record = waveform.read(folder/"model_record.txt", ["i(vdd)"])
     average = waveform.average(record["time"], -record["i(vdd)"], start, start + RECORD)
 
-    # figures
     figures = {
         "transistor_wake_us": transistor_wake*1e6,
         "model_wake_us": model_wake*1e6,
-        "wake_error_pct": wake_error_pct(model_wake, transistor_wake),
+        "wake_error_pct": error_pct(model_wake, transistor_wake),
+        "transistor_rewake_us": transistor_rewake*1e6,
+        "model_rewake_us": model_rewake*1e6,
+        "rewake_error_pct": error_pct(model_rewake, transistor_rewake),
         "window_clocks": clocks,
         "average_supply_ua": average*1e6,
-        **settled_figures,
-        "quiescent_less_reference_ua": parameters["quiescent_current"]*1e6,
-        "sleep_ua": parameters["sleep_current"]*1e6,
-        "delay_us": parameters["delay"]*1e6,
-        "kick_us": parameters["kick_time"]*1e6,
-        "peak": parameters["peak"],
-        "fast_us": parameters["fast_time"]*1e6,
-        "slow_us": parameters["slow_time"]*1e6,
-        "slow_share": parameters["slow_share"],
-        "release_us": parameters["release_time"]*1e6,
-        "release_step_pct": parameters["release_step"]*100,
-        "release_decay_ns": parameters["release_decay"]*1e9,
+        **settled,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -215,6 +254,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waveform.WaveformError, KeyError, ValueError) as error:
+    except (BenchError, blocks.BlockError, waveform.WaveformError, KeyError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,73 +6,205 @@
 module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bias3, bias4);
   inout vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bias3, bias4;
   electrical vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bias3, bias4;
-  electrical elapsed;
 
-  // settled currents, from the transistor run's on-phase
-  parameter real rref = 12e3 from (0:inf);               // Vref over the vssr current
-  parameter real drive_ratio = 10 from (0:inf);          // drive over the vssr current
-  parameter real bias_ratio1 = 0.1 from [0:inf);         // each bias output over the vssr current
+  // gate lines and their kick capacitors, as Vsg
+  electrical vsg, pgate_share, cascode, cgate_share;
+  // V-to-I amplifier: tail node, Miller memory, Miller integrator and rtop
+  electrical tail, memory, miller, rtop;
+  // hold timer, release pulse and the return loop's integrator
+  electrical hold_timer, pulse, hold;
+
+  // mirror block
+  parameter real diode_is = 15e-6 from (0:inf);            // diode sweep: specific current
+  parameter real diode_vt = 0.6 from (-inf:inf);           // diode sweep: threshold (V)
+  parameter real diode_n = 1.1 from (0:inf);               // diode sweep: slope factor
+  parameter real drive_ratio = 10 from (0:inf);            // drive over the diode current
+  parameter real bias_ratio1 = 0.1 from [0:inf);           // each bias output over the diode current
   parameter real bias_ratio2 = 0.1 from [0:inf);
   parameter real bias_ratio3 = 0.1 from [0:inf);
   parameter real bias_ratio4 = 0.1 from [0:inf);
-  parameter real quiescent_current = 300e-6 from [0:inf); // supply less drive, bias outputs and vssr
-  parameter real sleep_current = 0.1e-6 from [0:inf);    // supply in the sleep phase
-  parameter real return_ratio = 0.41667 from (0:1);      // sense over vref
+  parameter real pgate_capacitance = 66e-12 from (0:inf);  // pgate admittance of mirror, vtoi and regulator
+  parameter real cascode_capacitance = 4e-12 from (0:inf); // cgate admittance, imaginary part
+  parameter real cascode_conductance = 70e-6 from (0:inf); // cgate admittance, real part
+  parameter real cascode_threshold = 0.5 from (-inf:inf);  // cgate's settled Vsg against the diode current,
+  parameter real cascode_overdrive = 0.26 from (-inf:inf); // as threshold, overdrive times root
+  parameter real cascode_drop = 0.31 from (-inf:inf);      // and resistor drop times the current's share
+  parameter real cascode_gain = 0.02 from [0:inf);         // pgate's response to cgate: units' share per volt
+  parameter real cascode_coupling = 14e-12 from [0:inf);   // drive's response to cgate: displacement
+  parameter real compliance = 0.04 from (0:inf);           // drive's fall near the supply (V)
+  parameter real mirror_current = 60e-6 from [0:inf);      // cascode bias branches, running
+  parameter real mirror_sleep = 1e-9 from [0:inf);         // leakage with the gate lines clamped
 
-  // wake-up, from the drive's waveform after the en edge
-  parameter real delay = 0.05e-6 from [0:inf);           // ramp's straight part extended back to zero
-  parameter real kick_time = 0.35e-6 from (0:inf);       // edge to the drive's first peak
-  parameter real peak = 1.5 from (0:inf);                // drive at that peak, share of settled
-  parameter real fast_time = 70e-9 from (0:inf);         // settling from the peak, fast mode
-  parameter real slow_time = 150e-9 from (0:inf);        // settling from the peak, slow mode
-  parameter real slow_share = -0.08 from [-1:1];         // slow mode's share of the peak's error
-  parameter real release_time = 0.8e-6 from (0:inf);     // glitch's extreme after track rises
-  parameter real release_step = 0 from [-1:1];           // glitch's extreme against the settling
-  parameter real release_decay = 5e-9 from (0:inf);      // glitch's recovery to 1/e
+  // vtoi block
+  parameter real rref = 12e3 from (0:inf);                 // rtop over the Rref current
+  parameter real pair_offset = 0 from [-0.1:0.1];          // rtop less vref, running (V)
+  parameter real follower_offset = 0 from [-0.1:0.1];      // rtop with the follower on the pair's gate, less running (V)
+  parameter real tap_ratio = 0.41667 from (0:1);           // tap over rtop
+  parameter real loop_unity_gain = 7e6 from (0:inf);       // V-to-I loop gain crossing (Hz)
+  parameter real loop_phase_margin = 75 from (0:90);       // V-to-I loop phase margin (deg)
+  parameter real release_step = 0 from [-0.1:0.1];         // drive's pulse as the hold switch closes, share of the drive
+  parameter real release_time = 3e-9 from (0:inf);         // that pulse's decay to 1/e
+  parameter real vtoi_current = 80e-6 from [0:inf);        // tails and second stage, running
 
-  // model constants, not fitted
-  parameter real en_width = 0.05 from (0:inf);           // en input's transition width (V)
-  parameter real reset_time = 10e-9 from (0:inf);        // wake timer's reset in sleep
-  parameter real hold_conductance = 100 from (0:inf);    // return hold, 10 uV at 1 mA
+  // vtoi wakes with the tails at their running current
+  parameter real start_level = 0.12 from [0:inf);          // rtop with fgate lifted by the second stage's load (V)
+  parameter real start_time = 80e-9 from (0:inf);          // wake to the start of rtop's ramp
+  parameter real slew_rate = 6e6 from (0:inf);             // rtop's ramp (V/s)
+  parameter real memory_share = 0 from [0:1);              // start time saved on a wake straight after running
+  parameter real memory_time = 1e-6 from (0:inf);          // that saving's decay in sleep
+  parameter real vtoi_sleep = 1e-9 from [0:inf);           // leakage in sleep
 
-  real awake, age, shape, iref;
+  // power_control block with the mirror as load
+  parameter real kick_capacitance = 14e-12 from (0:inf);   // pgate's landing after the kick
+  parameter real cascode_kick_capacitance = 2e-12 from (0:inf); // cgate's landing after the kick
+  parameter real kick_time = 30e-9 from (0:inf);           // en edge to pgate's landing
+  parameter real pull_conductance = 35e-6 from (0:inf);    // pull current over pgate's voltage
+  parameter real detector_trip = 0.9 from (0:inf);         // rtop at which the pull ends (V)
+  parameter real hold_time = 0.4e-6 from (0:inf);          // pull's end to track, timer at its running current
+  parameter real clamp_time = 20e-9 from (0:inf);          // pgate's return to vdd in sleep, to 1/e
+  parameter real control_current = 5e-6 from [0:inf);      // detector pull-up and timer, running
+  parameter real control_sleep = 1e-9 from [0:inf);        // leakage in sleep
+
+  // return_regulator block
+  parameter real return_unity_gain = 5e6 from (0:inf);     // return loop gain crossing (Hz)
+  parameter real regulator_current = 60e-6 from [0:inf);   // tail, running
+  parameter real regulator_sleep = 1e-9 from [0:inf);      // leakage in sleep
+
+  // model constants
+  parameter real en_width = 0.05 from (0:inf);             // en input's transition width (V)
+  parameter real reset_time = 10e-9 from (0:inf);          // sleep clamps of the inner nodes
+  parameter real switching = 0.02 from (0:inf);            // width of the detector's, tail's and timer's switching
+  parameter real ret_conductance = 1 from (0:inf);         // sink's hold on ret, far above the plate's 1/1.8 kOhm
+
+  real supply, ut, awake, running, law, ratio, settled, factor, detected, pull, on, track;
+  real share, clamp, follower, crossing, pole, integrator, target, rate, copy;
+
+  analog function real saturate;
+    input x;
+    real x;
+    begin
+      // tanh, held where its exponentials stay finite
+      saturate = tanh(min(max(x, -20), 20));
+    end
+  endfunction
+
+  analog function real step;
+    input x, width;
+    real x, width;
+    begin
+      step = 0.5*(1 + saturate(x/width));
+    end
+  endfunction
+
+  analog function real diode;
+    input v, specific, threshold, slope, ut;
+    real v, specific, threshold, slope, ut, x, y;
+    begin
+      x = (v - threshold)/(2*slope*ut);
+      if (x > 40)
+        y = x;
+      else
+        y = ln(1 + exp(x));
+      diode = specific*y*y;
+    end
+  endfunction
 
   analog begin
-    // en against half the supply
-    awake = 0.5*(1 + tanh((V(en, vss) - 0.5*V(vdd, vss))/en_width));
+    supply = V(vdd, vss);
+    ut = $vt;
+    awake = step(V(en, vss) - 0.5*supply, en_width);
 
-    // wake timer, 1 V per us while awake, emptied in sleep
-    I(elapsed, vss) <+ 1e-12*ddt(V(elapsed, vss));
-    I(elapsed, vss) <+ -1e-6*awake;
-    I(elapsed, vss) <+ 1e-12*(1 - awake)*V(elapsed, vss)/reset_time;
-    age = 1e-6*V(elapsed, vss);
+    // diode current, and its share of the running current that every pgate copy follows
+    running = max(V(vref, vss), 0.1)/rref;
+    law = diode(V(vsg), diode_is, diode_vt, diode_n, ut);
+    ratio = law/running;
 
-    // ramp to the peak while the kick and pull charge the gate line, then two-mode settling
-    if (age < delay)
-      shape = 0;
-    else if (age < kick_time)
-      shape = peak*(age - delay)/(kick_time - delay);
-    else
-      shape = 1 + (peak - 1)*((1 - slow_share)*exp(-(age - kick_time)/fast_time)
-                              + slow_share*exp(-(age - kick_time)/slow_time));
+    // cascoded units carry a little more while cgate's Vsg lies above its settled value
+    settled = cascode_threshold + cascode_overdrive*sqrt(max(ratio, 0)) + cascode_drop*ratio;
+    factor = 1 + awake*cascode_gain*(V(cascode) - settled);
 
-    // glitch when the hold switch closes on the amplifier's input
-    if (age >= release_time)
-      shape = shape + release_step*exp(-(age - release_time)/release_decay);
+    // detector ends the pull once rtop passes its trip
+    detected = step(V(rtop) - detector_trip, switching);
+    pull = awake*(1 - detected);
 
-    // Rref current, drive and bias outputs
-    iref = V(vref, vssr)/rref*awake*shape;
-    I(vdd, vssr) <+ iref;
-    I(vdd, drive) <+ drive_ratio*iref;
-    I(vdd, bias1) <+ bias_ratio1*iref;
-    I(vdd, bias2) <+ bias_ratio2*iref;
-    I(vdd, bias3) <+ bias_ratio3*iref;
-    I(vdd, bias4) <+ bias_ratio4*iref;
+    // pgate kick: the capacitor, emptied in sleep, shares onto pgate on a wake and stays there
+    share = kick_capacitance*pgate_capacitance/(kick_capacitance + pgate_capacitance)/(0.25*kick_time);
+    I(pgate_share) <+ kick_capacitance*ddt(V(pgate_share));
+    I(pgate_share) <+ awake*share*(V(pgate_share) - V(vsg));
+    I(pgate_share) <+ -(1 - awake)*kick_capacitance/reset_time*(supply - V(pgate_share));
 
-    // supply's own current
-    I(vdd, vss) <+ sleep_current*(1 - awake) + quiescent_current*awake*shape;
+    // pgate: diode against the follower and the pull, clamped to vdd in sleep
+    clamp = pgate_capacitance/clamp_time;
+    follower = max(V(rtop), 0)/rref;
+    I(vsg) <+ pgate_capacitance*ddt(V(vsg));
+    I(vsg) <+ law*factor - follower - pull*pull_conductance*(supply - V(vsg));
+    I(vsg) <+ -awake*share*(V(pgate_share) - V(vsg));
+    I(vsg) <+ (1 - awake)*clamp*V(vsg);
 
-    // sink holding sense at its share of vref, and ret at vss in sleep
-    I(ret, vss) <+ hold_conductance*(V(sense, vss) - awake*return_ratio*V(vref, vss));
+    // cgate: the cascode bias settles behind the diode through its generator, kicked like pgate
+    I(cascode) <+ cascode_capacitance*ddt(V(cascode));
+    I(cascode) <+ awake*cascode_conductance*(V(cascode) - settled);
+    I(cascode) <+ -awake*cascode_kick_capacitance/(0.25*kick_time)*(V(cgate_share) - V(cascode));
+    I(cascode) <+ (1 - awake)*cascode_capacitance/clamp_time*V(cascode);
+    I(cgate_share) <+ cascode_kick_capacitance*ddt(V(cgate_share));
+    I(cgate_share) <+ awake*cascode_kick_capacitance/(0.25*kick_time)*(V(cgate_share) - V(cascode));
+    I(cgate_share) <+ -(1 - awake)*cascode_kick_capacitance/reset_time*(supply - V(cgate_share));
+
+    // V-to-I tail node charges at the tail's share of current to the pair's turn-on, sooner
+    // while the Miller capacitor still holds charge from the last run
+    I(tail) <+ 1e-12*ddt(V(tail));
+    I(tail) <+ -1e-12*awake*ratio/start_time*saturate((2 - V(tail))/switching);
+    I(tail) <+ 1e-12*(1 - awake)*V(tail)/reset_time;
+    on = step(V(tail) - 1 + memory_share*V(memory), switching);
+    I(memory) <+ 1e-12*ddt(V(memory));
+    I(memory) <+ -1e-12*awake*on*(1 - V(memory))/reset_time;
+    I(memory) <+ 1e-12*(1 - awake)*V(memory)/memory_time;
+
+    // V-to-I loop: Miller integrator slewing at the tail's share of current, rtop behind the
+    // second pole, both placed to give the loop's crossing and phase margin
+    crossing = 2*`M_PI*loop_unity_gain;
+    pole = crossing*tan(loop_phase_margin*`M_PI/180);
+    integrator = crossing*sqrt(1 + (crossing/pole)*(crossing/pole));
+    track = awake*step(V(hold_timer) - 1, switching);
+    target = V(vref, vss) + pair_offset + follower_offset*(1 - track);
+    rate = max(ratio, 1e-3)*slew_rate;
+    I(miller) <+ 1e-12*ddt(V(miller));
+    I(miller) <+ -1e-12*awake*on*rate*saturate(integrator*(target - V(rtop))/rate);
+    I(miller) <+ 1e-12*(1 - awake*on)*(V(miller) - awake*start_level)/reset_time;
+    I(rtop) <+ 1e-12*ddt(V(rtop));
+    I(rtop) <+ 1e-12*pole*(V(rtop) - max(V(miller), 0));
+
+    // hold timer runs from the pull's end at its pgate copy's share of current, emptied in sleep
+    I(hold_timer) <+ 1e-12*ddt(V(hold_timer));
+    I(hold_timer) <+ -1e-12*(1 - pull)*awake*ratio/hold_time*saturate((2 - V(hold_timer))/switching);
+    I(hold_timer) <+ 1e-12*(1 - awake)*V(hold_timer)/reset_time;
+
+    // pulse on the drive as the hold switch closes: track less its delayed copy
+    I(pulse) <+ 1e-12*ddt(V(pulse));
+    I(pulse) <+ 1e-12*(V(pulse) - track)/release_time;
+
+    // drive and bias outputs copy the diode, falling off near the supply; once the pull has
+    // ended, cgate's movement also reaches the drive through the cascodes' sources
+    copy = law*factor*(1 + release_step*(track - V(pulse)));
+    I(vdd, drive) <+ (drive_ratio*copy + awake*detected*cascode_coupling*ddt(V(cascode)))
+                     *(1 - limexp(-max(V(vdd, drive), 0)/compliance));
+    I(vdd, bias1) <+ bias_ratio1*copy*(1 - limexp(-max(V(vdd, bias1), 0)/compliance));
+    I(vdd, bias2) <+ bias_ratio2*copy*(1 - limexp(-max(V(vdd, bias2), 0)/compliance));
+    I(vdd, bias3) <+ bias_ratio3*copy*(1 - limexp(-max(V(vdd, bias3), 0)/compliance));
+    I(vdd, bias4) <+ bias_ratio4*copy*(1 - limexp(-max(V(vdd, bias4), 0)/compliance));
+
+    // Rref's current through the follower, and the diode's rest through the pull
+    I(vdd, vssr) <+ follower;
+    I(vdd, vss) <+ law*factor - follower;
+
+    // blocks' own currents, the pgate copies at the diode's share
+    I(vdd, vss) <+ (mirror_current + vtoi_current + regulator_current)*ratio + control_current*awake;
+    I(vdd, vss) <+ (mirror_sleep + vtoi_sleep + regulator_sleep + control_sleep)*(1 - awake);
+
+    // return loop: ret held at the integrator, which moves sense toward the tap at the loop's crossing
+    I(hold) <+ 1e-12*ddt(V(hold));
+    I(hold) <+ -1e-12*awake*2*`M_PI*return_unity_gain*(tap_ratio*V(rtop) - V(sense, vss));
+    I(hold) <+ 1e-12*(1 - awake)*V(hold)/reset_time;
+    I(ret, vss) <+ ret_conductance*(V(ret, vss) - V(hold));
   end
 endmodule

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from model import bench, fit, waveform
+from model import bench, waveform
 
 TAU = 100e-9
 EDGE = 1e-6
@@ -122,81 +122,20 @@ def test_read_fails_when_time_falls(tmp_path):
         waveform.read(path, ["i(vdrive)"])
 
 
-# fit
-
-KNOWN = {"delay": 50e-9, "kick_time": 350e-9, "peak": 1.4, "fast_time": 70e-9,
-         "slow_time": 200e-9, "slow_share": -0.05}
-
-
-def synthetic_wake(parameters, stop=11e-6, step=1e-9, final=1e-3, release=None):
-    time = np.linspace(0, stop, int(round(stop/step)) + 1)
-    age = time - EDGE
-    extra = release or {}
-    drive = np.where(age >= 0, final*fit.shape(age, **parameters, **extra), 0.0)
-    return time, drive
-
-
-def test_fit_recovers_known_parameters():
-    time, drive = synthetic_wake(KNOWN)
-    found = fit.fit_wake(time, drive, EDGE, 11e-6)
-    print({key: f"{value:.4g}" for key, value in found.items()})
-    assert found["final"] == pytest.approx(1e-3, rel=1e-6)
-    assert found["kick_time"] == pytest.approx(KNOWN["kick_time"], abs=2e-9)
-    assert found["peak"] == pytest.approx(KNOWN["peak"], rel=1e-3)
-    assert found["delay"] == pytest.approx(KNOWN["delay"], abs=3e-9)
-    for key in ("fast_time", "slow_time"):
-        assert found[key] == pytest.approx(KNOWN[key], rel=0.03)
-    assert found["slow_share"] == pytest.approx(KNOWN["slow_share"], rel=0.05)
-
-
-def test_fit_measures_the_release_glitch():
-    release = {"release_time": 900e-9, "release_step": -6e-4, "release_decay": 4e-9}
-    time, drive = synthetic_wake(KNOWN, release=release)
-    found = fit.fit_wake(time, drive, EDGE, 11e-6, track=EDGE + 895e-9)
-    assert found["release_time"] == pytest.approx(release["release_time"], abs=1.5e-9)
-    assert found["release_step"] == pytest.approx(release["release_step"], rel=0.05)
-    assert found["release_decay"] == pytest.approx(release["release_decay"], rel=0.3)
-
-
-def test_fitted_shape_settles_as_the_waveform():
-    time, drive = synthetic_wake(KNOWN)
-    found = fit.fit_wake(time, drive, EDGE, 11e-6)
-    parameters = {key: value for key, value in found.items() if key != "final"}
-    replay = np.where(time >= EDGE, found["final"]*fit.shape(time - EDGE, **parameters), 0.0)
-    original = waveform.settling_time(time, drive, EDGE, 11e-6)
-    fitted = waveform.settling_time(time, replay, EDGE, 11e-6)
-    assert fitted == pytest.approx(original, rel=0.02)
-
-
-def test_fit_without_overshoot_ends_the_ramp_at_ninety_percent():
-    time, drive = first_order()
-    found = fit.fit_wake(time, drive, EDGE, 11e-6)
-    assert found["peak"] == pytest.approx(fit.RAMP_END, abs=0.01)
-    assert found["kick_time"] == pytest.approx(TAU*math.log(10), rel=0.02)
-
-
-@pytest.mark.parametrize("level", [0.0, 1e-3])
-def test_fit_fails_on_a_drive_that_never_rises(level):
-    time = np.linspace(0, 11e-6, 11001)
-    drive = np.full_like(time, level)
-    with pytest.raises(waveform.WaveformError):
-        fit.fit_wake(time, drive, EDGE, 11e-6)
-
-
 # agreement
 
-def test_wake_error_is_relative_to_the_transistors_in_both_orders():
-    assert bench.wake_error_pct(1.1e-6, 1.0e-6) == pytest.approx(10.0)
-    assert bench.wake_error_pct(1.0e-6, 1.1e-6) == pytest.approx(100/11)
+def test_error_is_relative_to_the_transistors_in_both_orders():
+    assert bench.error_pct(1.1e-6, 1.0e-6) == pytest.approx(10.0)
+    assert bench.error_pct(1.0e-6, 1.1e-6) == pytest.approx(100/11)
 
 
-def test_wake_error_fails_without_a_transistor_wake():
+def test_error_fails_without_a_transistor_time():
     with pytest.raises(bench.BenchError):
-        bench.wake_error_pct(1e-6, 0.0)
+        bench.error_pct(1e-6, 0.0)
 
 
 # model card
 
 def test_model_card_lists_every_parameter():
-    card = bench.model_card({"rref": 12e3, "peak": 1.5})
-    assert card == ".model macro runhallbias rref=12000 peak=1.5"
+    card = bench.model_card({"rref": 12e3, "hold_time": 3.8e-7})
+    assert card == ".model macro runhallbias rref=12000 hold_time=3.8e-07"

@@ -1,0 +1,45 @@
+power_control block loaded by the mirror
+
+.include ../../bench/plate.spice
+.include ../../bench/loads.spice
+
+* supply and ground, with power_control's own currents through ammeters
+Vdd vdd 0 {vdd}
+Vsupply vdd vddp 0
+Vground vssp 0 0
+
+* en through 1 kOhm with 5 ns edges
+* 1 us to 2 us: wake with the detector held off, for the kick's landing
+* 3 us to 8 us: wake with the pull on, then rtop ramps through the detector's trip
+Venable enable 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 3u 0 3.005u {vdd} 8u {vdd} 8.005u 0)
+Renable enable en 1k
+
+* rtop for the detector, slow enough for the trip to be read as a DC level
+Vrtop rtop 0 pwl(0 1.2 2.5u 1.2 2.505u 0 3.6u 0 3.605u 0.5 6.6u 1.1)
+
+* follower's current into pgate, rtop's running level over Rref, from 3.6 us on
+Vfollow follow 0 pwl(0 0 3.6u 0 3.605u 1.2 8u 1.2 8.005u 0)
+Gfollow pgate 0 follow 0 {1/rref}
+
+xdut vddp vssp en pgate cgate fgate sgate rtop ret track enb power_control
+
+* gates that power_control clamps, the follower's and the sink's
+Cfgate fgate 0 0.2p
+Csgate sgate 0 1p
+
+* mirror with the plate, its return sunk by a stand-in for the regulator
+xmirror vdd 0 pgate cgate drive bias1 bias2 bias3 bias4 mirror
+Vdrive drive top 0
+xplate top ret left right plate
+Rreturn ret 0 500
+Cret ret 0 10p
+xloads bias1 bias2 bias3 bias4 bias_loads
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 10u 0 1n
+wrdata sequence.txt v(en) v(pgate) v(cgate) v(track) v(rtop) i(vdrive) i(vsupply) i(vground)
+.endc
+
+.end

@@ -1,0 +1,54 @@
+return_regulator block with the plate
+
+.include ../../bench/plate.spice
+
+* supply, with the regulator's own current through an ammeter
+Vdd vdd 0 {vdd}
+Vsupply vdd vddr 0
+
+* pgate at the mirror diode's running level, with the tail's sleep level for the leakage case
+Vpgate pgate 0 dc {vdd - vsg} ac 0
+
+* drive from the mirror, and the tap of the Rref string
+Idrive vdd top dc {idrive}
+Vtap tap 0 {tap}
+
+* regulator with the loop probe at sense
+xdut vddr 0 pgate tap sense ret sgate return_regulator
+xplate top ret left right plate
+Vinject sense ret dc 0 ac 0
+Iinject 0 sense dc 0 ac 0
+Cret ret 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* running
+op
+echo "sense = $&v(sense)"
+echo "supply = $&i(vsupply)"
+
+* loop gain by Tian's method, voltage then current injection at sense
+alter @vinject[acmag] = 1
+ac dec 50 1k 1g
+wrdata tian_voltage.txt v(sense) i(vinject)
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 50 1k 1g
+wrdata tian_current.txt v(sense) i(vinject)
+
+* admittance of pgate
+alter @iinject[acmag] = 0
+alter @vpgate[acmag] = 1
+ac lin 1 1meg 1meg
+wrdata pgate.txt i(vpgate)
+
+* sleep, the tail off and no drive
+alter vpgate dc = $&vdd_value
+alter idrive dc = 0
+op
+echo "sleep_supply = $&i(vsupply)"
+.endc
+
+.end
