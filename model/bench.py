@@ -152,12 +152,20 @@ def transistor_figures(wave):
 
     bias = [on(wave[f"i(v.xloads.vbias{n})"]) for n in range(1, 5)]
     figures = {
+        "transistor_quiescent_ua": quiescent(wave)*1e6,
         "drive_ma": on(drive)*1e3,
         "return_v": on(wave["v(sense)"]),
         "bias_min_ua": min(bias)*1e6,
         "bias_max_ua": max(bias)*1e6,
     }
     return (*wake_times(wave), figures)
+
+
+def quiescent(wave):
+    """Supply current less the drive and the bias outputs, settled in the first on-phase."""
+    time = wave["time"]
+    outputs = wave["i(vdrive)"] + sum(wave[f"i(v.xloads.vbias{n})"] for n in range(1, 5))
+    return waveform.settled(time, -wave["i(vdd)"] - outputs, WAKE_EDGE, SLEEP_EDGE)
 
 
 def wake_times(wave):
@@ -217,7 +225,8 @@ def main():
     card = model_card(parameters)
     simulate("model_wake", deck("* model wake", header, [], MODEL + "\n" + card, EN_WAKE, f"tran 2n {STOP*1e6:g}u 0 2n",
                                 PROBES, "model_wake.txt"), folder, env)
-    model_wake, model_rewake = wake_times(waveform.read(folder/"model_wake.txt", PROBES))
+    wave = waveform.read(folder/"model_wake.txt", PROBES)
+    model_wake, model_rewake = wake_times(wave)
 
     # duty-cycled record, awake for the wake-up and the modulator's clocks in each frame
     print(f"model: {RECORD*1e3:g} ms record, {clocks} clocks a frame", flush=True)
@@ -243,6 +252,7 @@ def main():
         "transistor_rewake_us": transistor_rewake*1e6,
         "model_rewake_us": model_rewake*1e6,
         "rewake_error_pct": error_pct(model_rewake, transistor_rewake),
+        "model_quiescent_ua": quiescent(wave)*1e6,
         "window_clocks": clocks,
         "average_supply_ua": average*1e6,
         **settled,

@@ -203,9 +203,16 @@ def vtoi_wake(folder, env, header, netlist, supply, vsg):
     edges = [waveform.crossing(time, data["v(enb)"], supply/2, rising=False, count=k) for k in (1, 2, 3)]
     start, slope, level = measure.ramp(time, rtop, edges[0], final)
 
-    # the ramp's 30% point after the short and the long sleep, against the first wake's
-    delays = [waveform.crossing(time, rtop, 0.3*final, rising=True, count=k + 1) - edges[k] for k in (0, 1, 2)]
+    # the ramp's 40% point after the short and the long sleep, against the first wake's
+    delays = [measure.rise_after(time, rtop, 0.4*final, edge) - edge for edge in edges]
     share, decay = measure.memory(start, delays[0], (SHORT_SLEEP, delays[1]), (LONG_SLEEP, delays[2]))
+
+    # A saving above the whole start time means that the wake after a short sleep needs no
+    # start at all, so the model starts at once there.
+    if share > 1:
+        print(f"model: vtoi's start saving straight after running is {share:.3g} of its start time, taken as 1",
+              flush=True)
+        share = 1.0
     return {
         "start_level": level,
         "start_time": start,

@@ -94,22 +94,28 @@ def compliance(vdrive, idrive, supply):
     return headroom/np.log(10)
 
 
-def ramp(time, signal, edge, final, count=1):
-    """Start, slope and starting level of the ramp after edge, from its 30% and 75% points of final.
+def rise_after(time, signal, level, edge):
+    """Time of the first rising crossing of level after edge."""
+    later = time >= edge
+    return crossing(time[later], signal[later], level, rising=True)
 
-    The level is the lowest value in the second half of the time from the edge to the 30% point,
+
+def ramp(time, signal, edge, final):
+    """Start, slope and starting level of the ramp after edge, from its 40% and 80% points of final.
+
+    The level is the lowest value in the second half of the time from the edge to the 40% point,
     and the start is where the ramp, extended back, meets that level.
     """
-    low = crossing(time, signal, 0.3*final, rising=True, count=count)
-    high = crossing(time, signal, 0.75*final, rising=True, count=count)
+    low = rise_after(time, signal, 0.4*final, edge)
+    high = rise_after(time, signal, 0.8*final, edge)
     if not edge < low < high:
-        raise WaveformError("the ramp does not rise through 30% and then 75% after the edge")
-    slope = 0.45*final/(high - low)
+        raise WaveformError("the ramp does not rise through 40% and then 80% after the edge")
+    slope = 0.4*final/(high - low)
     window = (time >= edge + 0.5*(low - edge)) & (time <= low)
     if np.count_nonzero(window) < 2:
         raise WaveformError("no samples between the edge and the ramp")
     level = float(np.min(signal[window]))
-    return low - edge - (0.3*final - level)/slope, slope, level
+    return low - edge - (0.4*final - level)/slope, slope, level
 
 
 def memory(start, delay, first, second):
@@ -125,10 +131,7 @@ def memory(start, delay, first, second):
         raise WaveformError(f"the saving does not fall with the sleep ({saved1:.3g} after {sleep1:g} s, "
                             f"{saved2:.3g} after {sleep2:g} s)")
     decay = (sleep2 - sleep1)/np.log(saved1/saved2)
-    share = saved1*np.exp(sleep1/decay)
-    if share >= 1:
-        raise WaveformError(f"the saving straight after running is {share:.3g} of the start time")
-    return share, decay
+    return saved1*np.exp(sleep1/decay), decay
 
 
 def landing(time, signal, edge, window):

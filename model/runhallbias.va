@@ -50,7 +50,7 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
   parameter real start_level = 0.12 from [0:inf);          // rtop with fgate lifted by the second stage's load (V)
   parameter real start_time = 80e-9 from (0:inf);          // wake to the start of rtop's ramp
   parameter real slew_rate = 6e6 from (0:inf);             // rtop's ramp (V/s)
-  parameter real memory_share = 0 from [0:1);              // start time saved on a wake straight after running
+  parameter real memory_share = 0 from [0:1];              // start time saved on a wake straight after running
   parameter real memory_time = 1e-6 from (0:inf);          // that saving's decay in sleep
   parameter real vtoi_sleep = 1e-9 from [0:inf);           // leakage in sleep
 
