@@ -66,9 +66,14 @@ def figures(output, name):
     values = {}
     for key, text in FIGURE.findall(output):
         try:
-            values[key] = float(text)
+            value = float(text)
         except ValueError:
-            raise BlockError(f"the {name} block printed {key} = {text}, not a number") from None
+            value = float("nan")
+        if not np.isfinite(value):
+            raise BlockError(f"the {name} block printed {key} = {text}, not a finite number")
+        if key in values:
+            raise BlockError(f"the {name} block printed {key} twice")
+        values[key] = value
     return values
 
 

@@ -6,8 +6,17 @@ from scipy.optimize import least_squares
 from model.waveform import WaveformError, crossing
 
 
+def finite(*values):
+    """Fail on any value that is not a finite number, and on an empty array."""
+    for value in values:
+        array = np.asarray(value)
+        if array.size == 0 or not np.all(np.isfinite(array)):
+            raise WaveformError("a measurement was given an empty input or a value that is not finite")
+
+
 def diode_law(vsg, current, thermal):
     """Specific current, threshold and slope factor of I = Is ln^2(1 + exp((Vsg - Vt)/(2 n Ut)))."""
+    finite(vsg, current, thermal)
     vsg = np.asarray(vsg, dtype=float)
     current = np.asarray(current, dtype=float)
     if len(vsg) < 10 or len(vsg) != len(current) or np.any(current <= 0) or np.any(np.diff(vsg) <= 0):
@@ -35,6 +44,7 @@ def diode_conductance_ratio(vsg, specific, threshold, slope, thermal):
 
 def capacitance(admittance, frequency):
     """Capacitance and conductance of an admittance at one frequency."""
+    finite(admittance, frequency)
     if not np.isfinite(admittance) or frequency <= 0:
         raise WaveformError(f"admittance {admittance} at {frequency:g} Hz")
     value = admittance.imag/(2*np.pi*frequency)
@@ -52,10 +62,11 @@ def tian(voltage_run, current_run):
 
 def loop_crossing(frequency, loop):
     """Unity-gain frequency and phase margin of a loop gain, at its last 0 dB crossing."""
+    finite(frequency, loop)
     frequency = np.asarray(frequency, dtype=float)
     gain = 20*np.log10(np.abs(loop))
     below = gain < 0
-    if below[0] or not below.any():
+    if len(gain) < 2 or below[0] or not below.any():
         raise WaveformError("the loop gain does not cross 0 dB in the sweep")
     k = np.nonzero(~below[:-1] & below[1:])[0][-1]
     share = gain[k]/(gain[k] - gain[k + 1])
@@ -66,6 +77,7 @@ def loop_crossing(frequency, loop):
 
 def cascode_bias(ratio, vsg):
     """Threshold, overdrive and drop of the cascode bias's Vsg = a + b sqrt(r) + c r against the diode's share r."""
+    finite(ratio, vsg)
     ratio = np.asarray(ratio, dtype=float)
     vsg = np.asarray(vsg, dtype=float)
     if len(ratio) < 5 or np.any(ratio <= 0):
@@ -80,6 +92,7 @@ def cascode_bias(ratio, vsg):
 
 def compliance(vdrive, idrive, supply):
     """Headroom scale h of I = I0 (1 - exp(-(vdd - V)/h)), from where the drive falls to 90%."""
+    finite(vdrive, idrive, supply)
     vdrive = np.asarray(vdrive, dtype=float)
     idrive = np.asarray(idrive, dtype=float)
     full = idrive[0]
@@ -96,6 +109,7 @@ def compliance(vdrive, idrive, supply):
 
 def rise_after(time, signal, level, edge):
     """Time of the first rising crossing of level after edge."""
+    finite(time, signal, level, edge)
     later = time >= edge
     return crossing(time[later], signal[later], level, rising=True)
 
@@ -106,6 +120,7 @@ def ramp(time, signal, edge, final):
     The level is the lowest value in the second half of the time from the edge to the 40% point,
     and the start is where the ramp, extended back, meets that level.
     """
+    finite(time, signal, edge, final)
     low = rise_after(time, signal, 0.4*final, edge)
     high = rise_after(time, signal, 0.8*final, edge)
     if not edge < low < high:
@@ -125,6 +140,7 @@ def memory(start, delay, first, second):
     second are (sleep length, that time after such a sleep). The saving is taken as
     share exp(-sleep/decay) of start.
     """
+    finite(start, delay, first, second)
     (sleep1, delay1), (sleep2, delay2) = first, second
     saved1, saved2 = (delay - delay1)/start, (delay - delay2)/start
     if not (start > 0 and sleep1 < sleep2 and saved1 > saved2 > 0):
@@ -136,6 +152,7 @@ def memory(start, delay, first, second):
 
 def landing(time, signal, edge, window):
     """Highest value of signal within window after edge, and the time from the edge to it."""
+    finite(time, signal, edge, window)
     inside = (time >= edge) & (time <= edge + window)
     if np.count_nonzero(inside) < 3:
         raise WaveformError("no samples in the landing window")
@@ -145,6 +162,7 @@ def landing(time, signal, edge, window):
 
 def decay_time(time, signal, start):
     """Time from start until signal falls to 1/e of its value at start."""
+    finite(time, signal, start)
     level = np.interp(start, time, signal)
     if level <= 0:
         raise WaveformError(f"the signal is {level:g} at the start of its decay")
@@ -154,6 +172,7 @@ def decay_time(time, signal, start):
 
 def trip(time, current, level, start, step):
     """Level at the moment current first falls by half of step below its value at start."""
+    finite(time, current, level, start, step)
     after = time >= start
     before = np.interp(start, time, current)
     falls = np.nonzero(after & (current < before - 0.5*step))[0]
@@ -166,6 +185,9 @@ def trip(time, current, level, start, step):
 
 def charge_time(time, share, start, stop):
     """Integral of share from start to stop: a copy current's charge in units of its running current."""
+    finite(time, share, start, stop)
+    if time[0] > start or time[-1] < stop:
+        raise WaveformError(f"the record from {time[0]:g} s to {time[-1]:g} s does not span {start:g} s to {stop:g} s")
     if not stop > start:
         raise WaveformError(f"empty interval {start:g} s to {stop:g} s")
     inside = (time > start) & (time < stop)
@@ -181,6 +203,7 @@ def release(time, edge, drive, span=15e-9):
     the follower's offset leaves far more slowly. Its time constant is its area over its peak,
     taken until the drive first returns to that level.
     """
+    finite(time, edge, drive)
     final = drive[-1]
     before = np.interp(edge - 1e-9, time, drive)
     inside = np.nonzero((time >= edge) & (time <= edge + span))[0]

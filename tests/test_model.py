@@ -1,11 +1,13 @@
-# Model fit and measurement tests
+# Model measurement tests
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import bench, waveform
+from model import bench, blocks, measure, waveform
 
 TAU = 100e-9
 EDGE = 1e-6
@@ -139,3 +141,536 @@ def test_error_fails_without_a_transistor_time():
 def test_model_card_lists_every_parameter():
     card = bench.model_card({"rref": 12e3, "hold_time": 3.8e-7})
     assert card == ".model macro runhallbias rref=12000 hold_time=3.8e-07"
+
+
+# diode law
+
+THERMAL = 8.617333e-5*300.15
+
+
+def diode_current(vsg, specific, threshold, slope):
+    return specific*np.log1p(np.exp((vsg - threshold)/(2*slope*THERMAL)))**2
+
+
+@pytest.mark.parametrize("law", [(5e-7, 0.45, 1.35), (2e-6, 0.30, 1.20), (1e-7, 0.60, 1.60)])
+def test_diode_law_recovers_the_sweep_it_was_built_from(law):
+    vsg = np.linspace(0.2, 1.0, 41)
+    found = measure.diode_law(vsg, diode_current(vsg, *law), THERMAL)
+    print(f"diode law Is {found[0]:.4g} A, Vt {found[1]:.4g} V, n {found[2]:.4g}")
+    assert found == pytest.approx(law, rel=1e-4), f"fit {found} against the sweep's {law}"
+
+
+def test_diode_law_fails_on_a_falling_sweep():
+    vsg = np.linspace(1.0, 0.2, 41)
+    with pytest.raises(waveform.WaveformError, match="rising"):
+        measure.diode_law(vsg, diode_current(vsg, 5e-7, 0.45, 1.35), THERMAL)
+
+
+def test_diode_law_fails_on_a_current_it_cannot_fit():
+    vsg = np.linspace(0.2, 1.0, 41)
+    current = diode_current(vsg, 5e-7, 0.45, 1.35)
+    with pytest.raises(waveform.WaveformError, match="misses"):
+        measure.diode_law(vsg, np.where(vsg > 0.6, 2*current, current), THERMAL)
+
+
+# gate line admittance
+
+def test_capacitance_splits_an_admittance_into_c_and_g():
+    frequency = 1e6
+    value, conductance = measure.capacitance(3e-6 + 2j*np.pi*frequency*2e-12, frequency)
+    assert value == pytest.approx(2e-12, rel=1e-9), f"capacitance {value:g} F"
+    assert conductance == pytest.approx(3e-6, rel=1e-9), f"conductance {conductance:g} S"
+
+
+def test_capacitance_fails_on_an_inductive_admittance():
+    with pytest.raises(waveform.WaveformError, match="not capacitive"):
+        measure.capacitance(3e-6 - 2j*np.pi*1e6*2e-12, 1e6)
+
+
+# loop gain
+
+def two_pole_loop(frequency, unity, margin):
+    crossing = 2*np.pi*unity
+    pole = crossing*np.tan(np.radians(margin))
+    gain = crossing*np.sqrt(1 + (crossing/pole)**2)
+    s = 2j*np.pi*frequency
+    return gain/(s*(1 + s/pole))
+
+
+def tian_runs(gain, load, output):
+    # The probe sits between x (amplifier input, load to ground) and y (amplifier output, which is
+    # -gain v(x) behind output). The current source injects into x, and i is the current from x to y.
+    v1 = 1/(1 + gain + output/load)
+    i1 = -v1/load
+    v2 = 1/(1/load + (1 + gain)/output)
+    i2 = 1 - v2/load
+    return (v1, i1), (v2, i2)
+
+
+@pytest.mark.parametrize("unity, margin", [(1.37e6, 45.0), (1.37e6, 70.0), (2.9e4, 60.0)])
+def test_loop_crossing_recovers_a_two_pole_loop(unity, margin):
+    frequency = np.logspace(2, 9, 281)
+    found, phase = measure.loop_crossing(frequency, two_pole_loop(frequency, unity, margin))
+    print(f"unity gain {found/1e6:.4f} MHz, phase margin {phase:.3f} deg")
+    assert found == pytest.approx(unity, rel=1e-3), f"unity gain at {found:g} Hz"
+    assert phase == pytest.approx(margin, abs=0.05), f"phase margin {phase:.3f} deg"
+
+
+@pytest.mark.parametrize("first, last", [(50.0, 20.0), (20.0, 50.0)])
+def test_loop_crossing_takes_the_last_crossing_in_both_orders(first, last):
+    # gain crosses 0 dB falling at 10^4.5 Hz and 10^6.5 Hz, and rising at 10^5.5 Hz
+    decade = np.linspace(3.8, 7.0, 161)
+    gain = 20*np.cos(np.pi*(decade - 4))
+    phase = -180 + first + (last - first)*(decade - 4.5)/2
+    unity, margin = measure.loop_crossing(10**decade, 10**(gain/20)*np.exp(1j*np.radians(phase)))
+    assert unity == pytest.approx(10**6.5, rel=1e-3), f"crossing at {unity:g} Hz, not the last one"
+    assert margin == pytest.approx(last, abs=0.05), f"margin {margin:.2f} deg, the last crossing's is {last}"
+
+
+@pytest.mark.parametrize("magnitude", [1e3, 1e-3], ids=["always above", "starts below"])
+def test_loop_crossing_fails_without_a_falling_crossing(magnitude):
+    frequency = np.logspace(2, 9, 281)
+    with pytest.raises(waveform.WaveformError, match="0 dB"):
+        measure.loop_crossing(frequency, np.full(len(frequency), magnitude + 0j))
+
+
+def test_tian_gives_the_amplifier_gain_of_an_unloaded_loop():
+    # Worked by hand with no output resistance and load R: v1 = 1/(1 + A), i1 = -v1/R, v2 = 0 and i2 = 1,
+    # so 2(i1 v2 - v1 i2) + v1 + i2 = A/(1 + A) and the loop gain is A.
+    for gain in [10.0, -10.0]:
+        load = 1e3
+        voltage = (1/(1 + gain), -1/((1 + gain)*load))
+        assert measure.tian(voltage, (0.0, 1.0)) == pytest.approx(gain), f"loop gain for A = {gain:g}"
+
+
+def test_tian_recovers_the_loop_behind_a_loaded_probe():
+    frequency = np.logspace(2, 9, 281)
+    loop = two_pole_loop(frequency, 1.37e6, 60.0)
+    load, output = 50e3, 20e3
+    gain = loop*(load + output)/load
+    found = measure.tian(*tian_runs(gain, load, output))
+    assert np.allclose(found, loop, rtol=1e-8), "Tian's loop gain differs from the return ratio A R/(R + Ro)"
+    unity, margin = measure.loop_crossing(frequency, found)
+    print(f"tian loop: unity gain {unity/1e6:.4f} MHz, phase margin {margin:.3f} deg")
+    assert unity == pytest.approx(1.37e6, rel=1e-3)
+    assert margin == pytest.approx(60.0, abs=0.05)
+
+
+def test_tian_depends_on_which_run_is_which():
+    voltage, current = tian_runs(10.0, 50e3, 20e3)
+    assert measure.tian(voltage, current) == pytest.approx(10*50/70)
+    assert measure.tian(current, voltage) != pytest.approx(10*50/70, rel=0.1)
+
+
+# cascode bias and compliance
+
+def test_cascode_bias_recovers_its_three_terms():
+    ratio = np.linspace(0.2, 2.5, 20)
+    terms = measure.cascode_bias(ratio, 0.45 + 0.25*np.sqrt(ratio) - 0.03*ratio)
+    assert terms == pytest.approx((0.45, 0.25, -0.03), abs=1e-9), f"terms {terms}"
+
+
+def test_cascode_bias_fails_on_a_step_it_cannot_follow():
+    ratio = np.linspace(0.2, 2.5, 20)
+    vsg = 0.45 + 0.25*np.sqrt(ratio) + np.where(ratio > 1.3, 0.1, 0.0)
+    with pytest.raises(waveform.WaveformError, match="misses"):
+        measure.cascode_bias(ratio, vsg)
+
+
+@pytest.mark.parametrize("headroom", [0.05, 0.1])
+def test_compliance_recovers_the_headroom_scale(headroom):
+    vdrive = np.linspace(0, 1.5, 1501)
+    scale = measure.compliance(vdrive, 1e-3*(1 - np.exp(-(1.5 - vdrive)/headroom)), 1.5)
+    print(f"compliance {scale*1e3:.3f} mV")
+    assert scale == pytest.approx(headroom, rel=1e-3), f"headroom scale {scale:g} V"
+
+
+def test_compliance_fails_when_the_drive_falls_above_the_supply():
+    vdrive = np.linspace(0, 1.5, 1501)
+    with pytest.raises(waveform.WaveformError, match="above the supply"):
+        measure.compliance(vdrive, 1e-3*(1 - np.exp(-(1.5 - vdrive)/0.05)), 1.2)
+
+
+def test_compliance_fails_when_the_drive_never_falls():
+    vdrive = np.linspace(0, 1.5, 1501)
+    with pytest.raises(waveform.WaveformError, match="never falls"):
+        measure.compliance(vdrive, np.full_like(vdrive, 1e-3), 1.5)
+
+
+# wake ramp and memory
+
+def rtop_wakes(time, wakes, final=1.2):
+    signal = np.zeros_like(time)
+    for edge, level, delay, slope, sleep in wakes:
+        on = (time >= edge) & (time < sleep)
+        signal[on] = np.clip(level + slope*np.maximum(time[on] - edge - delay, 0), 0, final)
+    return signal
+
+
+def test_ramp_recovers_start_slope_and_level():
+    time = np.linspace(0, 3e-6, 3001)
+    signal = rtop_wakes(time, [(1e-6, 0.15, 0.3e-6, 5e6, 3e-6)])
+    start, slope, level = measure.ramp(time, signal, 1e-6, 1.2)
+    print(f"ramp starts {start*1e9:.1f} ns after the edge at {slope/1e6:.3f} V/us from {level:.3f} V")
+    assert start == pytest.approx(0.3e-6, rel=1e-3), f"start {start:g} s"
+    assert slope == pytest.approx(5e6, rel=1e-3), f"slope {slope:g} V/s"
+    assert level == pytest.approx(0.15, abs=1e-6), f"level {level:g} V"
+
+
+def test_rise_after_skips_crossings_before_the_edge():
+    time = np.linspace(0, 6e-6, 6001)
+    signal = rtop_wakes(time, [(1e-6, 0.15, 0.3e-6, 5e6, 2.5e-6), (3e-6, 0.25, 0.1e-6, 2.5e6, 6e-6)])
+    found = measure.rise_after(time, signal, 0.6, 3e-6)
+    assert found == pytest.approx(3e-6 + 0.1e-6 + 0.35/2.5e6, abs=1e-12), f"crossing at {found:g} s"
+
+
+def test_ramp_measures_the_wake_after_the_edge_it_is_given():
+    time = np.linspace(0, 6e-6, 6001)
+    signal = rtop_wakes(time, [(1e-6, 0.15, 0.3e-6, 5e6, 2.5e-6), (3e-6, 0.25, 0.1e-6, 2.5e6, 6e-6)])
+    first = measure.ramp(time, signal, 1e-6, 1.2)
+    second = measure.ramp(time, signal, 3e-6, 1.2)
+    assert first == pytest.approx((0.3e-6, 5e6, 0.15), rel=1e-3), f"first wake's ramp {first}"
+    assert second == pytest.approx((0.1e-6, 2.5e6, 0.25), rel=1e-3), f"second wake's ramp {second}"
+
+
+def test_ramp_fails_when_the_edge_follows_the_ramp():
+    time = np.linspace(0, 3e-6, 3001)
+    signal = rtop_wakes(time, [(1e-6, 0.15, 0.3e-6, 5e6, 3e-6)])
+    with pytest.raises(waveform.WaveformError):
+        measure.ramp(time, signal, 1.6e-6, 1.2)
+
+
+def test_ramp_fails_when_it_never_reaches_80_percent():
+    time = np.linspace(0, 3e-6, 3001)
+    signal = rtop_wakes(time, [(1e-6, 0.15, 0.3e-6, 5e6, 3e-6)], final=0.9)
+    with pytest.raises(waveform.WaveformError, match="crossings"):
+        measure.ramp(time, signal, 1e-6, 1.2)
+
+
+def memory_delays(start, delay, share, decay, sleeps=(0.1e-6, 1e-6)):
+    return [(sleep, delay - start*share*np.exp(-sleep/decay)) for sleep in sleeps]
+
+
+@pytest.mark.parametrize("share, decay", [(0.6, 0.5e-6), (0.3, 2e-6), (1.2, 0.2e-6)])
+def test_memory_recovers_share_and_decay(share, decay):
+    # a share above 1 is returned as measured, and the vtoi_wake block takes it as 1
+    first, second = memory_delays(0.4e-6, 0.5e-6, share, decay)
+    found = measure.memory(0.4e-6, 0.5e-6, first, second)
+    print(f"memory share {found[0]:.4f}, decay {found[1]*1e6:.4f} us")
+    assert found == pytest.approx((share, decay), rel=1e-9), f"share and decay {found}"
+
+
+def test_memory_fails_on_sleeps_in_the_wrong_order():
+    first, second = memory_delays(0.4e-6, 0.5e-6, 0.6, 0.5e-6)
+    with pytest.raises(waveform.WaveformError, match="does not fall"):
+        measure.memory(0.4e-6, 0.5e-6, second, first)
+
+
+# kick landing, clamp, trip and hold timer
+
+def bump(time, centre, height, width=10e-9):
+    return height*np.exp(-((time - centre)/width)**2)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.7), (0.7, 0.9)])
+def test_landing_takes_the_highest_value_in_both_orders(first, second):
+    time = np.linspace(0, 1e-6, 10001)
+    edge = 0.2e-6
+    vsg = bump(time, 0.15e-6, 1.2) + bump(time, 0.25e-6, first) + bump(time, 0.30e-6, second) + bump(time, 0.40e-6, 1.3)
+    value, delay = measure.landing(time, vsg, edge, 0.15e-6)
+    expected = (first, 0.05e-6) if first > second else (second, 0.10e-6)
+    assert value == pytest.approx(expected[0], rel=1e-3), f"landing {value:.3f} V"
+    assert delay == pytest.approx(expected[1], abs=0.2e-9), f"landing {delay*1e9:.1f} ns after the edge"
+
+
+def test_landing_fails_without_samples_in_its_window():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(waveform.WaveformError, match="landing window"):
+        measure.landing(time, time, 0.25e-6, 0.15e-6)
+
+
+@pytest.mark.parametrize("tau", [20e-9, 40e-9])
+def test_decay_time_of_an_exponential_is_its_time_constant(tau):
+    time = np.linspace(0, 1e-6, 10001)
+    start = 0.30005e-6
+    vsg = np.where(time < start, 0.9, 0.9*np.exp(-(time - start)/tau))
+    found = measure.decay_time(time, vsg, start)
+    assert found == pytest.approx(tau, rel=2e-3), f"decay {found*1e9:.2f} ns"
+
+
+def test_decay_time_fails_when_the_signal_never_falls():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(waveform.WaveformError, match="falling"):
+        measure.decay_time(time, np.full_like(time, 0.9), 0.3e-6)
+
+
+def detector_run(time, fall):
+    # ground current steps down by 10 uA over 20 ns, after a glitch before the ramp starts
+    current = 30e-6 - 10e-6*np.clip((time - fall)/20e-9, 0, 1) - bump(time, 1e-6, 20e-6)
+    rtop = 0.4 + 2e6*np.maximum(time - 1.5e-6, 0)
+    return current, rtop
+
+
+def test_trip_reads_the_level_at_half_the_current_step():
+    time = np.linspace(0, 3e-6, 3001)
+    current, rtop = detector_run(time, 2.2e-6)
+    level, moment = measure.trip(time, current, rtop, 1.5e-6, 10e-6)
+    print(f"trip at {level:.4f} V, {moment*1e6:.4f} us")
+    assert moment == pytest.approx(2.21e-6, abs=0.1e-9), f"trip at {moment:g} s, not the half step"
+    assert level == pytest.approx(0.4 + 2e6*0.71e-6, abs=1e-4), f"trip level {level:.4f} V"
+
+
+def test_trip_fails_on_a_current_that_steps_up():
+    time = np.linspace(0, 3e-6, 3001)
+    current, rtop = detector_run(time, 2.2e-6)
+    with pytest.raises(waveform.WaveformError, match="never falls"):
+        measure.trip(time, 60e-6 - current, rtop, 1.5e-6, 10e-6)
+
+
+def test_charge_time_of_a_constant_and_of_a_ramp():
+    time = np.linspace(0, 1e-6, 101)
+    constant = measure.charge_time(time, np.full_like(time, 0.8), 0.1234e-6, 0.5678e-6)
+    assert constant == pytest.approx(0.8*0.4444e-6, rel=1e-9), f"constant share gives {constant:g} s"
+    ramp = measure.charge_time(time, 2e6*time, 0.1234e-6, 0.5678e-6)
+    assert ramp == pytest.approx(1e6*(0.5678e-6**2 - 0.1234e-6**2), rel=1e-9), f"ramp gives {ramp:g} s"
+
+
+def test_charge_time_fails_on_an_empty_interval():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(waveform.WaveformError, match="empty"):
+        measure.charge_time(time, time, 0.5e-6, 0.4e-6)
+
+
+# release pulse
+
+def release_drive(pulses, offset, tau=1e-9):
+    # The follower's offset step is 1000 times slower than the pulse. Each pulse starts a whole
+    # number of samples after the edge, so that its peak is sampled.
+    time = np.linspace(0, 1.05e-6, 21001)
+    edge = time[1000]
+    age = np.maximum(time - edge, 0)
+    drive = 1e-3 + offset*(1 - np.exp(-age/1e-6))
+    for samples, peak in pulses:
+        start = time[1000 + samples]
+        drive = drive + np.where(time >= start, peak*np.exp(-np.maximum(time - start, 0)/tau), 0)
+    return time, edge, drive
+
+
+@pytest.mark.parametrize("peak, offset", [(100e-6, -10e-6), (-100e-6, 10e-6), (50e-6, -10e-6)])
+def test_release_recovers_peak_and_time_constant(peak, offset):
+    time, edge, drive = release_drive([(0, peak)], offset)
+    step, decay = measure.release(time, edge, drive)
+    print(f"release step {100*step:.3f}% of the final drive, time constant {decay*1e9:.3f} ns")
+    assert step == pytest.approx(peak/drive[-1], rel=1e-3), f"step {step:.4g}"
+    assert decay == pytest.approx(1e-9, rel=1e-2), f"time constant {decay*1e9:.3f} ns"
+
+
+@pytest.mark.parametrize("first, second, largest", [
+    (40e-6, -100e-6, -100e-6), (-100e-6, 40e-6, -100e-6), (100e-6, -40e-6, 100e-6), (-40e-6, 100e-6, 100e-6)])
+def test_release_takes_the_largest_excursion_in_both_orders(first, second, largest):
+    # a larger pulse after the 15 ns span must be ignored
+    time, edge, drive = release_drive([(0, first), (120, second), (600, 3*largest)], -np.sign(largest)*10e-6)
+    step, _ = measure.release(time, edge, drive)
+    assert step == pytest.approx(largest/drive[-1], rel=1e-2), f"step {step:.4g}, expected {largest/drive[-1]:.4g}"
+
+
+def test_release_fails_when_the_drive_never_returns():
+    time, edge, drive = release_drive([(0, 100e-6)], 10e-6)
+    with pytest.raises(waveform.WaveformError, match="does not return"):
+        measure.release(time, edge, drive)
+
+
+# missing and garbled inputs
+
+VSG = np.linspace(0.2, 1.0, 41)
+RATIO = np.linspace(0.2, 2.5, 20)
+SWEEP = np.linspace(0, 1.5, 1501)
+FREQUENCY = np.logspace(2, 9, 281)
+TIME = np.linspace(0, 3e-6, 3001)
+RTOP = rtop_wakes(TIME, [(1e-6, 0.15, 0.3e-6, 5e6, 3e-6)])
+GROUND, LEVEL = detector_run(TIME, 2.2e-6)
+PULSE_TIME, PULSE_EDGE, PULSE = release_drive([(0, 100e-6)], -10e-6)
+
+
+def with_nan(values, index):
+    values = np.array(values)
+    values[index] = np.nan
+    return values
+
+
+NAN_CASES = [
+    pytest.param(lambda: measure.diode_law(VSG, with_nan(diode_current(VSG, 5e-7, 0.45, 1.35), 20), THERMAL),
+                 id="diode_law"),
+    pytest.param(lambda: measure.capacitance(complex(np.nan, 1e-5), 1e6), id="capacitance admittance"),
+    pytest.param(lambda: measure.capacitance(3e-6 + 1e-5j, np.nan), id="capacitance frequency"),
+    pytest.param(lambda: measure.loop_crossing(FREQUENCY, with_nan(two_pole_loop(FREQUENCY, 1.37e6, 60), 100)),
+                 id="loop_crossing"),
+    pytest.param(lambda: measure.cascode_bias(RATIO, with_nan(0.45 + 0.25*np.sqrt(RATIO), 3)),
+                 id="cascode_bias"),
+    pytest.param(lambda: measure.compliance(SWEEP, with_nan(1e-3*(1 - np.exp(-(1.5 - SWEEP)/0.05)), 1384), 1.5),
+                 id="compliance"),
+    pytest.param(lambda: measure.ramp(TIME, with_nan(RTOP, 1320), 1e-6, 1.2),
+                 id="ramp"),
+    pytest.param(lambda: measure.landing(TIME, with_nan(np.zeros_like(TIME), 1100), 1e-6, 0.15e-6),
+                 id="landing"),
+    pytest.param(lambda: measure.decay_time(TIME, np.full_like(TIME, np.nan), 1e-6), id="decay_time"),
+    pytest.param(lambda: measure.trip(TIME, with_nan(GROUND, 2210), LEVEL, 1.5e-6, 10e-6),
+                 id="trip"),
+    pytest.param(lambda: measure.charge_time(TIME, with_nan(np.ones_like(TIME), 500), 0, 1e-6),
+                 id="charge_time"),
+    pytest.param(lambda: measure.memory(0.4e-6, 0.5e-6, (0.1e-6, np.nan), (1e-6, 0.4e-6)), id="memory"),
+    pytest.param(lambda: measure.release(PULSE_TIME, PULSE_EDGE, with_nan(PULSE, 1010)), id="release"),
+]
+
+
+@pytest.mark.parametrize("measurement", NAN_CASES)
+def test_a_nan_sample_fails_with_a_waveform_error(measurement):
+    with pytest.raises(waveform.WaveformError):
+        measurement()
+
+
+FEW_CASES = [
+    pytest.param(lambda: measure.diode_law(VSG[:9], diode_current(VSG[:9], 5e-7, 0.45, 1.35), THERMAL),
+                 id="diode_law"),
+    pytest.param(lambda: measure.cascode_bias(RATIO[:4], 0.45 + 0.25*np.sqrt(RATIO[:4])), id="cascode_bias"),
+    pytest.param(lambda: measure.loop_crossing(FREQUENCY[:1], two_pole_loop(FREQUENCY[:1], 1.37e6, 60)),
+                 id="loop_crossing"),
+    pytest.param(lambda: measure.loop_crossing(FREQUENCY[:0], two_pole_loop(FREQUENCY[:0], 1.37e6, 60)),
+                 id="loop_crossing empty"),
+    pytest.param(lambda: measure.compliance(SWEEP[:1], np.ones(1), 1.5), id="compliance"),
+    pytest.param(lambda: measure.ramp(TIME[::400], RTOP[::400], 1e-6, 1.2), id="ramp"),
+    pytest.param(lambda: measure.decay_time(TIME[:2], np.ones(2), 1e-6), id="decay_time"),
+    pytest.param(lambda: measure.charge_time(TIME[:1], np.ones(1), 0, 1e-6), id="charge_time"),
+    pytest.param(lambda: measure.release(TIME[::1000], 1e-6, np.ones(4)), id="release"),
+]
+
+
+@pytest.mark.parametrize("measurement", FEW_CASES)
+def test_too_few_points_fail_with_a_waveform_error(measurement):
+    with pytest.raises(waveform.WaveformError):
+        measurement()
+
+
+# block decks
+
+def test_deck_follows_the_title_with_includes_and_parameters(tmp_path):
+    (tmp_path/"blocks").mkdir()
+    template = tmp_path/"blocks/probe.spice"
+    template.write_text("probe block\n.include ../shared/plate.spice\n.include /opt/cells.spice\nR1 a 0 {iref}\n.end\n")
+    values = {"iref": 1.23456789e-5, "vsg": 0.8}
+    lines = blocks.deck(template, "/kit/corner.lib", "/cells/netlist.spice", values).splitlines()
+    assert lines[:3] == ["probe block", ".include /kit/corner.lib", ".include /cells/netlist.spice"], \
+        "title, then the header and netlist includes"
+    assert lines[3:7] == [".param iref=1.23456789e-05", ".csparam iref=1.23456789e-05",
+                          ".param vsg=0.8", ".csparam vsg=0.8"], "each parameter as .param and .csparam"
+    assert lines[7] == ".csparam vdd_value={vdd}", "supply handed to the control block"
+    assert f".include {tmp_path/'shared/plate.spice'}" in lines, "the relative include was not made absolute"
+    assert ".include /opt/cells.spice" in lines, "an absolute include was changed"
+    assert lines.index("R1 a 0 {iref}") > lines.index(".csparam vsg=0.8"), "template body after the parameters"
+
+
+def test_deck_includes_of_every_block_template_exist():
+    for template in sorted(blocks.DECKS.glob("*.spice")):
+        text = blocks.deck(template, "/kit/corner.lib", "/cells/netlist.spice", {})
+        for path in re.findall(r"^\.include\s+(\S+)", text, re.M)[2:]:
+            assert Path(path).is_absolute() and Path(path).is_file(), f"{template.name} includes {path}"
+
+
+# block figures
+
+LOG = """\
+Circuit: vtoi block loaded by the mirror
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+rtop_hold = 1.201862e+00
+rtop = 1.200513e+00
+iref = 1.000427e-05
+"""
+
+
+def test_figures_read_every_printed_value():
+    values = blocks.figures(LOG, "vtoi")
+    assert values == {"rtop_hold": 1.201862, "rtop": 1.200513, "iref": 1.000427e-05}
+    assert blocks.need(values, ["rtop", "iref"], "vtoi") == [1.200513, 1.000427e-05], "need keeps the order asked"
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "high"])
+def test_figures_fail_on_a_value_that_is_not_a_number(value):
+    with pytest.raises(blocks.BlockError, match="not a finite number"):
+        blocks.figures(LOG + f"tap = {value}\n", "vtoi")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_figures_fail_on_a_value_that_is_not_finite(value):
+    with pytest.raises(blocks.BlockError):
+        blocks.figures(LOG + f"tap = {value}\n", "vtoi")
+
+
+def test_figures_fail_on_a_figure_printed_twice():
+    with pytest.raises(blocks.BlockError, match="twice"):
+        blocks.figures(LOG + LOG, "vtoi")
+
+
+def test_need_names_every_missing_figure():
+    with pytest.raises(blocks.BlockError, match="did not print tap, supply"):
+        blocks.need(blocks.figures(LOG, "vtoi"), ["rtop", "tap", "supply"], "vtoi")
+
+
+# wrdata files
+
+def test_phasors_pair_real_and_imaginary_columns(tmp_path):
+    path = tmp_path/"tian.txt"
+    rows = [[1e3, 0.5, -0.25, 1e-6, 2e-6], [1e4, 0.4, -0.3, 3e-6, 4e-6]]
+    write(path, ["frequency", "v(x)", "v(x)", "i(vi)", "i(vi)"], rows)
+    frequency, (voltage, current) = blocks.phasors(path, 2)
+    assert list(frequency) == [1e3, 1e4]
+    assert list(voltage) == [0.5 - 0.25j, 0.4 - 0.3j]
+    assert list(current) == [1e-6 + 2e-6j, 3e-6 + 4e-6j]
+
+
+@pytest.mark.parametrize("rows", ["1 2 3 4\n2 3 4 5\n", "1 2 3\n2 nan 4\n", "1 2 3\n2 3\n", "1 2 3\n2 x 4\n"],
+                         ids=["four columns", "nan", "short row", "text"])
+def test_columns_fail_on_a_garbled_file(tmp_path, rows):
+    path = tmp_path/"diode.txt"
+    path.write_text("v-sweep i(vd) v(pgate)\n" + rows)
+    with pytest.raises(waveform.WaveformError):
+        blocks.columns(path, 2)
+
+
+def test_columns_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(waveform.WaveformError, match="no data"):
+        blocks.columns(tmp_path/"absent.txt", 2)
+
+
+# wake times
+
+def wake_run(wake_tau, rewake_tau, final=1e-3):
+    time = np.linspace(0, bench.STOP, 14001)
+    knots = [0, bench.WAKE_EDGE, bench.SLEEP_EDGE, bench.REWAKE_EDGE, bench.STOP]
+    en = np.interp(time, [0, knots[1], knots[1] + 5e-9, knots[2], knots[2] + 5e-9, knots[3], knots[3] + 5e-9, knots[4]],
+                   [0, 0, 1.5, 1.5, 0, 0, 1.5, 1.5])
+    wake, sleep, rewake = [edge + 2.5e-9 for edge in knots[1:4]]
+    drive = np.where((time >= wake) & (time < sleep), final*(1 - np.exp(-(time - wake)/wake_tau)), 0.0)
+    drive = np.where(time >= rewake, final*(1 - np.exp(-(time - rewake)/rewake_tau)), drive)
+    return {"time": time, "v(en)": en, "i(vdrive)": drive}
+
+
+@pytest.mark.parametrize("wake_tau, rewake_tau", [(100e-9, 60e-9), (60e-9, 100e-9)])
+def test_wake_times_settle_after_both_en_edges(wake_tau, rewake_tau):
+    wake, rewake = bench.wake_times(wake_run(wake_tau, rewake_tau))
+    print(f"wake {wake*1e9:.2f} ns, rewake {rewake*1e9:.2f} ns")
+    assert wake == pytest.approx(wake_tau*math.log(1000), rel=2e-3), f"wake {wake*1e9:.2f} ns"
+    assert rewake == pytest.approx(rewake_tau*math.log(1000), rel=2e-3), f"rewake {rewake*1e9:.2f} ns"
+
+
+def test_wake_times_fail_when_the_drive_stays_off():
+    with pytest.raises(bench.BenchError, match="did not turn on"):
+        bench.wake_times(wake_run(100e-9, 60e-9, final=0.0))
+
+
+def test_quiescent_is_the_supply_less_every_output():
+    wave = wake_run(100e-9, 60e-9)
+    biases = {f"i(v.xloads.vbias{n})": np.full_like(wave["time"], n*10e-6) for n in range(1, 5)}
+    wave.update(biases, **{"i(vdd)": -(wave["i(vdrive)"] + sum(biases.values()) + 50e-6)})
+    found = bench.quiescent(wave)
+    assert found == pytest.approx(50e-6, rel=1e-9), f"quiescent {found*1e6:.3f} uA"
