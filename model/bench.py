@@ -51,7 +51,7 @@ SOURCES = {
     "mirror_current": ("A", "mirror"), "mirror_sleep": ("A", "mirror"),
     "rref": ("Ohm", "vtoi"), "pair_offset": ("V", "vtoi"), "follower_offset": ("V", "vtoi"),
     "tap_ratio": ("", "vtoi"), "loop_unity_gain": ("Hz", "vtoi"), "loop_phase_margin": ("deg", "vtoi"),
-    "start_level": ("V", "vtoi_wake"), "start_time": ("s", "vtoi_wake"), "memory_share": ("", "vtoi_wake"),
+    "start_level": ("V", "vtoi_wake"), "start_time": ("s", "vtoi_wake"), "start_exponent": ("", "vtoi_wake"), "memory_share": ("", "vtoi_wake"),
     "memory_time": ("s", "vtoi_wake"), "slew_rate": ("V/s", "vtoi_wake"),
     "release_step": ("", "vtoi"), "release_time": ("s", "vtoi"),
     "vtoi_current": ("A", "vtoi"), "vtoi_sleep": ("A", "vtoi_wake"),
@@ -125,7 +125,7 @@ def block_parameters(folder, env, header, netlist, supply, temperature):
     regulator = blocks.return_regulator(folder, env, header, netlist, mirror["vsg"], mirror["drive_current"],
                                         vtoi["tap_ratio"]*1.2)
     print("model: vtoi wakes with the tails at their running current", flush=True)
-    wake = blocks.vtoi_wake(folder, env, header, netlist, supply, mirror["vsg"])
+    wake = blocks.vtoi_wake(folder, env, header, netlist, supply, mirror["vsg"], mirror["vsg_half"])
     print("model: power_control block with the mirror as load", flush=True)
     control = blocks.power_control(folder, env, header, netlist, supply, vtoi["rref"], mirror["drive_ratio"], reference,
                                    mirror["mirror_pgate_capacitance"], mirror["cascode_capacitance"])
@@ -134,7 +134,7 @@ def block_parameters(folder, env, header, netlist, supply, temperature):
     admittance, frequency = vtoi.pop("pgate_admittance")
     vtoi_capacitance = admittance.imag/(2*3.141592653589793*frequency) - mirror["mirror_pgate_capacitance"]
     pgate = mirror["mirror_pgate_capacitance"] + vtoi_capacitance + regulator.pop("regulator_pgate_capacitance")
-    for name in ["vsg", "drive_current", "mirror_pgate_capacitance"]:
+    for name in ["vsg", "vsg_half", "drive_current", "mirror_pgate_capacitance"]:
         mirror.pop(name)
     parameters = {**mirror, **vtoi, **wake, **control, **regulator, "pgate_capacitance": pgate}
     missing = set(SOURCES) ^ set(parameters)

@@ -146,11 +146,11 @@ def mirror(folder, env, header, netlist, supply, temperature, reference):
     thermal = BOLTZMANN_OVER_Q*(temperature + 273.15)
 
     # diode law and the cascode bias against the diode current
-    data = columns(run/"diode.txt", 3)
-    specific, threshold, slope = measure.diode_law(supply - data[:, 1], data[:, 0], thermal)
-    share = data[:, 0]/reference
+    data_diode = columns(run/"diode.txt", 3)
+    specific, threshold, slope = measure.diode_law(supply - data_diode[:, 1], data_diode[:, 0], thermal)
+    share = data_diode[:, 0]/reference
     inside = (share > 0.2) & (share < 2.5)
-    cascode = measure.cascode_bias(share[inside], supply - data[inside, 2])
+    cascode = measure.cascode_bias(share[inside], supply - data_diode[inside, 2])
 
     # pgate and cgate admittances, and pgate's and the drive's response to cgate
     frequency, (voltage,) = phasors(run/"pgate.txt", 1)
@@ -166,6 +166,7 @@ def mirror(folder, env, header, netlist, supply, temperature, reference):
         "diode_vt": threshold,
         "diode_n": slope,
         "vsg": supply - pgate,
+        "vsg_half": float(np.interp(0.5*reference, data_diode[:, 0], supply - data_diode[:, 1])),
         "drive_current": drive,
         "drive_ratio": drive/reference,
         **{f"bias_ratio{n}": value/reference for n, value in enumerate(bias, start=1)},
@@ -199,8 +200,9 @@ def return_regulator(folder, env, header, netlist, vsg, drive, tap):
             "regulator_current": current, "regulator_sleep": sleep}
 
 
-def vtoi_wake(folder, env, header, netlist, supply, vsg):
-    """Start, slope and starting level of rtop on a wake, its memory of the last run, and vtoi's sleep current."""
+def vtoi_wake(folder, env, header, netlist, supply, vsg, vsg_half):
+    """rtop's ramp on a wake: start, slope and level, the start's growth at half the tail current,
+    its memory of the last run, and vtoi's sleep current."""
     run, _ = simulate("vtoi_wake", deck(DECKS/"vtoi_wake.spice", header, netlist, {"vsg": vsg}), folder, env)
     data = waveform.read(run/"wake.txt", ["v(enb)", "v(rtop)", "i(vsupply)"])
     time, rtop = data["time"], data["v(rtop)"]
@@ -218,9 +220,18 @@ def vtoi_wake(folder, env, header, netlist, supply, vsg):
         print(f"model: vtoi's start saving straight after running is {share:.3g} of its start time, taken as 1",
               flush=True)
         share = 1.0
+
+    # first wake again with the tails at half their current, for the start's growth as a power of it
+    run, _ = simulate("vtoi_wake_half", deck(DECKS/"vtoi_wake.spice", header, netlist, {"vsg": vsg_half}), folder, env)
+    half_data = waveform.read(run/"wake.txt", ["v(enb)", "v(rtop)"])
+    edge = waveform.crossing(half_data["time"], half_data["v(enb)"], supply/2, rising=False)
+    half, _, _ = measure.ramp(half_data["time"], half_data["v(rtop)"], edge, final)
+    if not half > start:
+        raise BlockError(f"vtoi starts in {half*1e9:.1f} ns at half its tail current and {start*1e9:.1f} ns at full")
     return {
         "start_level": level,
         "start_time": start,
+        "start_exponent": float(np.log(half/start)/np.log(2)),
         "slew_rate": slope,
         "memory_share": share,
         "memory_time": decay,

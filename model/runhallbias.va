@@ -48,7 +48,8 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
 
   // vtoi wakes with the tails at their running current
   parameter real start_level = 0.12 from [0:inf);          // rtop with fgate lifted by the second stage's load (V)
-  parameter real start_time = 80e-9 from (0:inf);          // wake to the start of rtop's ramp
+  parameter real start_time = 100e-9 from (0:inf);         // wake to the start of rtop's ramp, tails at their running current
+  parameter real start_exponent = 1 from [0:3];            // that start at half the current, as a power of two
   parameter real slew_rate = 6e6 from (0:inf);             // rtop's ramp (V/s)
   parameter real memory_share = 0 from [0:1];              // start time saved on a wake straight after running
   parameter real memory_time = 1e-6 from (0:inf);          // that saving's decay in sleep
@@ -153,7 +154,7 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
     // V-to-I tail node charges at the tail's share of current to the pair's turn-on, sooner
     // while the Miller capacitor still holds charge from the last run
     I(tail) <+ 1e-12*ddt(V(tail));
-    I(tail) <+ -1e-12*awake*ratio/start_time*saturate((2 - V(tail))/switching);
+    I(tail) <+ -1e-12*awake*pow(max(ratio, 1e-6), start_exponent)/start_time*saturate((2 - V(tail))/switching);
     I(tail) <+ 1e-12*(1 - awake)*V(tail)/reset_time;
     on = step(V(tail) - 1 + memory_share*V(memory), switching);
     I(memory) <+ 1e-12*ddt(V(memory));

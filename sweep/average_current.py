@@ -69,8 +69,8 @@ def main():
         "wake-up and a window of the 128 kHz modulator's clocks, and sleeps for the rest of the frame. The "
         f"model bench runs the Verilog-A model through a 100 ms record of such frames at the {CORNER} corner "
         "and averages its supply current. The window is swept here from "
-        f"{CLOCKS[0]} to {CLOCKS[-1]} clocks. The model's parameters come from the same bench's transistor "
-        f"run at that corner. {sources} The average current itself is a figure of the model.",
+        f"{CLOCKS[0]} to {CLOCKS[-1]} clocks. The model's parameters come from the same bench's block runs "
+        f"at that corner. {sources} The average current itself is a figure of the model.",
         "",
     ]
     rows = [[result["clocks"], f"{result['clocks']/CLOCK_HZ*1e3:g}", f"{result['model_wake_us']:.3g}",

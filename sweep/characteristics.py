@@ -31,6 +31,8 @@ CORNER_FIGURES = [
     ("Sleep current", "en low", "cycle", "sleep_current_ua", "uA", TRANSISTORS, 2),
     ("Wake-up to 0.1% of the drive", "reference from 10 kOhm", "cycle", "wake_us", "us", TRANSISTORS, 3),
     ("Second wake-up", "after 10 us of sleep", "cycle", "rewake_us", "us", TRANSISTORS, 3),
+    ("Drive's peak in the wake-up", "over the settled drive", "cycle", "drive_peak_pct", "%", TRANSISTORS, 3),
+    ("Plate top's peak in the wake-up", "drive pin", "cycle", "plate_top_peak_v", "V", TRANSISTORS, 3),
     ("Wake-up to 0.1% of the drive", "reference from 100 kOhm", "cycle:rsource_100k", "wake_us", "us", TRANSISTORS, 3),
     ("Second wake-up", "after 0.2 us of sleep, reference from 100 kOhm", "cycle:rsource_100k_sleep_0.2u", "rewake_us",
      "us", TRANSISTORS, 3),
@@ -46,6 +48,8 @@ CORNER_FIGURES = [
     ("Drive's supply rejection", "at 1 MHz", "supply", "rejection_1mhz_db", "dB", TRANSISTORS, 3),
     ("Drive's supply rejection", "at 10 MHz", "supply", "rejection_10mhz_db", "dB", TRANSISTORS, 3),
     ("Model wake-up against transistors", "magnitude of the difference", "model", "wake_error_pct", "%", MODEL, 2),
+    ("Model second wake-up against transistors", "after 0.2 us of sleep, magnitude of the difference", "model",
+     "rewake_error_pct", "%", MODEL, 2),
     ("Average supply current", "100 ms record at 2 kHz, 32 clocks a frame", "model", "average_supply_ua", "uA", MODEL, 4),
 ]
 

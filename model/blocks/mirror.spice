@@ -55,8 +55,8 @@ wrdata cgate.txt v(cgate) v(pgate) i(vdrive)
 dc idiode 1u 300u 1u
 wrdata diode.txt v(pgate) v(cgate) i(vdrive)
 
-* drive's compliance, the plate's return raised until the drive stack runs out of headroom
-dc vreturn 0 1.8 0.01
+* drive's compliance, the plate's return raised to vdd, where the drive stack has run out of headroom
+dc vreturn 0 $&vdd_value 0.01
 wrdata compliance.txt v(drive) i(vdrive)
 .endc
 

@@ -1,4 +1,4 @@
-vtoi wake with its tails at the running current
+vtoi wakes with its tails at a set current
 
 * supply, with vtoi's own current through an ammeter
 Vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ Cvref vref 0 5p
 Vssr vssr 0 0
 
 * wakes at 1 us from a long sleep, at 2.1 us after 0.1 us of sleep and at 4 us after 1 us
-* pgate steps from its clamp to the diode's running level on each wake
+* pgate steps from its clamp to the diode's level for that current on each wake
 Vpgate pgate 0 pwl(0 {vdd} 1u {vdd} 1.02u {vdd - vsg} 2u {vdd - vsg} 2.02u {vdd} 2.1u {vdd} 2.12u {vdd - vsg}
 + 3u {vdd - vsg} 3.02u {vdd} 4u {vdd} 4.02u {vdd - vsg})
 
