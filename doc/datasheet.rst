@@ -76,6 +76,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 * vref must be present before en rises. The start-up detector ends the wake's pull when rtop, the top of Rref, reaches about 3/4 of the reference, so a wake with no reference leaves the pull on until the reference arrives.
 * en is a vdd-level input with its threshold near vdd/2. Logic on a lower supply needs a level shifter in front of it.
 * The reference's source impedance may be up to 100 kOhm. The wake-up then holds 2 us after a sleep of 10 us, and the second wake-up after a sleep of 0.2 us.
+* Entering sleep pulls vref down, because the V-to-I pair's channel charge leaves its gate as the tail is clamped. Over the crossings the dip is at most -11.7 mV from a 10 kOhm source and -13.0 mV from 100 kOhm, both at ff, 3.6 V, -20 C with every passive at wcs (cycle bench, ``make crossings`` on commit 685c3a1, record in ``doc/crossings.rst``). It recovers with the time constant of the source and the pin's capacitance, 0.5 us for 100 kOhm and 5 pF. A reference shared with other circuits carries this dip into them at every sleep entry, so you must not sample such a reference within a few of those time constants after en falls, or you must feed the macro from its own buffer.
 * The plate's resistance between drive and ret is 1.8 kOhm nominal. The drive stays within 1% of 10 Vref/Rref at 3.0 V for plate resistances up to the value given under Plate range below.
 * ret and sense are joined at the plate's return terminal, with no resistance in the sense line that carries current.
 * Each bias output drives a gate-drain connected nMOS or a similar load that keeps it below vdd - 0.6 V.
@@ -98,7 +99,7 @@ The wake-up holds 2 us at every corner for every swept reference source impedanc
 Wake-up
 -------
 
-On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots by 26% to 54% at the end of this pull, 0.27 us to 0.50 us after the edge, and then settles under the two loops (model bench's transistor runs in the same sign-off run, regulator extracted). When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, 0.27 us to 0.50 us after the edge, and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 71% above its settled value, highest at 3.6 V, and the plate's top reaches 2.60 V to 3.27 V (cycle bench, ``make crossings`` on commit 685c3a1). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
 
 .. figure:: wake_corners.png
 
@@ -130,9 +131,32 @@ Behavioural model
    .model macro runhallbias rref=12000 drive_ratio=10
    Nmacro vdd vss vssr vref en drive ret sense bias1 bias2 bias3 bias4 macro
 
-en is read as a continuous input against vdd/2. While en is high, a wake timer inside the model counts the time since the edge, and every output current is its settled value times a wake shape of that time. The shape stays at zero for a delay, ramps to the first peak while the kick and pull charge pgate, settles from that peak in a fast and a slow exponential mode, and adds the release glitch when the hold switch closes. The settled currents are the reference current V(vref, vssr)/rref, the drive at drive_ratio times it, each bias output at its own ratio and a quiescent current from vdd to vss. In sleep only sleep_current flows, and ret is held at vss. sense is held at return_ratio times vref while the macro runs.
+en is read as a continuous input against vdd/2. The model's states are the macro's gate lines and loop nodes, so it follows a wake from whatever state the last run and sleep left. On a rising en the kick capacitors share their charge onto pgate and cgate, and the pull carries pgate toward the diode while the V-to-I amplifier's tail charges to the pair's turn-on. rtop then slews at the tail's current and settles under the V-to-I loop, and the detector ends the pull when rtop passes its trip. The diode settles pgate, the cascode bias settles cgate, and the hold timer closes the hold switch, which adds a short pulse to the drive and removes the follower's offset. Every pgate copy (the amplifier tails, the timer, the cascode bias) runs at the diode's share of its running current. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret is held at vss.
 
-The model bench (``model`` in ``signoff/runhallbias.toml``) fits every parameter from a transistor run of the whole macro at the same corner and sample, with the regulator extracted, and then runs the model through the same wake. The parameters of each run are written to ``parameters.txt`` in its run folder. The model's wake-up agrees with the transistors' within the 15% limit of the specification at every corner (row Model wake-up against transistors above).
+Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Block run
+     - Load
+     - Parameters
+   * - vtoi
+     - mirror, plate, bias loads
+     - Rref (rtop over the Rref current), the pair's offset, the follower's offset while the hold switch is open, the tap's ratio, the V-to-I loop's crossing and phase margin (Tian's method at fb), pgate's load from vtoi's tails, the drive's pulse when the hold switch closes and its time constant, vtoi's running current
+   * - vtoi_wake
+     - tails at their running current from a bench pgate, fgate clamp as in power_control
+     - rtop's starting level, the start of its ramp and its slope after a long sleep, the start's growth at half the tail current, the start's saving after 0.1 us and 1 us of sleep, vtoi's sleep current
+   * - mirror
+     - plate on a 0.5 V return, bias loads, diode fed from a bench source
+     - the diode's current against Vsg, the drive's and each bias output's ratio to the diode, pgate's and cgate's admittance, cgate's settled Vsg against the diode current, pgate's and the drive's response to cgate, the drive's fall near vdd, the cascode bias's running current and the mirror's sleep current
+   * - power_control
+     - mirror, plate, a bench source for the follower's current
+     - the kicks' landings on pgate and cgate and their time, the pull's conductance, the detector's trip on a slow rtop ramp, the hold timer's charge in units of its running current, the pgate clamp's return to vdd, the running and sleep currents
+   * - return_regulator
+     - plate and 10 pF on ret, drive and pgate from bench sources
+     - the return loop's crossing (Tian's method at sense), pgate's load from the tail, the running and sleep currents
 
 .. figure:: model_wake.png
 

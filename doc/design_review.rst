@@ -61,7 +61,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - moderate
      - The CI time table left out the planted faults, each of which reruns its row at every corner (about 700 CPU s).
      - The table counts them, and each fault aims at a short bench.
-     - CI wall time printed by ``.ci/run``. Three faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold aim at the dc bench, and the regulator's pair well on vdd is caught by LVS. The tenfold load moves the quiescent current that the model takes from the transistors. In a scratch run of the model bench at typical with that patch applied (commit ec304b3), the model's own supply current rose from 208 uA to 571 uA and its average current from 676 uA to 858 uA.
+     - CI wall time printed by ``.ci/run``. Three faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold aim at the dc bench, and the regulator's pair well on vdd is caught by LVS. The tenfold load moves the model's quiescent current, which the model now takes from the vtoi block's running current. In a run of the model bench at typical with that patch applied to a copy (commit 8e9fe10), the model's quiescent current rose from 308 uA to 671 uA and its average current from 676 uA to 858 uA, while the model still predicted the patched macro's wake-up within 3.2%.
 
 Thirty mismatch samples estimate sigma only to about 13%, so each mismatch row keeps at least that much margin. Both mismatch rows above do.
 
@@ -149,3 +149,33 @@ The first transistor cut, as landed, was read again with the requirements, the p
      - Found by the review of DR14. The hold switch is closed in sleep, so on the falling en the pair's inversion charge (0.3 pC) returns into vref as the tail and vt are clamped. vref dips 41 mV at typical with 10 kOhm and 44 mV with 100 kOhm (cycle bench, ``cycle.vref_sleep_kick_mv``), and recovers with the source's time constant. After a 10 us sleep the next wake is unaffected, but in scratch runs of the cycle deck at 100 kOhm the rewake took 1.27 us after a 1 us sleep at typical, and 1.84 us after a 0.2 us sleep at slow_cold.
      - track is now low in sleep, so the hold switch opens as en falls and the pair's charge lands on its own gate. The follower recharges the gate on the next wake, as it already did, and its tail is doubled to 20 uA. A 1 MOhm bleed, switched in only in sleep, returns the gate to vref slowly and gives the sleep operating point a defined gate. The wake at 100 kOhm rose from 0.84 us to 1.22 us at worst (sign-off run of the clean-clone CI of commit 484e8c2). The design notes record the forms that were run, and the datasheet gives the sign-off figures.
      - rewake_short_sleep project row, cycle bench at 100 kOhm with a 0.2 us sleep (``cycle.rewake_us``), at every corner. ``cycle.vref_sleep_kick_mv`` is printed at every corner.
+
+Review of the landed model
+--------------------------
+
+The landed design was read again with the requirements and run at the model bench. Its findings DR21 to DR23 are fixed. Figures of a failing case are from that review's runs. Figures of a fix are from ``signoff sim`` runs of the model bench at the four corners on commit 8e9fe10 (schematic netlists of vtoi, mirror and power_control, the drawn regulator extracted), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 25 25
+
+   * - ID
+     - Severity
+     - Finding
+     - Fix
+     - Covered by
+   * - DR21
+     - serious
+     - The model bench fitted the model's delay, kick ramp, peak, settling modes and release glitch to the whole macro's wake, and then compared the model with that same run. The model's wake-up was the fitted glitch time plus about 1 ns (0.775 us against 0.775 us at typical, 0.959 us against 0.959 us at slow_cold), so model_agreement could fail only if the fit failed.
+     - Every parameter now comes from a block run at the same corner and sample, each block loaded by its next stage: vtoi with the mirror, vtoi's wakes with its tails at their running current, the mirror with the plate and the bias loads, power_control with the mirror, and the regulator with the plate. The model's states are the gate lines and their kick capacitors, the V-to-I tail, Miller and rtop nodes, the hold timer and the return loop. The bench prints each parameter with its block and compares the model with the transistors on the first wake and on a rewake after 0.2 us of sleep, which no block run uses. The model's wake-up is within 0.04% to 4.5% of the transistors', and its rewake within 0.7% to 3.9%. The design notes record the three forms that were run before.
+     - model_agreement and the project row model_rewake_agreement (``model.rewake_error_pct``, at most 15% at every corner), model bench. Known-answer tests of every block measurement in ``tests/test_model.py``.
+   * - DR22
+     - moderate
+     - Every wake overshoots. The drive peaked at 1.31 mA to 1.5 mA at slow_cold and typical and near 1.7 mA at fast_hot, so the plate's top asks for more than the drive stack can give. No figure reported it.
+     - The cycle bench prints ``drive_peak_pct``, the highest drive after the en edge over the settled drive less 100, and ``plate_top_peak_v``. The datasheet states both over the corners and the crossings. No row or limit is added.
+     - cycle bench, datasheet's wake-up section, crossings record.
+   * - DR23
+     - minor
+     - Entering sleep moved vref by -10.8 mV from a 100 kOhm source at ss, 3.6 V, -20 C with every passive at wcs, beyond the 10 mV that the wake_vref_kick row holds for the wake's kick.
+     - That point is now a crossing of the crossings record. The datasheet's conditions of use state the worst sleep-entry kick over the crossings, with its run, and what it does to a reference shared with other circuits.
+     - cycle bench (``cycle.vref_sleep_kick_mv``) at the crossings (``make crossings``), datasheet.

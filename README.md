@@ -50,7 +50,7 @@ The drawn regulator alone (`signoff run signoff/return_regulator.toml` of the sa
 
 The drive's supply rejection (supply bench in the same run, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.5 dB at 1 MHz and 14.6 dB at 10 MHz over the four corners. The runs at the seven crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
-The Verilog-A model (`model/runhallbias.va`) takes its parameters from a transistor run of the whole macro at each corner, made by the model bench in the same sign-off run. Its figures are in the table above, marked "model". The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no item of the specification is open.
+The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on a first wake and on a rewake after 0.2 us of sleep, neither of which any block run uses. Its figures are in the table above, marked "model". The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no item of the specification is open.
 
 ## Set-up
 
@@ -93,7 +93,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | layout | the regulator's gdstk script, its own latch-up and wide-line measurement, and the layout picture |
 | signoff | the two sign-off configurations, the copied specification limits and `pending` |
 | sweep | the sweeps and datasheet generators, which run outside CI |
-| model | the Verilog-A model and its command bench, with the fit and the waveform measurements |
+| model | the Verilog-A model, its command bench, the block decks that set its parameters, and the block and waveform measurements |
 | doc | the datasheet and its plots, the design review table, the design notes, the sweep records and the layout picture |
 | tests | pytest tests, their inputs in `tests/cases` and the planted faults in `tests/faults` |
 
@@ -104,7 +104,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | `make layout` | draws build/gds/return_regulator.gds and measures its LU.b distance and wide-line spacings (part of `make test`) |
 | `make layout-png` | redraws `doc/return_regulator_layout.png` |
 | `make lvs-klayout` | runs the kit's KLayout LVS deck on the regulator, with the LVS netlist that `layout/lvs_netlist.py` writes (part of `make test`) |
-| `make crossings` | runs every bench once at the seven crossings and writes `doc/crossings.rst`, outside CI |
+| `make crossings` | runs every bench once at the eight crossings and writes `doc/crossings.rst`, outside CI |
 | `make reference-impedance` | sweeps the reference's source impedance at the four corners and writes `doc/reference_impedance.rst`, outside CI |
 | `make model` | compiles `model/runhallbias.va` with OpenVAF into build/model/runhallbias.osdi (part of `make test`) |
 | `make average-current` | runs the model bench at typical for measurement windows of 8 to 64 modulator clocks and writes `doc/average_current.rst`, outside CI |
@@ -117,13 +117,13 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | Bench | What it runs | Figures |
 | --- | --- | --- |
 | dc | whole macro, en rises at 0.5 us, averaged over 14 us to 15 us | drive_error_pct, return_error_mv, quiescent_ua, plate_current_ma |
-| cycle | en low, high at 1 us, low from 11 us to 21 us, high again | wake_us, rewake_us, sleep_current_ua, vref_kick_mv, vref_sleep_kick_mv |
+| cycle | en low, high at 1 us, low from 11 us to 21 us, high again | wake_us, rewake_us, sleep_current_ua, vref_kick_mv, vref_sleep_kick_mv, drive_peak_pct, plate_top_peak_v |
 | return_loop | whole macro, series and shunt injection at sense (Tian's method) | phase_margin_deg, unity_gain_mhz |
 | vtoi_loop | the macro's core with the V-to-I loop opened between rtop and fb | phase_margin_deg, unity_gain_mhz |
 | noise | whole macro, .noise at sense from 10 Hz to 500 Hz with the reference path carrying its currents | input_noise_uv |
 | startup | vdd ramped in 1 us and in 100 us with en tied to vdd, read 10 us after the ramp | drive_error_pct |
 | supply | whole macro, .ac from vdd to the drive current, 10 Hz to 10 MHz | supply_rejection_db and its value at 10 Hz, 1 kHz, 1 MHz and 10 MHz |
-| model | whole macro as transistors through one cycle, then the Verilog-A model with parameters fitted from that run, through the same cycle and through a 100 ms record of 2 kHz frames | wake_error_pct, average_supply_ua, model_wake_us, transistor_wake_us, the fitted parameters |
+| model | five block runs that set the model's parameters (`model/blocks`), then the whole macro as transistors and as the Verilog-A model through a wake and a rewake after 0.2 us of sleep, and the model through a 100 ms record of 2 kHz frames | wake_error_pct, rewake_error_pct, average_supply_ua, the wake and rewake times and quiescent currents of both, and each parameter with its block |
 | regulator_loop | the drawn regulator alone, fed 1 mA through a kit pMOS mirror from a 100 uA bench reference, tap from an rppd string, Tian's method at sense | phase_margin_deg, unity_gain_mhz |
 
 Every bench of the macro includes `bench/fixture.spice`, which holds the reference's source impedance (1.2 V through `rsource`, 10 kOhm by default, with 5 pF at the pin), the plate model with 10 pF on ret and an hv nMOS diode on each bias output. en comes through 1 kOhm with 5 ns edges. The plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA and 2 pF over its terminals. Idle and sleep currents come from transients. A wake-up is reported only when the drive was below 1% of its final value just before the en edge, and the loop, noise and supply benches measure only when rtop, sense and the start-up pull show the running state. The supply rejection is the drive's change per volt of vdd as a share of the drive, in dB.
