@@ -167,11 +167,11 @@ Average current
 
 The chip measures at 2 kHz, so the macro wakes once in each 500 us frame, stays awake for its wake-up and a window of the 128 kHz modulator's clocks, and sleeps for the rest. The model bench runs a 100 ms record of such frames through the model and averages the supply current. With the 32 clocks of the default window the macro is awake for about half of each frame, so the average is about half of the running current.
 
-At the typical corner the average is 170 uA with a window of 8 clocks, 676 uA with the default 32 clocks and 1348 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model, with its parameters fitted from the transistors at typical (``make average-current``, record in ``doc/average_current.rst``, commit b33c925). The characteristics table gives the default window at every corner.
+At the typical corner the average is 170 uA with a window of 8 clocks, 676 uA with the default 32 clocks and 1348 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model, with its parameters from the block runs at typical (``make average-current``, record in ``doc/average_current.rst``, commit bce8aa2). The characteristics table gives the default window at every corner.
 
 .. figure:: average_current.png
 
-   Average supply current of the 100 ms record against the window (model, parameters from the transistors at typical; ``make average-current``, script ``sweep/average_current.py``, plotted by ``sweep/datasheet_plots.py``).
+   Average supply current of the 100 ms record against the window (model, parameters from the block runs at typical; ``make average-current``, script ``sweep/average_current.py``, plotted by ``sweep/datasheet_plots.py``).
 
 Layout
 ------
