@@ -84,7 +84,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 Electrical characteristics
 --------------------------
 
-The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run that ``.ci/run`` made on a clean clone of commit 484e8c2, and the commit it names differs from that one only in the generator's wording. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
+The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run that ``.ci/run`` made on a clean clone of commit cd82b97. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
 
 .. include:: characteristics.rst
    :start-line: 3
