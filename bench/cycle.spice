@@ -41,13 +41,6 @@ meas tran i_final avg vdrive#branch from=10.5u to=11u
 let first_on_ma = 1e3*i_final
 echo "first_on_ma = $&first_on_ma"
 
-* wake overshoot of the drive and the plate's top, which the drive stack cannot follow above vdd
-meas tran i_peak max vdrive#branch from=$&t_wake to=11u
-meas tran top_max max top from=$&t_wake to=11u
-let drive_peak_pct = 100*(i_peak/i_final - 1)
-echo "drive_peak_pct = $&drive_peak_pct"
-echo "plate_top_peak_v = $&top_max"
-
 * largest move of vref after the first edge
 let t_from = t_wake - 0.1u
 meas tran vref_rest avg vref from=$&t_from to=$&t_wake
@@ -73,8 +66,15 @@ echo "vref_sleep_kick_mv = $&vref_sleep_kick_mv"
 * Report no wake time when the macro never turned on, because a current that stays
 * near zero is within its own 0.1% band from the start.
 if abs(first_on_ma - 1) gt 0.5
-  echo "wake_us and rewake_us not reported: the drive current is $&first_on_ma mA in the first on-phase"
+  echo "wake_us, rewake_us, drive_peak_pct and plate_top_peak_v not reported: the drive current is $&first_on_ma mA in the first on-phase"
 else
+  * wake overshoot of the drive and the plate's top, which the drive stack cannot follow above vdd
+  meas tran i_peak max vdrive#branch from=$&t_wake to=11u
+  meas tran top_max max top from=$&t_wake to=11u
+  let drive_peak_pct = 100*(i_peak/i_final - 1)
+  echo "drive_peak_pct = $&drive_peak_pct"
+  echo "plate_top_peak_v = $&top_max"
+
   let upper = 1.001*i_final
   let lower = 0.999*i_final
 

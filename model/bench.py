@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import blocks, waveform
+from model import blocks, measure, waveform
 
 ROOT = Path.cwd()
 OSDI = ROOT/"build/model/runhallbias.osdi"
@@ -132,7 +132,7 @@ def block_parameters(folder, env, header, netlist, supply, temperature):
 
     # pgate carries the mirror's gates and the tails of vtoi and the regulator
     admittance, frequency = vtoi.pop("pgate_admittance")
-    vtoi_capacitance = admittance.imag/(2*3.141592653589793*frequency) - mirror["mirror_pgate_capacitance"]
+    vtoi_capacitance = measure.load_capacitance(admittance, frequency, mirror["mirror_pgate_capacitance"])
     pgate = mirror["mirror_pgate_capacitance"] + vtoi_capacitance + regulator.pop("regulator_pgate_capacitance")
     for name in ["vsg", "vsg_half", "drive_current", "mirror_pgate_capacitance"]:
         mirror.pop(name)
@@ -211,7 +211,7 @@ def main():
     for name, value in parameters.items():
         unit, source = SOURCES[name]
         lines.append(f"{name} = {value:.9g} {unit} ({source})".replace("  ", " "))
-        print(f"model parameter {name}: {value:.6g} {unit} from the {source} block".replace("  ", " "))
+        print(f"model parameter {name}: {value:.6g} {unit} ({source})".replace("  ", " "))
     (folder/"parameters.txt").write_text("\n".join(lines) + "\n")
 
     # transistor wake and rewake, compared with the model on the same edges

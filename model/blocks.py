@@ -16,10 +16,11 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # sleeps before the second and third wake of the vtoi wake deck
 SHORT_SLEEP, LONG_SLEEP = 0.1e-6, 1e-6
 
-# landing window after the en edge, and the settled pull before rtop ramps
+# landing window after the en edge, the settled pull before rtop ramps, and the settled sleep
 LANDING_WINDOW = 0.15e-6
 PULL_SETTLED = 3.55e-6
 RAMP_START = 3.7e-6
+SLEEP_SETTLED = 4e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                     r"unable to find definition|unknown model type|no such command|could not find|"
@@ -157,8 +158,8 @@ def mirror(folder, env, header, netlist, supply, temperature, reference):
     pgate_capacitance, _ = measure.capacitance(-1/voltage[0], frequency[0])
     frequency, (cgate, pgate_response, drive_response) = phasors(run/"cgate.txt", 3)
     cascode_capacitance, cascode_conductance = measure.capacitance(-1/cgate[-1], frequency[-1])
-    gain = -(pgate_response[0]/cgate[0]).real*measure.diode_conductance_ratio(supply - pgate, specific, threshold, slope, thermal)
-    coupling = -(drive_response[0]/cgate[0]).imag/(2*np.pi*frequency[0])
+    ratio = measure.diode_conductance_ratio(supply - pgate, specific, threshold, slope, thermal)
+    gain, coupling = measure.cascode_response(frequency, cgate, pgate_response, drive_response, ratio)
 
     data = columns(run/"compliance.txt", 2)
     return {
@@ -257,8 +258,8 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
     clamp = measure.decay_time(time, vsg, sleep)
 
     # pull alone, then the trip as rtop ramps and the timer to track
-    pull = share[np.argmin(np.abs(time - PULL_SETTLED))]*reference
-    pull_vsg = vsg[np.argmin(np.abs(time - PULL_SETTLED))]
+    pull = measure.held(time, share, PULL_SETTLED)*reference
+    pull_vsg = measure.held(time, vsg, PULL_SETTLED)
     trip, moment = measure.trip(time, data["i(vground)"], data["v(rtop)"], RAMP_START, pull)
     track = waveform.crossing(time, data["v(track)"], supply/2, rising=True, count=1)
     hold = measure.charge_time(time, share, moment, track)
@@ -266,13 +267,13 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
     # own currents, running after track and asleep at the end
     end = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=2)
     return {
-        "kick_capacitance": pgate_capacitance*landing/(supply - landing),
-        "cascode_kick_capacitance": cascode_capacitance*cascode_landing/(supply - cascode_landing),
+        "kick_capacitance": measure.kick_capacitance(pgate_capacitance, landing, supply),
+        "cascode_kick_capacitance": measure.kick_capacitance(cascode_capacitance, cascode_landing, supply),
         "kick_time": kick_time,
         "pull_conductance": pull/(supply - pull_vsg),
         "detector_trip": trip,
         "hold_time": hold,
         "clamp_time": clamp,
         "control_current": waveform.average(time, data["i(vsupply)"], end - 0.5e-6, end - 0.05e-6),
-        "control_sleep": waveform.average(time, data["i(vsupply)"], time[-1] - 0.5e-6, time[-1]),
+        "control_sleep": waveform.average(time, data["i(vsupply)"], end + SLEEP_SETTLED, time[-1]),
     }

@@ -38,6 +38,7 @@ def diode_law(vsg, current, thermal):
 
 def diode_conductance_ratio(vsg, specific, threshold, slope, thermal):
     """gm/I of the diode law at vsg."""
+    finite(vsg, specific, threshold, slope, thermal)
     x = (vsg - threshold)/(2*slope*thermal)
     return 2*(np.exp(x)/(1 + np.exp(x)))/(np.log1p(np.exp(x))*2*slope*thermal)
 
@@ -51,6 +52,52 @@ def capacitance(admittance, frequency):
     if value <= 0:
         raise WaveformError(f"the admittance {admittance:.3g} S at {frequency:g} Hz is not capacitive")
     return value, admittance.real
+
+
+def load_capacitance(admittance, frequency, other):
+    """Capacitance of an admittance at one frequency less another load's, which must leave some."""
+    total, _ = capacitance(admittance, frequency)
+    finite(other)
+    if not total > other:
+        raise WaveformError(f"{total:.4g} F of capacitance leaves nothing after {other:.4g} F of the other load")
+    return total - other
+
+
+def cascode_response(frequency, cgate, pgate, drive, conductance_ratio):
+    """Units' share per volt of cgate, and the drive's displacement capacitance, at the lowest frequency.
+
+    cgate, pgate and drive are the phasors of the cgate and pgate voltages and of the drive current
+    with a current injected into cgate and the diode current held. pgate's response, times the
+    diode's gm/I, is the units' share per volt, and the drive's response is a capacitance.
+    """
+    finite(frequency, cgate, pgate, drive, conductance_ratio)
+    k = int(np.argmin(frequency))
+    if frequency[k] <= 0 or cgate[k] == 0:
+        raise WaveformError("no cgate response at a positive frequency")
+    gain = -(pgate[k]/cgate[k]).real*conductance_ratio
+    coupling = -(drive[k]/cgate[k]).imag/(2*np.pi*frequency[k])
+    return gain, coupling
+
+
+def kick_capacitance(load, landing, supply):
+    """Kick capacitor that, emptied to vss and shared onto a load held at the supply, lands it at landing Vsg."""
+    finite(load, landing, supply)
+    if not 0 < landing < supply:
+        raise WaveformError(f"a landing of {landing:.4g} V is outside 0 V to the supply's {supply:.4g} V")
+    return load*landing/(supply - landing)
+
+
+def held(time, signal, at, span=50e-9, tolerance=1e-3):
+    """Value of signal at a moment, checked to have moved less than tolerance of itself over span before it."""
+    finite(time, signal, at)
+    window = (time >= at - span) & (time <= at)
+    if time[0] > at - span or time[-1] < at or np.count_nonzero(window) < 2:
+        raise WaveformError(f"no samples in the {span:g} s before {at:g} s")
+    value = float(np.interp(at, time, signal))
+    spread = np.ptp(signal[window])
+    if value == 0 or spread > tolerance*abs(value):
+        raise WaveformError(f"the signal moves by {spread:.3g} against {value:.3g} before {at:g} s, so it has not settled")
+    return value
 
 
 def tian(voltage_run, current_run):
@@ -157,6 +204,8 @@ def landing(time, signal, edge, window):
     if np.count_nonzero(inside) < 3:
         raise WaveformError("no samples in the landing window")
     k = np.argmax(signal[inside])
+    if k == np.count_nonzero(inside) - 1:
+        raise WaveformError("the signal still rises at the end of the landing window")
     return float(signal[inside][k]), float(time[inside][k] - edge)
 
 

@@ -187,6 +187,56 @@ def test_capacitance_fails_on_an_inductive_admittance():
         measure.capacitance(3e-6 - 2j*np.pi*1e6*2e-12, 1e6)
 
 
+def test_load_capacitance_leaves_the_other_load_out():
+    frequency = 1e6
+    total = 1.2e-3 + 2j*np.pi*frequency*63.5e-12
+    found = measure.load_capacitance(total, frequency, 58.4e-12)
+    assert found == pytest.approx(5.1e-12, rel=1e-9), f"load {found*1e12:.3f} pF"
+
+
+@pytest.mark.parametrize("other", [63.5e-12, 70e-12])
+def test_load_capacitance_fails_when_nothing_is_left(other):
+    with pytest.raises(waveform.WaveformError, match="leaves nothing"):
+        measure.load_capacitance(1.2e-3 + 2j*np.pi*1e6*63.5e-12, 1e6, other)
+
+
+def test_diode_conductance_ratio_is_the_law_s_log_slope():
+    thermal = THERMAL
+    law = (1.5e-5, 0.60, 1.08)
+    for vsg in [0.5, 0.74, 0.9]:
+        step = 1e-6
+        slope = (np.log(diode_current(vsg + step, *law)) - np.log(diode_current(vsg - step, *law)))/(2*step)
+        found = measure.diode_conductance_ratio(vsg, *law, thermal)
+        assert found == pytest.approx(slope, rel=1e-6), f"gm/I {found:.4g} /V against {slope:.4g} /V at {vsg} V"
+
+
+def cascode_phasors(frequency, gain, coupling, conductance_ratio):
+    # pgate moves against cgate by the units' share over gm/I, and the drive draws jw C from cgate
+    # with an out-of-phase part in pgate and an in-phase part in the drive, which the two figures ignore
+    cgate = np.full(len(frequency), 0.8 + 0.3j)
+    pgate = (-gain/conductance_ratio + 1j*1e-9*frequency)*cgate
+    drive = (-2j*np.pi*frequency*coupling + 1e-3*(2*np.pi*frequency*1e-7)**2)*cgate
+    return cgate, pgate, drive
+
+
+@pytest.mark.parametrize("gain, coupling", [(0.016, 14e-12), (0.05, 3e-12)])
+def test_cascode_response_recovers_gain_and_coupling(gain, coupling):
+    frequency = np.array([1e3, 1e4, 1e5, 1e6])
+    cgate, pgate, drive = cascode_phasors(frequency, gain, coupling, 13.0)
+    found = measure.cascode_response(frequency, cgate, pgate, drive, 13.0)
+    print(f"cascode gain {found[0]:.4g} /V, coupling {found[1]*1e12:.4g} pF")
+    assert found[0] == pytest.approx(gain, rel=1e-4), f"gain {found[0]:.4g} /V"
+    assert found[1] == pytest.approx(coupling, rel=1e-3), f"coupling {found[1]:.4g} F"
+
+
+def test_cascode_response_reads_the_lowest_frequency_in_either_order():
+    frequency = np.array([1e3, 1e4, 1e5, 1e6])
+    cgate, pgate, drive = cascode_phasors(frequency, 0.016, 14e-12, 13.0)
+    forward = measure.cascode_response(frequency, cgate, pgate, drive, 13.0)
+    backward = measure.cascode_response(frequency[::-1], cgate[::-1], pgate[::-1], drive[::-1], 13.0)
+    assert backward == pytest.approx(forward, rel=1e-12)
+
+
 # loop gain
 
 def two_pole_loop(frequency, unity, margin):
@@ -387,6 +437,38 @@ def test_landing_fails_without_samples_in_its_window():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(waveform.WaveformError, match="landing window"):
         measure.landing(time, time, 0.25e-6, 0.15e-6)
+
+
+def test_landing_fails_while_the_signal_still_rises():
+    time = np.linspace(0, 1e-6, 10001)
+    with pytest.raises(waveform.WaveformError, match="still rises"):
+        measure.landing(time, np.clip(time - 0.2e-6, 0, None)*1e6, 0.2e-6, 0.15e-6)
+
+
+@pytest.mark.parametrize("load, kick", [(60e-12, 15e-12), (15e-12, 60e-12)])
+def test_kick_capacitance_inverts_the_charge_share(load, kick):
+    # an emptied kick capacitor shared onto a load held at 3.3 V lands it at 3.3 V kick/(kick + load)
+    landing = 3.3*kick/(kick + load)
+    found = measure.kick_capacitance(load, landing, 3.3)
+    assert found == pytest.approx(kick, rel=1e-12), f"kick {found*1e12:.3f} pF for a {landing:.3f} V landing"
+
+
+@pytest.mark.parametrize("landing", [0.0, 3.3, -0.1])
+def test_kick_capacitance_fails_outside_the_supply(landing):
+    with pytest.raises(waveform.WaveformError, match="outside"):
+        measure.kick_capacitance(60e-12, landing, 3.3)
+
+
+def test_held_reads_a_settled_value():
+    time = np.linspace(0, 1e-6, 1001)
+    signal = 0.875*(1 - np.exp(-time/40e-9))
+    assert measure.held(time, signal, 0.8e-6) == pytest.approx(0.875, rel=1e-6)
+
+
+def test_held_fails_while_the_signal_moves():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(waveform.WaveformError, match="not settled"):
+        measure.held(time, 0.875*(1 - np.exp(-time/400e-9)), 0.5e-6)
 
 
 @pytest.mark.parametrize("tau", [20e-9, 40e-9])

@@ -11,6 +11,7 @@ Vground vssp 0 0
 * en through 1 kOhm with 5 ns edges
 * 1 us to 2 us: wake with the detector held off, for the kick's landing
 * 3 us to 8 us: wake with the pull on, then rtop ramps through the detector's trip
+* 8 us to 14 us: sleep, long enough for the leakage to settle
 Venable enable 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 3u 0 3.005u {vdd} 8u {vdd} 8.005u 0)
 Renable enable en 1k
 
@@ -38,7 +39,7 @@ xloads bias1 bias2 bias3 bias4 bias_loads
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 10u 0 1n
+tran 1n 14u 0 1n
 wrdata sequence.txt v(en) v(pgate) v(cgate) v(track) v(rtop) i(vdrive) i(vsupply) i(vground)
 .endc
 
