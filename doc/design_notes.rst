@@ -79,7 +79,7 @@ This section describes the first model, whose parameters were fitted to the whol
 
 The first model ramped the drive to its first peak and then settled it in two exponential modes fitted to the transistors' waveform from that peak on. It agreed with the transistors within 3.7% at typical and 1.2% at slow_hot, but missed the model_agreement limit at slow_cold, where the model settled in 0.81 us against the transistors' 0.96 us (16.0%, model bench in a scratch configuration with the regulator extracted). In that run, made before the sleep-entry change below, the transistors' drive sat 0.07% to 0.09% below its final value at 0.9 us, and a glitch of about 10 ns, when track rises and the hold switch closes on the V-to-I amplifier's input, carried it 0.13% below for a moment. That glitch set the transistors' wake-up at slow_cold, while the two modes alone stay inside the 0.1% band. The model now adds a release glitch, whose time, depth and recovery the bench measures against the settling fit after track rises. The model wake then follows the transistors within 3.7% at every corner.
 
-At first the bench took the glitch on the side of 1 where the settling fit lay. At the crossing of ff at 85 C and 3.6 V with the capacitors at wcs (``make crossings``) the fit lay just below 1 while the transistors' drive lay above it, and the bench took a small dip there instead of the spike that set the transistors' wake-up. The model then settled in 0.64 us against 0.76 us (15.9%). The bench now takes the sample after track rises where the drive lies farthest from its settled value, and the model's wake-up follows the transistors within 2.3% at the four corners and the seven crossings (the fit replayed on the same transistor runs). The model's wake run steps at 1 ns at most, because the glitch is a function of the model's wake timer, which ngspice's step control does not see. At 5 ns the run stepped over it.
+At first the bench took the glitch on the side of 1 where the settling fit lay. At the crossing of ff at 85 C and 3.6 V with the capacitors at wcs (``make crossings``) the fit lay just below 1 while the transistors' drive lay above it, and the bench took a small dip there instead of the spike that set the transistors' wake-up. The model then settled in 0.64 us against 0.76 us (15.9%). The bench now takes the sample after track rises where the drive lies farthest from its settled value, and the model's wake-up follows the transistors within 2.3% at the four corners and the seven crossings (the fit replayed on the same transistor runs). The first model's wake run stepped at 1 ns at most, because its glitch was a function of its wake timer, which ngspice's step control did not see. At 5 ns the run stepped over it.
 
 Sleep-entry kick on vref
 ------------------------
@@ -101,12 +101,12 @@ The floating gate brought two more failures, each fixed in turn. The gate is now
 Model from block runs
 ---------------------
 
-The model now takes every parameter from a run of one block at the corner, and is compared with the transistors on the first wake and on a rewake after 0.2 us of sleep. Its states follow the wake-up budget: the kick and the pull on pgate, the cascode bias on cgate, the V-to-I tail charging to the pair's turn-on, the Miller slew and the loop's settling, the hold timer and the release pulse. Four forms were run before the one that is kept, each in scratch runs at the four corners with the block decks of ``model/blocks`` and the schematic netlists with the regulator extracted.
+The model now takes every parameter from a run of one block at the corner, and is compared with the transistors on the first wake and on a rewake after 0.2 us of sleep. Its states follow the wake-up budget: the kick and the pull on pgate, the cascode bias on cgate, the V-to-I tail charging to the pair's turn-on, the Miller slew and the loop's settling, the hold timer and the release pulse. Five forms were run, each in scratch runs at the four corners with the block decks of ``model/blocks`` and the schematic netlists with the regulator extracted. The fourth is kept.
 
 #. The first form had pgate, the kick, the pull, the V-to-I loop with a start delay and a slew rate, the detector and the timer. Its wake-up was 5.4% to 7.2% late and its rewake 14.8% to 15.9% late at typical, slow_hot and fast_hot, and the slow_cold run failed on the trip reading described below. The model held the drive at the follower's offset (+0.2%) until track rose, where the transistors' drive already lay inside the band. It also had no memory of the last run, so its rewake equalled its first wake, while the transistors' rewake is 7% to 9% faster.
 #. A cgate state was added, with the cascodes' effect on the units taken from pgate's response to cgate at 1 kHz (1.5% to 2.1% per volt). The wake-up came to 3.9% to 5.8% late and the rewake to 13% to 15% late. An ac sweep of the mirror block then showed that the drive's response to cgate at low frequency is a displacement current through the cascodes' sources (13.7 pF to 15.3 pF), not the units' output conductance. That term brought the wake-up to -0.2% to +4.7%, but with a 3 mA pulse at the kick, which the transistors do not show, because the cascodes are still off while cgate falls. The term now acts only once the pull has ended.
 #. The rewake's head start was traced to vtoi. On entering sleep fgate is clamped, the Miller node is pushed to -0.54 V through the Miller capacitor, and it recovers over microseconds. The vtoi block alone, with its tails held at their running current, starts its ramp 43 ns sooner after a 0.2 us sleep than after a long one at typical. A memory state was added, its share and decay taken from the vtoi block's wakes after 0.1 us and 1 us of sleep. The model's wake-up then agreed within 4.5% and its rewake within 3.9% at the four corners. At the crossings, though, it missed by 15.4% at sf_cold_3v0 and 15.7% at ss_cold_3v0_bcs, late in its ramp in both (``make crossings`` started on commit 5817995).
-#. The model charged the tail node at the tail's share of current, so its start grew as the inverse of that share, while the pgate line is still low in the first 0.2 us of a wake. Wakes of the vtoi block with the tails held at 0.4 to 2 times their current at typical gave starts of 215 ns to 68 ns, which grow more slowly than the inverse. A fixed part plus a charged part failed at slow_cold and slow_hot, where the start at half the current was more than twice the start at full current. The start now grows as a power of the current's share, read from a first wake at full current and one at half. This form is kept. In ``signoff sim`` runs of the model bench on commit 685c3a1 the model's wake-up is within 0.4% to 2.7% of the transistors' at the four corners, and its rewake within 0.5% to 2.6%.
+#. The model charged the tail node at the tail's share of current, so its start grew as the inverse of that share, while the pgate line is still low in the first 0.2 us of a wake. Wakes of the vtoi block with the tails held at 0.4 to 2 times their current at typical gave starts of 215 ns to 68 ns, which grow more slowly than the inverse. A fixed part plus a charged part was read with the full-current wake taken after a 5 us sleep, which still carried part of the memory, so the start at half the current came out at more than twice the start at full current at slow_cold and slow_hot and the fixed part was negative. The start now grows as a power of the current's share, read from two wakes after a long sleep, one at full current and one at half. The start at half the current is 1.66 to 1.77 times the start at full current over the four corners (powers of 0.73 to 0.82). This form is kept. In ``signoff sim`` runs of the model bench on commit 685c3a1 the model's wake-up is within 0.4% to 2.7% of the transistors' at the four corners, and its rewake within 0.5% to 2.6%.
 
 These failures of the measurements were met on the way, each fixed in ``model/measure.py`` or ``model/blocks.py``.
 
@@ -116,4 +116,4 @@ These failures of the measurements were met on the way, each fixed in ``model/me
 * With the planted fault stage_load_tenfold, rtop's starting level reached 30% of its final value, so a ramp read from the 30% point began on that level. The ramp is read from its 40% and 80% points, each the first crossing after its edge. The vtoi block then saved more than its whole start time after a 0.1 us sleep, because the clamp no longer emptied fgate, and such a saving is taken as the whole start time.
 * The compiled model failed its operating point with not-a-number values. ngspice evaluates a device first with every node at 0 V, where the reference current divided by V(vref) had no value, and a squared logarithm's derivative had none at zero. The reference is now held at 0.1 V or more in that division, and the square is a product.
 
-At the crossings (``make crossings`` on commit 685c3a1) the model meets the 15% of model_agreement and model_rewake_agreement at seven of the eight, with sf_cold_3v0 the closest at 12.8% on the first wake. At ss_cold_3v0_bcs it misses by 17.3% on the first wake and 17.7% on the rewake, early in both. There the resistors at bcs raise the drive to 1.12 mA at 3.0 V, so the wake's overshoot lifts the plate's top to 2.91 V and the drive stack leaves saturation. A scratch run with cgate probed showed cgate pulled 0.4 V up and then 0.1 V down as the drive pin swings, and the drive 0.2% below its settled value for 0.3 us after the hold switch closes. An ac sweep of the mirror block at that crossing shows why: cgate's coupling from the drive pin rises from 0.8 pF to 12 pF as the drive's headroom falls below about 0.3 V, because the cascodes enter triode. A fifth form coupled the drive pin into cgate through such a capacitance. It moved the four corners by under 1% and stopped with "timestep too small" at ss_cold_3v0_bcs, so it was dropped. The miss stands in the crossings record. At the four sign-off corners the drive's headroom at the overshoot's peak is 0.17 V to 0.27 V (cycle bench, ``signoff sim`` runs on commit 685c3a1), against 0.09 V at ss_cold_3v0_bcs.
+At the crossings (``make crossings`` on commit 685c3a1, the model against the transistors with the regulator extracted) the model meets the 15% of model_agreement and model_rewake_agreement at seven of the eight, with sf_cold_3v0 the closest at 12.8% on the first wake. At ss_cold_3v0_bcs it misses by 17.3% on the first wake and 17.7% on the rewake, early in both. There the resistors at bcs raise the drive to 1.12 mA at 3.0 V, so the wake's overshoot lifts the plate's top to 2.91 V and the drive stack leaves saturation. A scratch run with cgate probed showed cgate pulled 0.4 V up and then 0.1 V down as the drive pin swings, and the drive 0.2% below its settled value for 0.3 us after the hold switch closes. In an ac sweep of the mirror block at that crossing, cgate's coupling from the drive pin rises from 0.8 pF to 12 pF as the drive's headroom falls below about 0.3 V, because the cascodes enter triode. A fifth form coupled the drive pin into cgate through such a capacitance. It moved the four corners by under 1% and stopped with "timestep too small" at ss_cold_3v0_bcs, so it was dropped. The miss stands in the crossings record. At the four sign-off corners the drive's headroom at the overshoot's peak is 0.17 V to 0.27 V (cycle bench, ``signoff sim`` runs on commit 685c3a1), against 0.09 V at ss_cold_3v0_bcs.

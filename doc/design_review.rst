@@ -61,7 +61,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - moderate
      - The CI time table left out the planted faults, each of which reruns its row at every corner (about 700 CPU s).
      - The table counts them, and each fault aims at a short bench.
-     - CI wall time printed by ``.ci/run``. Three faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold aim at the dc bench, and the regulator's pair well on vdd is caught by LVS. The tenfold load moves the model's quiescent current, which the model now takes from the vtoi block's running current. In a run of the model bench at typical with that patch applied to a copy (commit 8e9fe10), the model's quiescent current rose from 308 uA to 671 uA and its average current from 676 uA to 858 uA, while the model still predicted the patched macro's wake-up within 3.2%.
+     - CI wall time printed by ``.ci/run``. Three faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold aim at the dc bench, and the regulator's pair well on vdd is caught by LVS. The tenfold load moves the model's quiescent current, which the model now takes from the vtoi block's running current. In a run of the model bench at typical with that patch applied to a copy (commit a029d58, schematic netlists with the regulator extracted), the model's quiescent current rose from 308 uA to 671 uA and its average current from 676 uA to 858 uA, while the model still predicted the patched macro's wake-up within 5.2% and its rewake within 8.0%.
 
 Thirty mismatch samples estimate sigma only to about 13%, so each mismatch row keeps at least that much margin. Both mismatch rows above do.
 
@@ -153,7 +153,7 @@ The first transistor cut, as landed, was read again with the requirements, the p
 Review of the landed model
 --------------------------
 
-The landed design was read again with the requirements and run at the model bench. Its findings DR21 to DR23 are fixed. Figures of a failing case are from that review's runs. Figures of a fix are from ``signoff sim`` runs of the model bench at the four corners on commit 8e9fe10 (schematic netlists of vtoi, mirror and power_control, the drawn regulator extracted), unless the row names another run.
+The landed design was read again with the requirements and run at the model bench. Its findings DR21 to DR23 are fixed. Figures of a failing case are from that review's runs. Figures of a fix are from the sign-off run that ``.ci/run`` made on a clean clone of commit cd82b97 (schematic netlists of vtoi, mirror and power_control, the drawn regulator extracted), unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The landed design was read again with the requirements and run at the model benc
    * - DR21
      - serious
      - The model bench fitted the model's delay, kick ramp, peak, settling modes and release glitch to the whole macro's wake, and then compared the model with that same run. The model's wake-up was the fitted glitch time plus about 1 ns (0.775 us against 0.775 us at typical, 0.959 us against 0.959 us at slow_cold), so model_agreement could fail only if the fit failed.
-     - Every parameter now comes from a block run at the same corner and sample, each block loaded by its next stage: vtoi with the mirror, vtoi's wakes with its tails at their running current, the mirror with the plate and the bias loads, power_control with the mirror, and the regulator with the plate. The model's states are the gate lines and their kick capacitors, the V-to-I tail, Miller and rtop nodes, the hold timer and the return loop. The bench prints each parameter with its block and compares the model with the transistors on the first wake and on a rewake after 0.2 us of sleep, which no block run uses. The model's wake-up is within 0.04% to 4.5% of the transistors', and its rewake within 0.7% to 3.9%. The design notes record the three forms that were run before.
+     - Every parameter now comes from a block run at the same corner and sample, each block loaded by its next stage: vtoi with the mirror, vtoi's wakes with its tails at their running current, the mirror with the plate and the bias loads, power_control with the mirror, and the regulator with the plate. The model's states are the gate lines and their kick capacitors, the V-to-I tail, Miller and rtop nodes, the hold timer and the return loop. The bench prints each parameter with its block and compares the model with the transistors on the first wake and on a rewake after 0.2 us of sleep, which no block run uses. The model's wake-up is within 0.39% to 2.72% of the transistors', and its rewake within 0.50% to 2.62%. The design notes record the forms that were run before and after the one that is kept.
      - model_agreement and the project row model_rewake_agreement (``model.rewake_error_pct``, at most 15% at every corner), model bench. Known-answer tests of every block measurement in ``tests/test_model.py``.
    * - DR22
      - moderate
@@ -176,6 +176,6 @@ The landed design was read again with the requirements and run at the model benc
      - cycle bench, datasheet's wake-up section, crossings record.
    * - DR23
      - minor
-     - Entering sleep moved vref by -10.8 mV from a 100 kOhm source at ss, 3.6 V, -20 C with every passive at wcs, beyond the 10 mV that the wake_vref_kick row holds for the wake's kick.
-     - That point is now a crossing of the crossings record. The datasheet's conditions of use state the worst sleep-entry kick over the crossings, with its run, and what it does to a reference shared with other circuits.
+     - Entering sleep moved vref by -10.8 mV from a 100 kOhm source at ss, 3.6 V, -20 C with every passive at wcs, beyond the 10 mV that the wake_vref_kick row holds for the wake's kick. The crossings record of commit 8384523 already showed more, -11.7 mV from 10 kOhm and -13.0 mV from 100 kOhm at ff, 3.6 V, -20 C with every passive at wcs, and the sign-off corners reach about -11 mV from 10 kOhm (``cycle.vref_sleep_kick_mv`` in the characteristics). No row covers the sleep-entry kick.
+     - The datasheet's conditions of use state the worst sleep-entry kick over the crossings, -13.0 mV from 100 kOhm, with its run, and what it does to a reference shared with other circuits. The review's point was added as a crossing.
      - cycle bench (``cycle.vref_sleep_kick_mv``) at the crossings (``make crossings``), datasheet.

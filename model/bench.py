@@ -130,7 +130,7 @@ def block_parameters(folder, env, header, netlist, supply, temperature):
     control = blocks.power_control(folder, env, header, netlist, supply, vtoi["rref"], mirror["drive_ratio"], reference,
                                    mirror["mirror_pgate_capacitance"], mirror["cascode_capacitance"])
 
-    # pgate carries the mirror's gates and the tails of vtoi and the regulator
+    # add the tails of vtoi and the regulator to the mirror's gates on pgate
     admittance, frequency = vtoi.pop("pgate_admittance")
     vtoi_capacitance = measure.load_capacitance(admittance, frequency, mirror["mirror_pgate_capacitance"])
     pgate = mirror["mirror_pgate_capacitance"] + vtoi_capacitance + regulator.pop("regulator_pgate_capacitance")
@@ -205,7 +205,7 @@ def main():
     clocks = int(clocks)
     env = environment(header, folder)
 
-    # parameters, each from a block run at this corner and sample
+    # set every parameter from a block run at this corner and sample
     parameters = block_parameters(folder, env, header, netlist, supply, temperature)
     lines = []
     for name, value in parameters.items():
@@ -214,7 +214,7 @@ def main():
         print(f"model parameter {name}: {value:.6g} {unit} ({source})".replace("  ", " "))
     (folder/"parameters.txt").write_text("\n".join(lines) + "\n")
 
-    # transistor wake and rewake, compared with the model on the same edges
+    # run the transistors and the model through the same wake and rewake
     print("model: transistor wake and rewake", flush=True)
     cells = [netlist, ROOT/"netlist/runhallbias.spice"]
     simulate("transistors", deck("* transistor wake", header, cells, TRANSISTORS, EN_WAKE, f"tran 5n {STOP*1e6:g}u 0 5n",
@@ -228,7 +228,7 @@ def main():
     wave = waveform.read(folder/"model_wake.txt", PROBES)
     model_wake, model_rewake = wake_times(wave)
 
-    # duty-cycled record, awake for the wake-up and the modulator's clocks in each frame
+    # run the duty-cycled record, awake for the wake-up and the modulator's clocks in each frame
     print(f"model: {RECORD*1e3:g} ms record, {clocks} clocks a frame", flush=True)
     on_time = model_wake + clocks/CLOCK_HZ
     start = 10e-6

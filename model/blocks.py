@@ -113,12 +113,12 @@ def vtoi(folder, env, header, netlist, supply):
     if not reference > 0:
         raise BlockError(f"the vtoi block's Rref current is {reference:g} A")
 
-    # loop gain crossing
+    # read the loop gain's crossing
     frequency, (v1, i1) = phasors(run/"tian_voltage.txt", 2)
     _, (v2, i2) = phasors(run/"tian_current.txt", 2)
     unity, margin = measure.loop_crossing(frequency, measure.tian((v1, i1), (v2, i2)))
 
-    # hold switch closing
+    # measure the drive's pulse as the hold switch closes
     data = waveform.read(run/"release.txt", ["v(track)", "i(vdrive)"])
     edge = waveform.crossing(data["time"], data["v(track)"], supply/2)
     step, decay = measure.release(data["time"], edge, data["i(vdrive)"])
@@ -146,14 +146,14 @@ def mirror(folder, env, header, netlist, supply, temperature, reference):
     sleep, pgate, current, drive, *bias = need(printed, names, "mirror")
     thermal = BOLTZMANN_OVER_Q*(temperature + 273.15)
 
-    # diode law and the cascode bias against the diode current
+    # fit the diode law and the cascode bias against the diode current
     data_diode = columns(run/"diode.txt", 3)
     specific, threshold, slope = measure.diode_law(supply - data_diode[:, 1], data_diode[:, 0], thermal)
     share = data_diode[:, 0]/reference
     inside = (share > 0.2) & (share < 2.5)
     cascode = measure.cascode_bias(share[inside], supply - data_diode[inside, 2])
 
-    # pgate and cgate admittances, and pgate's and the drive's response to cgate
+    # read the gate lines' admittances, and pgate's and the drive's response to cgate
     frequency, (voltage,) = phasors(run/"pgate.txt", 1)
     pgate_capacitance, _ = measure.capacitance(-1/voltage[0], frequency[0])
     frequency, (cgate, pgate_response, drive_response) = phasors(run/"cgate.txt", 3)
@@ -211,7 +211,7 @@ def vtoi_wake(folder, env, header, netlist, supply, vsg, vsg_half):
     edges = [waveform.crossing(time, data["v(enb)"], supply/2, rising=False, count=k) for k in (1, 2, 3)]
     start, slope, level = measure.ramp(time, rtop, edges[0], final)
 
-    # the ramp's 40% point after the short and the long sleep, against the first wake's
+    # compare the ramp's 40% point after the short and the long sleep with the first wake's
     delays = [measure.rise_after(time, rtop, 0.4*final, edge) - edge for edge in edges]
     share, decay = measure.memory(start, delays[0], (SHORT_SLEEP, delays[1]), (LONG_SLEEP, delays[2]))
 
@@ -222,7 +222,7 @@ def vtoi_wake(folder, env, header, netlist, supply, vsg, vsg_half):
               flush=True)
         share = 1.0
 
-    # first wake again with the tails at half their current, for the start's growth as a power of it
+    # repeat the first wake with the tails at half their current, for the start's growth
     run, _ = simulate("vtoi_wake_half", deck(DECKS/"vtoi_wake.spice", header, netlist, {"vsg": vsg_half}), folder, env)
     half_data = waveform.read(run/"wake.txt", ["v(enb)", "v(rtop)"])
     edge = waveform.crossing(half_data["time"], half_data["v(enb)"], supply/2, rising=False)
@@ -250,21 +250,21 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
     vsg, cascode = supply - data["v(pgate)"], supply - data["v(cgate)"]
     share = data["i(vdrive)"]/drive_ratio/reference
 
-    # landing of both kicks with the detector held off
+    # read both kicks' landings with the detector held off
     wake = waveform.crossing(time, data["v(en)"], supply/2, rising=True, count=1)
     landing, kick_time = measure.landing(time, vsg, wake, LANDING_WINDOW)
     cascode_landing, _ = measure.landing(time, cascode, wake, LANDING_WINDOW)
     sleep = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=1)
     clamp = measure.decay_time(time, vsg, sleep)
 
-    # pull alone, then the trip as rtop ramps and the timer to track
+    # read the pull alone, then the trip as rtop ramps, and the timer up to track
     pull = measure.held(time, share, PULL_SETTLED)*reference
     pull_vsg = measure.held(time, vsg, PULL_SETTLED)
     trip, moment = measure.trip(time, data["i(vground)"], data["v(rtop)"], RAMP_START, pull)
     track = waveform.crossing(time, data["v(track)"], supply/2, rising=True, count=1)
     hold = measure.charge_time(time, share, moment, track)
 
-    # own currents, running after track and asleep at the end
+    # average the own currents, running after track and asleep at the end
     end = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=2)
     return {
         "kick_capacitance": measure.kick_capacitance(pgate_capacitance, landing, supply),

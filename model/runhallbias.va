@@ -115,26 +115,26 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
     ut = $vt;
     awake = step(V(en, vss) - 0.5*supply, en_width);
 
-    // diode current, and its share of the running current that every pgate copy follows
+    // take the diode's current and its share of the running current, which every pgate copy follows
     running = max(V(vref, vss), 0.1)/rref;
     law = diode(V(vsg), diode_is, diode_vt, diode_n, ut);
     ratio = law/running;
 
-    // cascoded units carry a little more while cgate's Vsg lies above its settled value
+    // raise the cascoded units' current while cgate's Vsg lies above its settled value
     settled = cascode_threshold + cascode_overdrive*sqrt(max(ratio, 0)) + cascode_drop*ratio;
     factor = 1 + awake*cascode_gain*(V(cascode) - settled);
 
-    // detector ends the pull once rtop passes its trip
+    // end the pull once rtop passes the detector's trip
     detected = step(V(rtop) - detector_trip, switching);
     pull = awake*(1 - detected);
 
-    // pgate kick: the capacitor, emptied in sleep, shares onto pgate on a wake and stays there
+    // share the kick capacitor, emptied in sleep, onto pgate on a wake and keep it there
     share = kick_capacitance*pgate_capacitance/(kick_capacitance + pgate_capacitance)/(0.25*kick_time);
     I(pgate_share) <+ kick_capacitance*ddt(V(pgate_share));
     I(pgate_share) <+ awake*share*(V(pgate_share) - V(vsg));
     I(pgate_share) <+ -(1 - awake)*kick_capacitance/reset_time*(supply - V(pgate_share));
 
-    // pgate: diode against the follower and the pull, clamped to vdd in sleep
+    // charge pgate with the diode against the follower and the pull, clamped to vdd in sleep
     clamp = pgate_capacitance/clamp_time;
     follower = max(V(rtop), 0)/rref;
     I(vsg) <+ pgate_capacitance*ddt(V(vsg));
@@ -142,7 +142,7 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
     I(vsg) <+ -awake*share*(V(pgate_share) - V(vsg));
     I(vsg) <+ (1 - awake)*clamp*V(vsg);
 
-    // cgate: the cascode bias settles behind the diode through its generator, kicked like pgate
+    // settle cgate behind the diode through the cascode bias generator, kicked like pgate
     I(cascode) <+ cascode_capacitance*ddt(V(cascode));
     I(cascode) <+ awake*cascode_conductance*(V(cascode) - settled);
     I(cascode) <+ -awake*cascode_kick_capacitance/(0.25*kick_time)*(V(cgate_share) - V(cascode));
@@ -151,7 +151,7 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
     I(cgate_share) <+ awake*cascode_kick_capacitance/(0.25*kick_time)*(V(cgate_share) - V(cascode));
     I(cgate_share) <+ -(1 - awake)*cascode_kick_capacitance/reset_time*(supply - V(cgate_share));
 
-    // V-to-I tail node charges at the tail's share of current to the pair's turn-on, sooner
+    // charge the V-to-I tail node at the tail's share of current to the pair's turn-on, sooner
     // while the Miller capacitor still holds charge from the last run
     I(tail) <+ 1e-12*ddt(V(tail));
     I(tail) <+ -1e-12*awake*pow(max(ratio, 1e-6), start_exponent)/start_time*saturate((2 - V(tail))/switching);
@@ -161,8 +161,8 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
     I(memory) <+ -1e-12*awake*on*(1 - V(memory))/reset_time;
     I(memory) <+ 1e-12*(1 - awake)*V(memory)/memory_time;
 
-    // V-to-I loop: Miller integrator slewing at the tail's share of current, rtop behind the
-    // second pole, both placed to give the loop's crossing and phase margin
+    // slew the Miller integrator at the tail's share of current and put rtop behind the second
+    // pole, both placed to give the V-to-I loop's crossing and phase margin
     crossing = 2*`M_PI*loop_unity_gain;
     pole = crossing*tan(loop_phase_margin*`M_PI/180);
     integrator = crossing*sqrt(1 + (crossing/pole)*(crossing/pole));
@@ -175,17 +175,17 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
     I(rtop) <+ 1e-12*ddt(V(rtop));
     I(rtop) <+ 1e-12*pole*(V(rtop) - max(V(miller), 0));
 
-    // hold timer runs from the pull's end at its pgate copy's share of current, emptied in sleep
+    // run the hold timer from the pull's end at its pgate copy's share of current, emptied in sleep
     I(hold_timer) <+ 1e-12*ddt(V(hold_timer));
     I(hold_timer) <+ -1e-12*(1 - pull)*awake*ratio/hold_time*saturate((2 - V(hold_timer))/switching);
     I(hold_timer) <+ 1e-12*(1 - awake)*V(hold_timer)/reset_time;
 
-    // pulse on the drive as the hold switch closes: track less its delayed copy
+    // pulse the drive as the hold switch closes, with track less its delayed copy
     I(pulse) <+ 1e-12*ddt(V(pulse));
     I(pulse) <+ 1e-12*(V(pulse) - track)/release_time;
 
-    // drive and bias outputs copy the diode, falling off near the supply; once the pull has
-    // ended, cgate's movement also reaches the drive through the cascodes' sources
+    // copy the diode into the drive and bias outputs, falling off near the supply. Once the pull
+    // has ended, cgate's movement also reaches the drive through the cascodes' sources.
     copy = law*factor*(1 + release_step*(track - V(pulse)));
     I(vdd, drive) <+ (drive_ratio*copy + awake*detected*cascode_coupling*ddt(V(cascode)))
                      *(1 - limexp(-max(V(vdd, drive), 0)/compliance));
@@ -194,15 +194,15 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
     I(vdd, bias3) <+ bias_ratio3*copy*(1 - limexp(-max(V(vdd, bias3), 0)/compliance));
     I(vdd, bias4) <+ bias_ratio4*copy*(1 - limexp(-max(V(vdd, bias4), 0)/compliance));
 
-    // Rref's current through the follower, and the diode's rest through the pull
+    // return Rref's current through the follower, and the diode's rest through the pull
     I(vdd, vssr) <+ follower;
     I(vdd, vss) <+ law*factor - follower;
 
-    // blocks' own currents, the pgate copies at the diode's share
+    // add the blocks' own currents, the pgate copies at the diode's share
     I(vdd, vss) <+ (mirror_current + vtoi_current + regulator_current)*ratio + control_current*awake;
     I(vdd, vss) <+ (mirror_sleep + vtoi_sleep + regulator_sleep + control_sleep)*(1 - awake);
 
-    // return loop: ret held at the integrator, which moves sense toward the tap at the loop's crossing
+    // hold ret at the return loop's integrator, which moves sense toward the tap at the loop's crossing
     I(hold) <+ 1e-12*ddt(V(hold));
     I(hold) <+ -1e-12*awake*2*`M_PI*return_unity_gain*(tap_ratio*V(rtop) - V(sense, vss));
     I(hold) <+ 1e-12*(1 - awake)*V(hold)/reset_time;

@@ -51,7 +51,7 @@ The drawn regulator alone (`signoff run signoff/return_regulator.toml` of the sa
 
 The drive's supply rejection (supply bench in the same run, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.5 dB at 1 MHz and 14.6 dB at 10 MHz over the four corners. The runs at the eight crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
-The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on a first wake and on a rewake after 0.2 us of sleep, neither of which any block run uses. Its figures are in the table above, marked "model". At the eight crossings (`make crossings` on commit 685c3a1) it agrees within 15% at seven, and misses by 17.3% on the wake and 17.7% on the rewake at ss_cold_3v0_bcs, where the wake's overshoot takes the drive stack out of saturation (see the design notes). The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no item of the specification is open.
+The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on a first wake and on a rewake after 0.2 us of sleep, neither of which any block run uses. Its figures are in the table above, marked "model". At the eight crossings (`make crossings` on commit 685c3a1, model against transistors with the regulator extracted) it agrees within 15% at seven, and misses by 17.3% on the wake and 17.7% on the rewake at ss_cold_3v0_bcs, where the wake's overshoot takes the drive stack out of saturation (see the design notes). The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no item of the specification is open.
 
 ## Set-up
 
