@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -64,11 +63,6 @@ SOURCES = {
     "regulator_sleep": ("A", "return_regulator"),
 }
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                    r"unable to find definition|unknown model type|no such command|could not find|"
-                    r"unrecognized parameter", re.I | re.M)
-
-
 class BenchError(RuntimeError):
     """A simulation that failed or a figure that cannot be read."""
 
@@ -92,14 +86,7 @@ def simulate(name, body, folder, env):
     """Run one deck in folder and stop on any ngspice error."""
     deck = folder/f"{name}.spice"
     deck.write_text(body)
-    log = folder/f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {name}: {reason}; see {log}")
+    blocks.ngspice(deck, env)
 
 
 def deck(title, header, cells, instance, enable, analysis, probes, output):

@@ -10,6 +10,7 @@ from model import measure, waveform
 from model.waveform import WaveformError
 
 DECKS = Path(__file__).resolve().parent/"blocks"
+LOOP_BENCH = Path(__file__).resolve().parents[1]/"bench/regulator_loop.spice"
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -24,7 +25,7 @@ SLEEP_SETTLED = 4e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                     r"unable to find definition|unknown model type|no such command|could not find|"
-                    r"no such vector|is not available|invalid", re.I | re.M)
+                    r"no such vector|is not available|invalid|unrecognized parameter", re.I | re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -46,20 +47,27 @@ def deck(template, header, netlist, values):
     return "\n".join(body) + "\n"
 
 
+def ngspice(deck, env):
+    """Run a deck in its folder, and fail on any ngspice error in its log."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env, stdout=out,
+                              stderr=subprocess.STDOUT)
+    output = log.read_text()
+    found = ERRORS.search(output)
+    if done.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        raise BlockError(f"ngspice failed on {deck.name}: {reason}; see {log}")
+    return output
+
+
 def simulate(name, text, folder, env):
     """Run one block deck in its own folder, returning the folder and the figures that it printed."""
     folder = Path(folder)/name
     folder.mkdir(parents=True, exist_ok=True)
     (folder/"deck.spice").write_text(text)
-    log = folder/"deck.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    found = ERRORS.search(output)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise BlockError(f"ngspice failed on the {name} block: {reason}; see {log}")
-    return folder, figures(output, name)
+    return folder, figures(ngspice(folder/"deck.spice", env), name)
 
 
 def figures(output, name):
@@ -187,17 +195,18 @@ def mirror(folder, env, header, netlist, supply, temperature, reference):
 
 def return_regulator(folder, env, header, netlist, vsg, drive, tap):
     """Return loop crossing, the tail's load on pgate and the regulator's own currents."""
+    # take the loop's crossing from the regulator's own sign-off bench
+    _, printed = simulate("regulator_loop", deck(LOOP_BENCH, header, netlist, {}), folder, env)
+    (unity,) = need(printed, ["unity_gain_mhz"], "regulator_loop")
+
     values = {"vsg": vsg, "idrive": drive, "tap": tap}
     run, printed = simulate("return_regulator", deck(DECKS/"return_regulator.spice", header, netlist, values), folder, env)
     sense, current, sleep = need(printed, ["sense", "supply", "sleep_supply"], "return_regulator")
     if abs(sense - tap) > 0.02:
         raise BlockError(f"the return_regulator block holds sense at {sense:.4g} V against the tap's {tap:.4g} V")
-    frequency, (v1, i1) = phasors(run/"tian_voltage.txt", 2)
-    _, (v2, i2) = phasors(run/"tian_current.txt", 2)
-    unity, _ = measure.loop_crossing(frequency, measure.tian((v1, i1), (v2, i2)))
     frequency, (current_in,) = phasors(run/"pgate.txt", 1)
     capacitance, _ = measure.capacitance(-current_in[0], frequency[0])
-    return {"return_unity_gain": unity, "regulator_pgate_capacitance": capacitance,
+    return {"return_unity_gain": unity*1e6, "regulator_pgate_capacitance": capacitance,
             "regulator_current": current, "regulator_sleep": sleep}
 
 

@@ -24,9 +24,11 @@ Gfollow pgate 0 follow 0 {1/rref}
 
 xdut vddp vssp en pgate cgate fgate sgate rtop ret track enb power_control
 
-* gates that power_control clamps, the follower's and the sink's
+* gates that power_control clamps
+* fgate carries the follower's 85 um2 gate, and sgate the sink's 368 um2 gate and the
+* regulator's 13.4 pF Miller capacitor through Rz, at about 2.3 fF/um2 of thick oxide
 Cfgate fgate 0 0.2p
-Csgate sgate 0 1p
+Csgate sgate 0 14p
 
 * mirror with the plate, its return sunk by a stand-in for the regulator
 xmirror vdd 0 pgate cgate drive bias1 bias2 bias3 bias4 mirror

@@ -1,4 +1,4 @@
-return_regulator block with the plate
+return_regulator block's load on pgate and its own currents
 
 .include ../../bench/plate.spice
 
@@ -13,11 +13,10 @@ Vpgate pgate 0 dc {vdd - vsg} ac 0
 Idrive vdd top dc {idrive}
 Vtap tap 0 {tap}
 
-* regulator with the loop probe at sense
+* regulator with its Kelvin sense on the plate's return
 xdut vddr 0 pgate tap sense ret sgate return_regulator
 xplate top ret left right plate
-Vinject sense ret dc 0 ac 0
-Iinject 0 sense dc 0 ac 0
+Vsense ret sense 0
 Cret ret 0 10p
 
 .control
@@ -29,17 +28,7 @@ op
 echo "sense = $&v(sense)"
 echo "supply = $&i(vsupply)"
 
-* loop gain by Tian's method, voltage then current injection at sense
-alter @vinject[acmag] = 1
-ac dec 50 1k 1g
-wrdata tian_voltage.txt v(sense) i(vinject)
-alter @vinject[acmag] = 0
-alter @iinject[acmag] = 1
-ac dec 50 1k 1g
-wrdata tian_current.txt v(sense) i(vinject)
-
 * admittance of pgate
-alter @iinject[acmag] = 0
 alter @vpgate[acmag] = 1
 ac lin 1 1meg 1meg
 wrdata pgate.txt i(vpgate)
