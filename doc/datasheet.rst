@@ -84,7 +84,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 Electrical characteristics
 --------------------------
 
-The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run that ``.ci/run`` made on a clean clone of commit cd82b97. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
+The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run that ``.ci/run`` made on a clean clone of commit 69d47cf. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
 
 .. include:: characteristics.rst
    :start-line: 3
@@ -99,7 +99,7 @@ The wake-up holds 2 us at every corner for every swept reference source impedanc
 Wake-up
 -------
 
-On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, 0.27 us to 0.50 us after the edge, and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 71% above its settled value, highest at 3.6 V, and the plate's top reaches 2.60 V to 3.27 V (cycle bench, transistors with the regulator extracted, ``make crossings`` on commit 685c3a1). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.27 us to 0.50 us after the edge (model bench's transistor runs in the sign-off run of 69d47cf, regulator extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 71% above its settled value, highest at 3.6 V, and the plate's top reaches 2.60 V to 3.27 V (cycle bench, transistors with the regulator extracted, ``make crossings`` on commit 685c3a1). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
 
 .. figure:: wake_corners.png
 
@@ -133,7 +133,7 @@ Behavioural model
 
 en is read as a continuous input against vdd/2. The model's states are the macro's gate lines and loop nodes, so it follows a wake from whatever state the last run and sleep left. On a rising en the kick capacitors share their charge onto pgate and cgate, and the pull carries pgate toward the diode while the V-to-I amplifier's tail charges to the pair's turn-on. rtop then slews at the tail's current and settles under the V-to-I loop, and the detector ends the pull when rtop passes its trip. The diode settles pgate, the cascode bias settles cgate, and the hold timer closes the hold switch, which adds a short pulse to the drive and removes the follower's offset. Every pgate copy (the amplifier tails, the timer, the cascode bias) runs at the diode's share of its running current. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret is held at vss.
 
-Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table) and at seven of the eight crossings. At ss_cold_3v0_bcs it is 17.3% early on the wake and 17.7% on the rewake (model against transistors with the regulator extracted, ``make crossings`` on commit 685c3a1), because the wake's overshoot takes the drive's cascodes into triode there, which couples the drive pin into cgate, and the model leaves that coupling out. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 67 pF that the blocks give at typical (``parameters.txt`` of the model bench in the sign-off run of cd82b97).
+Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table) and at seven of the eight crossings. At ss_cold_3v0_bcs it is 17.3% early on the wake and 17.7% on the rewake (model against transistors with the regulator extracted, ``make crossings`` on commit 685c3a1), because the wake's overshoot takes the drive's cascodes into triode there, which couples the drive pin into cgate, and the model leaves that coupling out. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 67 pF that the blocks give at typical (``parameters.txt`` of the model bench in the sign-off run of 69d47cf).
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +154,12 @@ Every parameter comes from a run of one block at the same corner and sample, wit
    * - power_control
      - mirror, plate, a bench source for the follower's current
      - the kicks' landings on pgate and cgate and their time, the pull's conductance, the detector's trip on a slow rtop ramp, the hold timer's charge in units of its running current, the pgate clamp's return to vdd, the running and sleep currents
+   * - regulator_loop
+     - plate and 10 pF on ret, fed 1 mA through a kit pMOS mirror, tap from an rppd string
+     - the return loop's crossing (Tian's method at sense), from the regulator's own sign-off bench
    * - return_regulator
      - plate and 10 pF on ret, drive and pgate from bench sources
-     - the return loop's crossing (Tian's method at sense), pgate's load from the tail, the running and sleep currents
+     - pgate's load from the tail, the running and sleep currents
 
 .. figure:: model_wake.png
 

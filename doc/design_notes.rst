@@ -105,8 +105,8 @@ The model now takes every parameter from a run of one block at the corner, and i
 
 #. The first form had pgate, the kick, the pull, the V-to-I loop with a start delay and a slew rate, the detector and the timer. Its wake-up was 5.4% to 7.2% late and its rewake 14.8% to 15.9% late at typical, slow_hot and fast_hot, and the slow_cold run failed on the trip reading described below. The model held the drive at the follower's offset (+0.2%) until track rose, where the transistors' drive already lay inside the band. It also had no memory of the last run, so its rewake equalled its first wake, while the transistors' rewake is 7% to 9% faster.
 #. A cgate state was added, with the cascodes' effect on the units taken from pgate's response to cgate at 1 kHz (1.5% to 2.1% per volt). The wake-up came to 3.9% to 5.8% late and the rewake to 13% to 15% late. An ac sweep of the mirror block then showed that the drive's response to cgate at low frequency is a displacement current through the cascodes' sources (13.7 pF to 15.3 pF), not the units' output conductance. That term brought the wake-up to -0.2% to +4.7%, but with a 3 mA pulse at the kick, which the transistors do not show, because the cascodes are still off while cgate falls. The term now acts only once the pull has ended.
-#. The rewake's head start was traced to vtoi. On entering sleep fgate is clamped, the Miller node is pushed to -0.54 V through the Miller capacitor, and it recovers over microseconds. The vtoi block alone, with its tails held at their running current, starts its ramp 43 ns sooner after a 0.2 us sleep than after a long one at typical. A memory state was added, its share and decay taken from the vtoi block's wakes after 0.1 us and 1 us of sleep. The model's wake-up then agreed within 4.5% and its rewake within 3.9% at the four corners. At the crossings, though, it missed by 15.4% at sf_cold_3v0 and 15.7% at ss_cold_3v0_bcs, late in its ramp in both (``make crossings`` started on commit 5817995).
-#. The model charged the tail node at the tail's share of current, so its start grew as the inverse of that share, while the pgate line is still low in the first 0.2 us of a wake. Wakes of the vtoi block with the tails held at 0.4 to 2 times their current at typical gave starts of 215 ns to 68 ns, which grow more slowly than the inverse. A fixed part plus a charged part was read with the full-current wake taken after a 5 us sleep, which still carried part of the memory, so the start at half the current came out at more than twice the start at full current at slow_cold and slow_hot and the fixed part was negative. The start now grows as a power of the current's share, read from two wakes after a long sleep, one at full current and one at half. The start at half the current is 1.66 to 1.77 times the start at full current over the four corners (powers of 0.73 to 0.82). This form is kept. In ``signoff sim`` runs of the model bench on commit 685c3a1 the model's wake-up is within 0.4% to 2.7% of the transistors' at the four corners, and its rewake within 0.5% to 2.6%.
+#. The rewake's head start was traced to vtoi. On entering sleep fgate is clamped, the Miller node is pushed to -0.54 V through the Miller capacitor, and it recovers over microseconds. The vtoi block alone, with its tails held at their running current, starts its ramp 43 ns sooner after a 0.2 us sleep than after a long one at typical (scratch run of a first form of the vtoi wake deck, before commit 7531bd5). A memory state was added, its share and decay taken from the vtoi block's wakes after 0.1 us and 1 us of sleep. The model's wake-up then agreed within 4.5% and its rewake within 3.9% at the four corners. At the crossings, though, it missed by 15.4% at sf_cold_3v0 and 15.7% at ss_cold_3v0_bcs, late in its ramp in both (``make crossings`` started on commit 5817995).
+#. The model charged the tail node at the tail's share of current, so its start grew as the inverse of that share, while the pgate line is still low in the first 0.2 us of a wake. Wakes of the vtoi block with the tails held at 0.4 to 2 times their current at typical (scratch runs of the vtoi wake deck on commit 8e9fe10) gave starts of 215 ns to 68 ns, which grow more slowly than the inverse. A fixed part plus a charged part was read with the full-current wake taken after a 5 us sleep, which still carried part of the memory, so the start at half the current came out at more than twice the start at full current at slow_cold and slow_hot and the fixed part was negative. The start now grows as a power of the current's share, read from two wakes after a long sleep, one at full current and one at half. The start at half the current is 1.66 to 1.77 times the start at full current over the four corners (powers of 0.73 to 0.82). This form is kept. In ``signoff sim`` runs of the model bench on commit 685c3a1 the model's wake-up is within 0.4% to 2.7% of the transistors' at the four corners, and its rewake within 0.5% to 2.6%.
 
 These failures of the measurements were met on the way, each fixed in ``model/measure.py`` or ``model/blocks.py``.
 
@@ -117,3 +117,5 @@ These failures of the measurements were met on the way, each fixed in ``model/me
 * The compiled model failed its operating point with not-a-number values. ngspice evaluates a device first with every node at 0 V, where the reference current divided by V(vref) had no value, and a squared logarithm's derivative had none at zero. The reference is now held at 0.1 V or more in that division, and the square is a product.
 
 At the crossings (``make crossings`` on commit 685c3a1, the model against the transistors with the regulator extracted) the model meets the 15% of model_agreement and model_rewake_agreement at seven of the eight, with sf_cold_3v0 the closest at 12.8% on the first wake. At ss_cold_3v0_bcs it misses by 17.3% on the first wake and 17.7% on the rewake, early in both. There the resistors at bcs raise the drive to 1.12 mA at 3.0 V, so the wake's overshoot lifts the plate's top to 2.91 V and the drive stack leaves saturation. A scratch run with cgate probed showed cgate pulled 0.4 V up and then 0.1 V down as the drive pin swings, and the drive 0.2% below its settled value for 0.3 us after the hold switch closes. In an ac sweep of the mirror block at that crossing, cgate's coupling from the drive pin rises from 0.8 pF to 12 pF as the drive's headroom falls below about 0.3 V, because the cascodes enter triode. A fifth form coupled the drive pin into cgate through such a capacitance. It moved the four corners by under 1% and stopped with "timestep too small" at ss_cold_3v0_bcs, so it was dropped. The miss stands in the crossings record. At the four sign-off corners the drive's headroom at the overshoot's peak is 0.17 V to 0.27 V (cycle bench, ``signoff sim`` runs on commit 685c3a1), against 0.09 V at ss_cold_3v0_bcs.
+
+A later reading of the block decks found two faults. The return_regulator deck fed the tap and the drive from ideal sources and repeated the Tian probe of the regulator_loop bench, and its crossing read 6.3 MHz at typical against the 5.2 MHz of that bench, which feeds the regulator through a kit pMOS mirror and an rppd tap string. The model now takes the return loop's crossing from the regulator_loop bench, and the deck measures only the tail's load on pgate and the regulator's own currents. power_control's deck loaded sgate with 1 pF, where the sink's gate and the regulator's 13.4 pF Miller capacitor sit on it in the macro, so sgate is now loaded with 14 pF. In the sign-off run that ``.ci/run`` made on a clean clone of commit 69d47cf the model's wake-up is within 0.11% to 2.25% of the transistors' and its rewake within 0.38% to 3.16%. Three simplifications are left. The vtoi deck leaves the tap without the regulator's input pair on it, which loads only the tap and not the loop. The pgate kick's landing is read with the mirror alone on pgate. The pair's offset is taken against the deck's 1.2 V reference.

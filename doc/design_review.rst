@@ -153,7 +153,7 @@ The first transistor cut, as landed, was read again with the requirements, the p
 Review of the landed model
 --------------------------
 
-The landed design was read again with the requirements and run at the model bench. Its findings DR21 to DR23 are fixed. Figures of a failing case are from that review's runs. Figures of a fix are from the sign-off run that ``.ci/run`` made on a clean clone of commit cd82b97 (schematic netlists of vtoi, mirror and power_control, the drawn regulator extracted), unless the row names another run.
+The landed design was read again with the requirements and run at the model bench. Its findings DR21 to DR23 are fixed. Figures of a failing case are from that review's runs. Figures of a fix are from the sign-off run that ``.ci/run`` made on a clean clone of commit 69d47cf (schematic netlists of vtoi, mirror and power_control, the drawn regulator extracted), unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The landed design was read again with the requirements and run at the model benc
    * - DR21
      - serious
      - The model bench fitted the model's delay, kick ramp, peak, settling modes and release glitch to the whole macro's wake, and then compared the model with that same run. The model's wake-up was the fitted glitch time plus about 1 ns (0.775 us against 0.775 us at typical, 0.959 us against 0.959 us at slow_cold), so model_agreement could fail only if the fit failed.
-     - Every parameter now comes from a block run at the same corner and sample, each block loaded by its next stage: vtoi with the mirror, vtoi's wakes with its tails at their running current, the mirror with the plate and the bias loads, power_control with the mirror, and the regulator with the plate. The model's states are the gate lines and their kick capacitors, the V-to-I tail, Miller and rtop nodes, the hold timer and the return loop. The bench prints each parameter with its block and compares the model with the transistors on the first wake and on a rewake after 0.2 us of sleep, which no block run uses. The model's wake-up is within 0.39% to 2.72% of the transistors', and its rewake within 0.50% to 2.62%. The design notes record the forms that were run before and after the one that is kept.
+     - Every parameter now comes from a block run at the same corner and sample, each block loaded by its next stage: vtoi with the mirror, vtoi's wakes with its tails at their running current, the mirror with the plate and the bias loads, power_control with the mirror, and the regulator with the plate. The model's states are the gate lines and their kick capacitors, the V-to-I tail, Miller and rtop nodes, the hold timer and the return loop. The bench prints each parameter with its block and compares the model with the transistors on the first wake and on a rewake after 0.2 us of sleep, which no block run uses. The model's wake-up is within 0.11% to 2.25% of the transistors', and its rewake within 0.38% to 3.16%. The design notes record the forms that were run before and after the one that is kept.
      - model_agreement and the project row model_rewake_agreement (``model.rewake_error_pct``, at most 15% at every corner), model bench. Known-answer tests of every block measurement in ``tests/test_model.py``.
    * - DR22
      - moderate

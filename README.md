@@ -1,6 +1,6 @@
 # runhallbias
 
-runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.66 us to 0.96 us with the reference fed from 10 kOhm (transistors with the drawn regulator extracted, in the sign-off run that `.ci/run` made on a clean clone of commit cd82b97). It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.66 us to 0.96 us with the reference fed from 10 kOhm (transistors with the drawn regulator extracted, in the sign-off run that `.ci/run` made on a clean clone of commit 69d47cf). It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
 
@@ -21,7 +21,7 @@ On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's g
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24 made by `.ci/run` on a clean clone of commit cd82b97, in which return_regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and power_control are schematic netlists (transistors, with estimated wire loads). signoff prints such a mixed run as "met on the schematic". Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last three rows come from the Verilog-A model, with its parameters from block runs at each corner in the same run.
+The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24 made by `.ci/run` on a clean clone of commit 69d47cf, in which return_regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and power_control are schematic netlists (transistors, with estimated wire loads). signoff prints such a mixed run as "met on the schematic". Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last three rows come from the Verilog-A model, with its parameters from block runs at each corner in the same run.
 
 | Row | Limit | Worst (regulator extracted) | Where |
 | --- | --- | --- | --- |
@@ -41,8 +41,8 @@ The figures below come from the sign-off run `signoff run signoff/runhallbias.to
 | Second wake-up after a 0.2 us sleep, reference from 100 kOhm (project row) | at most 2 us | 1.04 us | fast_hot |
 | Largest move of vref after the en edge (project row) | within ±10 mV | +5.4 mV | fast_hot |
 | Drive's supply rejection, 10 Hz to 10 MHz (project row) | at least 10 dB | 14.6 dB | slow_cold |
-| Model against transistors on wake-up time (model) | at most 15% | 2.72% | slow_cold |
-| Model against transistors on a second wake-up after 0.2 us of sleep (model, project row) | at most 15% | 2.62% | slow_cold |
+| Model against transistors on wake-up time (model) | at most 15% | 2.25% | slow_cold |
+| Model against transistors on a second wake-up after 0.2 us of sleep (model, project row) | at most 15% | 3.16% | fast_hot |
 | Average supply current, 100 ms at 2 kHz, 32 clocks a frame (model, stretch, no limit) | none | 619 uA to 743 uA | slow_cold to fast_hot |
 
 The drawn regulator alone (`signoff run signoff/return_regulator.toml` of the same CI run, extracted) has a phase margin of 74.5 deg at worst (fast_hot), with the plate model and 10 pF on ret, passes the kit's KLayout DRC deck with no error and matches its schematic in signoff's Magic and netgen LVS. Its area is 32,170 um2 (210 um by 153 um).
@@ -64,7 +64,7 @@ make          # installs the Python packages, builds the gm/ID and delay tables,
 make test     # installs the Python packages, runs the tests, the kit's KLayout LVS on the regulator and the sign-off, prints signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit cd82b97 `.ci/run` took 548 s of wall time on eight cores, most of it the whole sign-off of both configurations. While you design, run one bench at one corner:
+`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit 69d47cf `.ci/run` took 548 s of wall time on eight cores, most of it the whole sign-off of both configurations. While you design, run one bench at one corner:
 
 ```
 signoff sim signoff/runhallbias.toml cycle --corner typical
