@@ -37,14 +37,18 @@ $(MODEL): model/runhallbias.va
 
 model: $(MODEL)
 
-# Draw the return regulator, then measure its latch-up and wide-line rules
-layout:
-	$(PYTHON) layout/return_regulator.py
-	$(PYTHON) layout/rules.py build/gds/return_regulator.gds
+# Draw every block, then measure its latch-up and wide-line rules
+BLOCKS := return_regulator vtoi mirror power_control
 
-# Draw the layout picture for the documents (outside CI)
+layout: $(addprefix layout-,$(BLOCKS))
+
+$(addprefix layout-,$(BLOCKS)): layout-%:
+	$(PYTHON) layout/$*.py
+	$(PYTHON) layout/rules.py build/gds/$*.gds
+
+# Draw the layout pictures for the documents (outside CI)
 layout-png: layout
-	$(PYTHON) layout/picture.py
+	$(PYTHON) layout/picture.py $(BLOCKS)
 
 # Check the same layout with the kit's KLayout LVS deck
 # The deck reads CDL with the kit's taps and the dummies, which layout/lvs_netlist.py adds to the simulation netlist.
@@ -57,7 +61,7 @@ lvs-klayout: layout
 	  --netlist=build/lvs_klayout/return_regulator.cdl --topcell=return_regulator --run_dir=build/lvs_klayout --run_mode=deep
 	grep "Netlists match" build/lvs_klayout/return_regulator.log
 
-.PHONY: layout layout-png lvs-klayout
+.PHONY: layout layout-png lvs-klayout $(addprefix layout-,$(BLOCKS))
 
 # Run the whole sign-off on every configuration
 signoff: $(SIZES) layout $(MODEL)

@@ -11,8 +11,6 @@ import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "build/gds/return_regulator.gds"
-TARGET = ROOT / "doc/return_regulator_layout.png"
 
 # drawn from the bottom up: (layer, datatype), colour, opacity
 LAYERS = [
@@ -31,10 +29,11 @@ LAYERS = [
 ]
 
 
-def main(source=SOURCE, target=TARGET):
+def main(name):
+    source, target = ROOT / f"build/gds/{name}.gds", ROOT / f"doc/{name}_layout.png"
     print(f"reading {source}")
     library = gdstk.read_gds(str(source))
-    cell = next(cell for cell in library.top_level() if cell.name == "return_regulator")
+    cell = next(cell for cell in library.top_level() if cell.name == name)
     figure, axes = plt.subplots(figsize=(8, 6), dpi=100)
     for (layer, datatype), colour, alpha, name in LAYERS:
         polygons = [polygon.points for polygon in cell.get_polygons(layer=layer, datatype=datatype)]
@@ -49,7 +48,7 @@ def main(source=SOURCE, target=TARGET):
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=7, frameon=False)
-    axes.set_title(f"return_regulator, {x1 - x0:.0f} um x {y1 - y0:.0f} um", fontsize=9)
+    axes.set_title(f"{name}, {x1 - x0:.0f} um x {y1 - y0:.0f} um", fontsize=9)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=100)
@@ -57,4 +56,5 @@ def main(source=SOURCE, target=TARGET):
 
 
 if __name__ == "__main__":
-    main(*(Path(arg) for arg in sys.argv[1:]))
+    for name in sys.argv[1:]:
+        main(name)

@@ -8,7 +8,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "build/gds/return_regulator.gds"
-TOP = "return_regulator"
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 LU_B = 20.0  # um from any N+ Activ in PWell to a pSD-PWell tie
@@ -124,13 +123,18 @@ def main(path=DEFAULT):
         return 1
     try:
         library = gdstk.read_gds(str(path))
-        cell = next(cell for cell in library.cells if cell.name == TOP)
-    except StopIteration:
-        print(f"FAIL {path} has no cell {TOP}")
-        return 1
     except Exception as error:
         print(f"FAIL {path} is not a readable GDS file: {error}")
         return 1
+
+    # Measure the cell named as the file, or else the only top cell
+    named = [cell for cell in library.cells if cell.name == Path(path).stem]
+    tops = named or library.top_level()
+    if len(tops) != 1:
+        print(f"FAIL {path} has {len(tops)} top cells and none named {Path(path).stem}")
+        return 1
+    cell = tops[0]
+    print(f"measuring cell {cell.name}")
     failed = 0
 
     distance, place = latch_up(cell)
