@@ -35,10 +35,10 @@ def main(name):
     library = gdstk.read_gds(str(source))
     cell = next(cell for cell in library.top_level() if cell.name == name)
     figure, axes = plt.subplots(figsize=(8, 6), dpi=100)
-    for (layer, datatype), colour, alpha, name in LAYERS:
+    for (layer, datatype), colour, alpha, layer_name in LAYERS:
         polygons = [polygon.points for polygon in cell.get_polygons(layer=layer, datatype=datatype)]
         if polygons:
-            axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
+            axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=alpha, label=layer_name))
     for text in cell.labels:
         axes.annotate(text.text, text.origin, fontsize=7, ha="center", va="center", weight="bold",
                       bbox=dict(boxstyle="round,pad=0.15", facecolor="white", edgecolor="none", alpha=0.8))
