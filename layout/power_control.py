@@ -3,7 +3,6 @@
 import math
 from pathlib import Path
 
-import primitives
 from primitives import (ENDCAP, METAL, METAL1, MIM, MIM_PLATE, NWELL, OXIDE_OVER, ROW_TO_TIE, TGO, TIE, TIE_VIA_INSET, TM1_WIDTH, TOPVIA,
                         UNIT_GAP, VIA, VIA_SIZE, WELL_OVER_TIE, WELL_TO_TIE, Placed, cuts, extent, gate_bar, label, pcell, rect,
                         stack, start, strip_via, via, write)
@@ -298,10 +297,8 @@ label("vdd", 1, p_x0 + 3.0, BAR_Y, p_x0 + 5.0, BAR_Y + TIE)
 label("vss", 1, n_x0 + 1.0, BAR_Y, n_x0 + 3.0, BAR_Y + TIE)
 
 
-# Report the size and the kick capacitors' distances
+# Report the kick capacitors' distances
 
-(x0, y0), (x1, y1) = primitives.top.bounding_box()
-print(f"block: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 for name, share, discharge in (("XKP1", "XKPS", "XKPD"), ("XKP2", "XKPS", "XKPD"), ("XKC", "XKCS", "XKCD")):
     print(f"{name}: {distance(mims[name], placed[share].activ):.1f} um from {share}, "
           f"{distance(mims[name], placed[discharge].activ):.1f} um from {discharge}")

@@ -135,6 +135,8 @@ def main(path=DEFAULT):
         return 1
     cell = tops[0]
     print(f"measuring cell {cell.name}")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"area: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2 (the top cell's bounding box)")
     failed = 0
 
     distance, place = latch_up(cell)
