@@ -14,8 +14,8 @@ Renable enable en 1k
 xdut vdd 0 en pgate cgate fgate sgate rtop ret track enb power_control
 
 * pgate: the mirror's diode branch and the drive's gates
-XD pgate pgate load load sg13_hv_pmos w=960u l=2u ng=48
-XM load pgate load load sg13_hv_pmos w=9600u l=2u ng=480
+XD pgate pgate load load sg13_hv_pmos w=1200u l=2.5u ng=60
+XM load pgate load load sg13_hv_pmos w=12000u l=2.5u ng=600
 
 * cgate: the drive cascodes' gates
 XC load cgate load load sg13_hv_pmos w=4560u l=0.5u ng=240

@@ -7,10 +7,10 @@ Vdd vdd 0 {vdd}
 
 * pgate line from a 100 uA bench reference into four mirror units
 Ireference pgate 0 100u
-XD pgate pgate vdd vdd sg13_hv_pmos w=960u l=2u ng=48
+XD pgate pgate vdd vdd sg13_hv_pmos w=1200u l=2.5u ng=60
 
 * drive, forty mirror units for 1 mA
-XM drive pgate vdd vdd sg13_hv_pmos w=9600u l=2u ng=480
+XM drive pgate vdd vdd sg13_hv_pmos w=12000u l=2.5u ng=600
 
 * tap, 5/12 of 1.2 V from the 12 x 1 kOhm string
 Vref reference 0 1.2

@@ -12,7 +12,7 @@ Cvref vref 0 5p
 Vssr vssr 0 0
 
 * pgate into the mirror's diode branch, four units
-XD pgate pgate vdd vdd sg13_hv_pmos w=960u l=2u ng=48
+XD pgate pgate vdd vdd sg13_hv_pmos w=1200u l=2.5u ng=60
 
 * Pull pgate down for the first microsecond, so that the run never
 * stays in the block's zero-current state, which is as stable as its running one.

@@ -10,17 +10,17 @@ import math
 # corners). An optional area_um2 floor is met by raising W, or by raising L at
 # the same gm/ID when floor_by is "l".
 DEVICES = [
-    dict(block="mirror", name="unit", type="p", id_ua=25.0, gm_id=11.0, l_um=2.0, corner="slow_hot",
-         reason="drive unit Vdsat at most 0.18 V at slow_hot"),
+    dict(block="mirror", name="unit", type="p", id_ua=25.0, gm_id=11.0, l_um=2.5, corner="slow_hot",
+         reason="drive unit Vdsat at most 0.18 V at slow_hot, L 2.5 um for the 0.55% matching budget"),
     dict(block="mirror", name="drive_cascode", type="p", id_ua=1000.0, gm_id=16.0, l_um=0.5, corner="typical",
          reason="cascode Vdsat near 0.12 V at typical"),
     dict(block="mirror", name="diode_cascode", type="p", id_ua=100.0, gm_id=16.0, l_um=0.5, corner="typical",
          reason="drive cascode density at one tenth of its current"),
-    dict(block="mirror", name="bias_unit", type="p", id_ua=10.0, gm_id=11.0, l_um=2.0, corner="slow_hot",
+    dict(block="mirror", name="bias_unit", type="p", id_ua=10.0, gm_id=11.0, l_um=2.5, corner="slow_hot",
          reason="10 uA bias outputs at the drive unit density"),
     dict(block="mirror", name="bias_cascode", type="p", id_ua=10.0, gm_id=16.0, l_um=0.5, corner="typical",
          reason="drive cascode density"),
-    dict(block="mirror", name="cascode_copy", type="p", id_ua=30.0, gm_id=11.0, l_um=2.0, corner="slow_hot",
+    dict(block="mirror", name="cascode_copy", type="p", id_ua=30.0, gm_id=11.0, l_um=2.5, corner="slow_hot",
          reason="uncascoded pgate copy that feeds the cascode bias"),
     dict(block="mirror", name="cascode_generator", type="p", id_ua=30.0, gm_id=16.0, l_um=0.5, corner="typical",
          reason="drive cascode density, so its Vsg copies the cascodes'"),
