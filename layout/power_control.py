@@ -259,7 +259,7 @@ def top_stack(x, net):
 # Capacitors: kick and timer MIMs under the channel, top plates up to their stacks
 
 cap_top = channel_y0 - CAP_TO_CHANNEL
-big, small, timer = pcell("cmim", w="58u", l="58u"), pcell("cmim", w="45u", l="45u"), pcell("cmim", w="13u", l="13u")
+big, small, timer = pcell("cmim", w="70u", l="70u"), pcell("cmim", w="45u", l="45u"), pcell("cmim", w="13u", l="13u")
 BIG, SMALL, TIMER = (extent(cell, MIM)[2] for cell in (big, small, timer))
 kp2_x = kp_x + CAP_LAND - BIG
 kp1_x = kp2_x - CAP_SPACE - BIG

@@ -10,7 +10,7 @@ XI1P enb en vdd vdd sg13_hv_pmos w=5u l=0.4u
 XI2N enbuf enb vss vss sg13_hv_nmos w=2u l=0.45u
 XI2P enbuf enb vdd vdd sg13_hv_pmos w=5u l=0.4u
 
-* sleep clamps, a few kOhm on against the 68 pF of pgate
+* sleep clamps, a few kOhm on against the 100 pF or so of pgate
 XCP pgate enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
 XCC cgate enbuf vdd vdd sg13_hv_pmos w=10u l=0.4u
 XCF fgate enb vss vss sg13_hv_nmos w=4u l=0.45u
@@ -39,10 +39,10 @@ XI9PB discharge kickb dp vdd sg13_hv_pmos w=10u l=0.4u
 
 * kick capacitors on vdd, emptied in sleep and shared onto the gate lines on the kick
 * They stay on pgate and cgate while running, so supply ripple reaches both lines as it reaches vdd.
-* 10 pF lands pgate short of the diode's final Vsg at every corner, drawn as two 58 um squares for MIM.g
+* 14.7 pF lands pgate short of the diode's final Vsg at every corner, drawn as two 70 um squares for MIM.g
 * 3 pF lands cgate near its final level, and low only turns the cascodes on harder
-XKP1 kp vdd cap_cmim w=58u l=58u
-XKP2 kp vdd cap_cmim w=58u l=58u
+XKP1 kp vdd cap_cmim w=70u l=70u
+XKP2 kp vdd cap_cmim w=70u l=70u
 XKC kc vdd cap_cmim w=45u l=45u
 * discharge switches, about 10 ns against each capacitor
 XKPD kp discharge vss vss sg13_hv_nmos w=2u l=0.45u

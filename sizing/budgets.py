@@ -76,7 +76,7 @@ PASSIVES = [
     dict(block="return_regulator", name="rz", kind="nulling", gm_of="return_regulator.sink", factor=19.3,
          reason="zero near the crossover, factor from the return_loop sweep"),
 
-    dict(block="power_control", name="kick", kind="kick", gate_pf=75.0, ratio=0.118,
+    dict(block="power_control", name="kick", kind="kick", gate_pf=110.0, ratio=0.118,
          reason="pgate lands short of the diode's final Vsg at fast_hot (cycle runs)"),
     dict(block="power_control", name="pull", kind="rppd", ohm=2.4 / 100e-6, w_um=1.0,
          reason="2.4 V across it at 100 uA"),
