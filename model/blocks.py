@@ -19,8 +19,8 @@ SHORT_SLEEP, LONG_SLEEP = 0.1e-6, 1e-6
 
 # landing window after the en edge, the settled pull before rtop ramps, and the settled sleep
 LANDING_WINDOW = 0.15e-6
-PULL_SETTLED = 3.55e-6
-RAMP_START = 3.7e-6
+PULL_SETTLED = 3.95e-6
+RAMP_START = 4.1e-6
 SLEEP_SETTLED = 4e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"

@@ -16,10 +16,10 @@ Venable enable 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 3u 0 3.005u {vdd} 8
 Renable enable en 1k
 
 * rtop for the detector, slow enough for the trip to be read as a DC level
-Vrtop rtop 0 pwl(0 1.2 2.5u 1.2 2.505u 0 3.6u 0 3.605u 0.5 6.6u 1.1)
+Vrtop rtop 0 pwl(0 1.2 2.5u 1.2 2.505u 0 4u 0 4.005u 0.5 7u 1.1)
 
-* follower's current into pgate, rtop's running level over Rref, from 3.6 us on
-Vfollow follow 0 pwl(0 0 3.6u 0 3.605u 1.2 8u 1.2 8.005u 0)
+* follower's current into pgate, rtop's running level over Rref, from 4 us on, once the pull alone has settled
+Vfollow follow 0 pwl(0 0 4u 0 4.005u 1.2 8u 1.2 8.005u 0)
 Gfollow pgate 0 follow 0 {1/rref}
 
 xdut vddp vssp en pgate cgate fgate sgate rtop ret track enb power_control
