@@ -17,7 +17,7 @@ RUN = Path("build/signoff/runhallbias")
 DOC = Path("doc/characteristics.rst")
 COMMAND = "make datasheet"
 SCRIPT = "sweep/characteristics.py"
-TRANSISTORS = "transistors, regulator extracted"
+TRANSISTORS = "transistors, four blocks extracted"
 MODEL = "model"
 
 # parameter, conditions, bench, figure, unit, source, digits
@@ -114,8 +114,9 @@ def main():
         f"The figures are read from the sign-off run ``signoff run {CONFIG}`` left in ``{RUN}``, whose report "
         f"was written on {when}. ``{COMMAND}`` makes that run just before it reads it. Minimum and maximum are taken over the four "
         f"sign-off corners ({', '.join(corners)}), and the typical value is the typical corner's. In that run "
-        "the return regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and "
-        "power_control are schematic netlists. The last two rows give the least and greatest bound of mean "
+        "vtoi, mirror, return_regulator and power_control are the drawn layouts, extracted with capacitance "
+        "only, and the top's wiring between them is the estimated wire loads of the top netlist. The last two "
+        "rows give the least and greatest bound of mean "
         "plus and minus 3 sigma over 30 fixed-seed mismatch samples.",
         "",
     ]

@@ -48,7 +48,7 @@ DRIVE_LIMIT = 1.0
 
 NOISE_BAND = (10.0, 500.0)
 
-TRANSISTORS = "transistors, regulator extracted"
+TRANSISTORS = "transistors, four blocks extracted"
 
 SMALL = (6, 3.5)
 TWO_PANELS = (6, 5)
