@@ -28,9 +28,22 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     r"no such vector|is not available|invalid|unrecognized parameter", re.I | re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
+# ngspice resolves a branch current only to its abstol, 1 pA by default, which the sign-off leaves as it is
+CURRENT_RESOLUTION = 1e-12
+
 
 class BlockError(RuntimeError):
     """A block run that failed, or a figure that it did not print."""
+
+
+def leakage(value, name):
+    """A sleep current, which is zero where it reads below zero by no more than the solver resolves."""
+    if value >= 0:
+        return value
+    if value < -CURRENT_RESOLUTION:
+        raise BlockError(f"{name} reads {value:g} A, a current out of the block into its supply")
+    print(f"{name}: {value:g} A lies within ngspice's {CURRENT_RESOLUTION:g} A current tolerance of zero, and is taken as 0 A")
+    return 0.0
 
 
 def deck(template, header, netlist, values):
@@ -189,7 +202,7 @@ def mirror(folder, env, header, netlist, supply, temperature, reference):
         "cascode_gain": gain,
         "cascode_coupling": coupling,
         "mirror_current": current - reference - drive - sum(bias),
-        "mirror_sleep": sleep,
+        "mirror_sleep": leakage(sleep, "mirror_sleep"),
     }
 
 
@@ -207,7 +220,7 @@ def return_regulator(folder, env, header, netlist, vsg, drive, tap):
     frequency, (current_in,) = phasors(run/"pgate.txt", 1)
     capacitance, _ = measure.capacitance(-current_in[0], frequency[0])
     return {"return_unity_gain": unity*1e6, "regulator_pgate_capacitance": capacitance,
-            "regulator_current": current, "regulator_sleep": sleep}
+            "regulator_current": current, "regulator_sleep": leakage(sleep, "regulator_sleep")}
 
 
 def vtoi_wake(folder, env, header, netlist, supply, vsg, vsg_half):
@@ -245,7 +258,7 @@ def vtoi_wake(folder, env, header, netlist, supply, vsg, vsg_half):
         "slew_rate": slope,
         "memory_share": share,
         "memory_time": decay,
-        "vtoi_sleep": waveform.average(time, data["i(vsupply)"], 0.5e-6, edges[0] - 0.05e-6),
+        "vtoi_sleep": leakage(waveform.average(time, data["i(vsupply)"], 0.5e-6, edges[0] - 0.05e-6), "vtoi_sleep"),
     }
 
 
@@ -284,5 +297,5 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
         "hold_time": hold,
         "clamp_time": clamp,
         "control_current": waveform.average(time, data["i(vsupply)"], end - 0.5e-6, end - 0.05e-6),
-        "control_sleep": waveform.average(time, data["i(vsupply)"], end + SLEEP_SETTLED, time[-1]),
+        "control_sleep": leakage(waveform.average(time, data["i(vsupply)"], end + SLEEP_SETTLED, time[-1]), "control_sleep"),
     }

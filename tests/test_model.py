@@ -756,3 +756,18 @@ def test_quiescent_is_the_supply_less_every_output():
     wave.update(biases, **{"i(vdd)": -(wave["i(vdrive)"] + sum(biases.values()) + 50e-6)})
     found = bench.quiescent(wave)
     assert found == pytest.approx(50e-6, rel=1e-9), f"quiescent {found*1e6:.3f} uA"
+
+
+def test_leakage_keeps_a_measured_sleep_current():
+    assert blocks.leakage(2.8e-9, "control_sleep") == 2.8e-9
+
+
+def test_leakage_reads_a_negative_current_inside_the_tolerance_as_zero(capsys):
+    # the mirror's sleep current read at slow_cold, extracted
+    assert blocks.leakage(-6.90611e-13, "mirror_sleep") == 0.0
+    assert "taken as 0 A" in capsys.readouterr().out
+
+
+def test_leakage_fails_on_a_current_into_the_supply():
+    with pytest.raises(blocks.BlockError, match="out of the block into its supply"):
+        blocks.leakage(-5e-12, "mirror_sleep")
