@@ -70,7 +70,7 @@ The follower and the pair's tail are clamped in sleep, because floating nodes th
 Kick capacitors on vss
 ----------------------
 
-While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick capacitors tied pgate and cgate to vss. Supply ripple then moved the mirror's Vsg, and the drive's supply rejection was 63 dB at 1 kHz and 3.6 dB at 1 MHz at typical (supply bench). A slow return of the kick node to vdd would have injected its charge into the diode branch, which the mirror copies tenfold into the drive. The capacitors now keep their bottom plates on vdd, their top plates are emptied to vss in sleep, and pMOS switches share them onto pgate and cgate on a wake and hold them there while running. A NOR of en and the kick drives the discharge switches, so pgate is never tied to vss through both switches. The 82 um kick square broke MIM.g, so the 10 pF capacitor is drawn as two 58 um squares. In the same sign-off run the rejection at 1 MHz is 26.6 dB to 29.5 dB over the corners, and 14.5 dB to 16.1 dB at 10 MHz.
+While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick capacitors tied pgate and cgate to vss. Supply ripple then moved the mirror's Vsg, and the drive's supply rejection was 63 dB at 1 kHz and 3.6 dB at 1 MHz at typical (supply bench). A slow return of the kick node to vdd would have injected its charge into the diode branch, which the mirror copies tenfold into the drive. The capacitors now keep their bottom plates on vdd, their top plates are emptied to vss in sleep, and pMOS switches share them onto pgate and cgate on a wake and hold them there while running. A NOR of en and the kick drives the discharge switches, so pgate is never tied to vss through both switches. The 82 um kick square broke MIM.g, so the 10 pF capacitor is drawn as two 58 um squares. (For the larger mirror it was later raised to 14.7 pF, two 70 um squares: see Kick capacitor for the larger mirror.) In the same sign-off run the rejection at 1 MHz is 26.6 dB to 29.5 dB over the corners, and 14.5 dB to 16.1 dB at 10 MHz.
 
 Model wake-up at slow_cold
 --------------------------
@@ -119,3 +119,51 @@ These failures of the measurements were met on the way, each fixed in ``model/me
 At the crossings (``make crossings`` on commit 685c3a1, the model against the transistors with the regulator extracted) the model meets the 15% of model_agreement and model_rewake_agreement at seven of the eight, with sf_cold_3v0 the closest at 12.8% on the first wake. At ss_cold_3v0_bcs it misses by 17.3% on the first wake and 17.7% on the rewake, early in both. There the resistors at bcs raise the drive to 1.12 mA at 3.0 V, so the wake's overshoot lifts the plate's top to 2.91 V and the drive stack leaves saturation. A scratch run with cgate probed showed cgate pulled 0.4 V up and then 0.1 V down as the drive pin swings, and the drive 0.2% below its settled value for 0.3 us after the hold switch closes. In an ac sweep of the mirror block at that crossing, cgate's coupling from the drive pin rises from 0.8 pF to 12 pF as the drive's headroom falls below about 0.3 V, because the cascodes enter triode. A fifth form coupled the drive pin into cgate through such a capacitance. It moved the four corners by under 1% and stopped with "timestep too small" at ss_cold_3v0_bcs, so it was dropped. The miss stands in the crossings record. At the four sign-off corners the drive's headroom at the overshoot's peak is 0.17 V to 0.27 V (cycle bench, ``signoff sim`` runs on commit 685c3a1), against 0.09 V at ss_cold_3v0_bcs.
 
 A later reading of the block decks found two faults. The return_regulator deck fed the tap and the drive from ideal sources and repeated the Tian probe of the regulator_loop bench, and its crossing read 6.3 MHz at typical against the 5.2 MHz of that bench, which feeds the regulator through a kit pMOS mirror and an rppd tap string. The model now takes the return loop's crossing from the regulator_loop bench, and the deck measures only the tail's load on pgate and the regulator's own currents. power_control's deck loaded sgate with 1 pF, where the sink's gate and the regulator's 13.4 pF Miller capacitor sit on it in the macro, so sgate is now loaded with 14 pF. In the sign-off run that ``.ci/run`` made on a clean clone of commit 69d47cf the model's wake-up is within 0.11% to 2.25% of the transistors' and its rewake within 0.38% to 3.16%. Three simplifications are left. The vtoi deck leaves the tap without the regulator's input pair on it, which loads only the tap and not the loop. The pgate kick's landing is read with the mirror alone on pgate. The pair's offset is taken against the deck's 1.2 V reference.
+
+Layout of vtoi
+--------------
+
+vtoi is drawn by ``layout/vtoi.py`` with the primitives of ``layout/primitives.py``, which the regulator's script now shares. The twelve Rref units are placed BABABABBBAAB, the five below the tap (A) against the seven above it (B), with a dummy at each end of the string. Twelve places hold no pattern of five and seven with equal centroids, and this one leaves the two groups 1.714 um apart in x (the script prints it). The pair XP1 and XP2 sits in common centroid in its own well on vdd, with offset 0.000 um, and the hold switch beside its dummy. These faults were met on the way, each fixed in the script or the bench.
+
+* Via2 cuts of neighbouring risers in the bus channel came closer than V2.b. The script's riser placement was changed until the kit's DRC deck passed.
+* The first placement left no room for the Metal3 risers of rtop and vt. Each small device now gets at least 5 um of rail, room for three risers at M3.e.
+* In the first routing fgate crossed the vref and vg lines, with 10.5 fF from fgate to vref in the extraction. In a scratch configuration of the whole macro at typical with only vtoi extracted, the wake at 100 kOhm grew from 0.87 us to 2.13 us, the rewake from 0.72 us to 1.54 us, and the kick on vref from 4.2 mV to 5.9 mV: fgate swings by volts on a wake, and vref is fed from 100 kOhm. vref and vg now run on Metal1 under a 5 um Metal2 shield on vss, with a vss Metal1 line between them and grounded Metal3 beside their risers. Two routings of that form were run in the same scratch configuration. The first brought the kick to 1.64 mV, and the kept second leaves 0.92 fF from vg to vref with the same kick.
+* The vtoi_offset bench read a current with its ammeter the wrong way round, and two of its measurements shared a name. Both were fixed in the bench.
+
+vtoi alone signs off (``signoff run signoff/vtoi.toml``), but its stretch figure for the tap's error, -0.632 mV to +0.626 mV at 3 sigma, misses the 0.5 mV tap budget. It comes from the rppd units' own mismatch, about 0.21 mV of sigma at the tap, not from the placement. Meeting it needs about 1.5 times the resistor area. The row is a stretch row, which signoff prints and does not judge, and the whole macro's return accuracy rows are met.
+
+Mirror matching
+---------------
+
+The mirror is drawn by ``layout/mirror.py``: the 4 diode units and the 40 drive units in five rows, with the bias halves and the pgate copies in the middle row and dummies at every row's ends, so that the drive group, each bias output and the pgate copies share the diode group's centroid (offset 0.000 um, printed by the script). The cascodes sit in rows of their own, and the drive line is 3.00 um of Metal2, 0.367 mA/um against the kit's 2 mA/um for Metal2 at 1.1 mA, which asks 0.55 um.
+
+The first drawn mirror had units of 240 um by 2 um in 12 fingers, and its own sign-off missed its row: 3 sigma of the drive ratio reached +0.577% at slow_cold, against the 0.55% budget (extracted). A 300-sample schematic run at slow_cold gave a sigma of 0.187%, so the miss was the units' area, not the drawing. Three unit sizes were run, 300 mismatch samples each on the schematic at slow_cold:
+
+#. 300 um by 2.5 um: sigma 0.134%. Kept.
+#. 190 um by 2.5 um: sigma 0.154%, and pgate 36 mV lower, which takes headroom from the drive.
+#. 360 um by 3 um: sigma 0.122%, with 2.25 times the gate area of the first, and so 2.25 times its capacitance on pgate.
+
+With the kept units the drawn mirror alone signs off (``signoff run signoff/mirror.toml``, extracted): mean plus and minus 3 sigma lie within -0.300% to +0.311% at typical, -0.334% to +0.339% at slow_cold, -0.260% to +0.265% at slow_hot and -0.262% to +0.282% at fast_hot. The planted fault that puts one drive unit's gate on cgate is caught by LVS.
+
+Kick capacitor for the larger mirror
+------------------------------------
+
+The larger units raised pgate's capacitance from 67 pF to 101 pF, so the 10 pF kick capacitor of Kick capacitors on vss landed pgate further short. It is now 14.7 pF, two 70 um squares for MIM.g, at the same sharing ratio. The wake-up grew all the same, because pgate settles through the diode's gm with the time constant Cp/gm, which grew with the gate. In ``signoff sim`` runs of the cycle bench on the schematics the wake went from 0.776 us to 0.928 us at typical and from 0.959 us to 1.107 us at slow_cold. It stays well within the 2 us limit, but the 1 us stretch row is now missed at slow_hot and slow_cold. The model's power_control deck let the pull run for 3.6 us before it ramped rtop, and on the larger pgate the pull had not settled by then, so the ramps now start at 4 us.
+
+Layout of power_control
+-----------------------
+
+power_control is drawn by ``layout/power_control.py`` in one row of devices under a routing channel, with the kick and timer capacitors below the channel. Each device taller than the row is drawn in an even number of fingers no taller than 6 um, more fingers than the netlist lists, which the LVS merges into the netlist's device. Only two capacitors fit under the switches: the share and discharge switches of pgate sit 15.8 um and 17.0 um from XKP2 and those of cgate 18.9 um and 15.8 um from XKC, while XKP1, the second half of pgate's kick capacitor on the same node, lies beyond XKP2, 67.5 um from the share switch (the script prints each distance). Two faults were met in its own sign-off.
+
+* The bench's first run failed on a vector it had not saved. It now saves vdd beside the supply's current.
+* signoff took the sleep current, about 0.002 uA, for a figure that lacks its unit's prefix. The configuration lists that figure as printed in uA.
+
+In its own sign-off (``signoff run signoff/power_control.toml``, extracted) the sleep current at fast_hot is 0.00163 uA against the quarter of the macro's 1 uA.
+
+Whole macro on four extracted blocks
+------------------------------------
+
+The first sign-off run of the whole macro with all four blocks extracted (``signoff run signoff/runhallbias.toml`` on the work tree of commit ca51ed4) failed in two places.
+
+* The model bench stopped at slow_cold, because the mirror block's sleep current read -6.9e-13 A and the model's leakage parameter may not be negative. ngspice resolves a branch current only to its abstol, 1 pA by default, so that reading is a leakage too small to resolve, not a current back into the supply. The block runs now take a sleep current that lies below zero by no more than 1 pA as 0 A and print that they did, and fail on a larger negative one. In a ``signoff sim`` run of the model bench at slow_cold the model then agreed within 3.34% on the wake and 3.87% on the rewake.
+* The planted faults tap_one_unit_high and stage_load_tenfold were not caught, because they patched only vtoi's schematic, and the run now simulates the extraction of the drawn vtoi. Each patch now makes the same change in the schematic and in ``layout/vtoi.py``, and the fault rebuilds vtoi's layout before its run.
