@@ -21,6 +21,7 @@ SHORT_SLEEP, LONG_SLEEP = 0.1e-6, 1e-6
 LANDING_WINDOW = 0.15e-6
 PULL_SETTLED = 3.95e-6
 RAMP_START = 4.1e-6
+FAST_PULL_SETTLED, FAST_RAMP_START = 14.95e-6, 15e-6
 SLEEP_SETTLED = 4e-6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -264,7 +265,7 @@ def vtoi_wake(folder, env, header, netlist, supply, vsg, vsg_half):
 
 def power_control(folder, env, header, netlist, supply, rref, drive_ratio, reference,
                   pgate_capacitance, cascode_capacitance):
-    """Kick landings, pull, detector trip, hold timer, clamp and own currents, with the mirror as load."""
+    """Kick landings, pull, detector trip and delay, hold timer, clamp and own currents, with the mirror as load."""
     run, _ = simulate("power_control", deck(DECKS/"power_control.spice", header, netlist, {"rref": rref}), folder, env)
     names = ["v(en)", "v(pgate)", "v(cgate)", "v(track)", "v(rtop)", "i(vdrive)", "i(vsupply)", "i(vground)"]
     data = waveform.read(run/"sequence.txt", names)
@@ -286,16 +287,23 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
     track = waveform.crossing(time, data["v(track)"], supply/2, rising=True, count=1)
     hold = measure.charge_time(time, share, moment, track)
 
-    # average the own currents, running after track and asleep at the end
+    # read the pull's end behind rtop's crossing of the trip on a ramp at a wake's slew
+    fast_pull = measure.held(time, share, FAST_PULL_SETTLED)*reference
+    _, fast_moment = measure.trip(time, data["i(vground)"], data["v(rtop)"], FAST_RAMP_START, fast_pull)
+    delay = measure.delay(time, data["v(rtop)"], trip, FAST_RAMP_START, fast_moment)
+
+    # average the own currents, running after track and asleep before the last wake
     end = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=2)
+    last = waveform.crossing(time, data["v(en)"], supply/2, rising=True, count=3)
     return {
         "kick_capacitance": measure.kick_capacitance(pgate_capacitance, landing, supply),
         "cascode_kick_capacitance": measure.kick_capacitance(cascode_capacitance, cascode_landing, supply),
         "kick_time": kick_time,
         "pull_conductance": pull/(supply - pull_vsg),
         "detector_trip": trip,
+        "detector_delay": delay,
         "hold_time": hold,
         "clamp_time": clamp,
         "control_current": waveform.average(time, data["i(vsupply)"], end - 0.5e-6, end - 0.05e-6),
-        "control_sleep": leakage(waveform.average(time, data["i(vsupply)"], end + SLEEP_SETTLED, time[-1]), "control_sleep"),
+        "control_sleep": leakage(waveform.average(time, data["i(vsupply)"], end + SLEEP_SETTLED, last - 0.05e-6), "control_sleep"),
     }

@@ -232,6 +232,19 @@ def trip(time, current, level, start, step):
     return float(np.interp(moment, time, level)), float(moment)
 
 
+def delay(time, level, threshold, start, moment):
+    """Time from level's first rise through threshold after start to moment."""
+    finite(time, level, threshold, start, moment)
+    after = np.nonzero((time >= start) & (level > threshold))[0]
+    if len(after) == 0 or after[0] == 0:
+        raise WaveformError(f"the level never rises through {threshold:g} after {start:g} s")
+    k = after[0]
+    crossing = time[k - 1] + (threshold - level[k - 1])*(time[k] - time[k - 1])/(level[k] - level[k - 1])
+    if moment < crossing:
+        raise WaveformError(f"the moment {moment:g} s comes before the crossing at {crossing:g} s")
+    return float(moment - crossing)
+
+
 def charge_time(time, share, start, stop):
     """Integral of share from start to stop: a copy current's charge in units of its running current."""
     finite(time, share, start, stop)

@@ -11,8 +11,8 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
   electrical vsg, pgate_share, cascode, cgate_share;
   // V-to-I amplifier: tail node, Miller memory, Miller integrator and rtop
   electrical tail, memory, miller, rtop;
-  // hold timer, release pulse and the return loop's integrator
-  electrical hold_timer, pulse, hold;
+  // detector's lagged view of rtop, hold timer, release pulse and the return loop's integrator
+  electrical detector, hold_timer, pulse, hold;
 
   // mirror block
   parameter real diode_is = 15e-6 from (0:inf);            // diode sweep: specific current
@@ -61,6 +61,7 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
   parameter real kick_time = 30e-9 from (0:inf);           // en edge to pgate's landing
   parameter real pull_conductance = 35e-6 from (0:inf);    // pull current over pgate's voltage
   parameter real detector_trip = 0.9 from (0:inf);         // rtop at which the pull ends (V)
+  parameter real detector_delay = 30e-9 from (0:inf);      // pull's end behind the trip, rtop ramping at a wake's slew
   parameter real hold_time = 0.4e-6 from (0:inf);          // pull's end to track, timer at its running current
   parameter real clamp_time = 20e-9 from (0:inf);          // pgate's return to vdd in sleep, to 1/e
   parameter real control_current = 5e-6 from [0:inf);      // detector pull-up and timer, running
@@ -124,8 +125,11 @@ module runhallbias(vdd, vss, vssr, vref, en, drive, ret, sense, bias1, bias2, bi
     settled = cascode_threshold + cascode_overdrive*sqrt(max(ratio, 0)) + cascode_drop*ratio;
     factor = 1 + awake*cascode_gain*(V(cascode) - settled);
 
-    // end the pull once rtop passes the detector's trip
-    detected = step(V(rtop) - detector_trip, switching);
+    // end the pull once rtop passes the detector's trip, seen through a lag that puts the
+    // pull's end the detector's delay behind rtop on a ramp
+    I(detector) <+ 1e-12*ddt(V(detector));
+    I(detector) <+ 1e-12*(V(detector) - V(rtop))/detector_delay;
+    detected = step(V(detector) - detector_trip, switching);
     pull = awake*(1 - detected);
 
     // share the kick capacitor, emptied in sleep, onto pgate on a wake and keep it there

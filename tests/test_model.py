@@ -509,6 +509,23 @@ def test_trip_fails_on_a_current_that_steps_up():
         measure.trip(time, 60e-6 - current, rtop, 1.5e-6, 10e-6)
 
 
+def test_delay_reads_the_moment_behind_the_level_crossing():
+    time = np.linspace(0, 3e-6, 3001)
+    _, rtop = detector_run(time, 2.2e-6)
+    # rtop rises through 1.0 V at 1.8 us, 0.3 us after its ramp starts
+    delay = measure.delay(time, rtop, 1.0, 1.5e-6, 2.21e-6)
+    assert delay == pytest.approx(0.41e-6, abs=0.1e-9), f"delay {delay:g} s"
+
+
+def test_delay_fails_on_a_moment_before_the_crossing_and_on_a_level_never_reached():
+    time = np.linspace(0, 3e-6, 3001)
+    _, rtop = detector_run(time, 2.2e-6)
+    with pytest.raises(waveform.WaveformError, match="comes before"):
+        measure.delay(time, rtop, 1.0, 1.5e-6, 1.7e-6)
+    with pytest.raises(waveform.WaveformError, match="never rises"):
+        measure.delay(time, rtop, 5.0, 1.5e-6, 2.21e-6)
+
+
 def test_charge_time_of_a_constant_and_of_a_ramp():
     time = np.linspace(0, 1e-6, 101)
     constant = measure.charge_time(time, np.full_like(time, 0.8), 0.1234e-6, 0.5678e-6)
