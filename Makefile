@@ -50,7 +50,7 @@ $(addprefix layout-,$(BLOCKS)): layout-%:
 layout-png: layout
 	$(PYTHON) layout/picture.py $(BLOCKS)
 
-# Check the same layout with the kit's KLayout LVS deck
+# Check the regulator's layout with the kit's KLayout LVS deck
 # The deck reads CDL with the kit's taps and the dummies, which layout/lvs_netlist.py adds to the simulation netlist.
 # run_lvs.py exits with 0 on a mismatch, so the verdict is read from its log.
 lvs-klayout: layout

@@ -1,7 +1,7 @@
 runhallbias datasheet
 =====================
 
-runhallbias is the Hall-plate drive and bias macro of a magnetic-field measurement chip in IHP SG13G2, built from sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents for the next stages. Between measurements it sleeps with only leakage flowing, and on a rising en it wakes to a drive settled within 0.1% in under 1 us with the reference fed from 10 kOhm (0.96 us at worst in the characteristics below, transistors with the regulator extracted). It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+runhallbias is the Hall-plate drive and bias macro of a magnetic-field measurement chip in IHP SG13G2, built from sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents for the next stages. Between measurements it sleeps with only leakage flowing, and on a rising en it wakes to a drive settled within 0.1% in 1.2 us at worst with the reference fed from 10 kOhm (1.20 us at slow_cold in the characteristics below, transistors with the four drawn blocks extracted). It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink. It holds the sensed return terminal at the 0.5 V tap of the Rref string. The drive's accuracy therefore rests on the ratio of the reference to the on-chip Rref, and the return voltage on a ratio of rppd units.
 
@@ -84,7 +84,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 Electrical characteristics
 --------------------------
 
-The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run that ``.ci/run`` made on a clean clone of commit 69d47cf. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
+The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run ``signoff run signoff/runhallbias.toml`` on commit 2f9cedf, with the four drawn blocks extracted. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
 
 .. include:: characteristics.rst
    :start-line: 3
@@ -94,16 +94,16 @@ Plate range and reference impedance
 
 At 3.0 V the drive stays within 1% of 10 Vref/Rref for plate resistances up to 2.1 kOhm at every corner. At 2.2 kOhm the drive stack runs out of headroom, and the drive falls 2.9% short at slow_hot and 2.8% at fast_hot. Over supply (3.0 V to 3.6 V) and temperature (-20 C to 85 C) at each process corner the drive error stays within 0.016%. These figures come from the dc bench, transistors with the regulator extracted (``make drive-range``, record in ``doc/drive_range.rst``, commit b33c925).
 
-The wake-up holds 2 us at every corner for every swept reference source impedance up to 100 kOhm, after a 10 us sleep (``make reference-impedance``, record in ``doc/reference_impedance.rst``, cycle bench with the regulator extracted, commit b33c925). The wake-up takes longer from a high-impedance source, up to about 1.2 us at 100 kOhm, and the characteristics table gives the second wake-up after a 0.2 us sleep at 100 kOhm.
+The wake-up holds 2 us at every corner for every swept reference source impedance up to 100 kOhm, after a 10 us sleep (``make reference-impedance``, record in ``doc/reference_impedance.rst``, cycle bench with the regulator extracted, commit b33c925). The wake-up takes longer from a high-impedance source, up to about 1.2 us at 100 kOhm, and the characteristics table gives the second wake-up after a 0.2 us sleep at 100 kOhm. This record and the drive-range record above were made before vtoi, the mirror and power_control were drawn, and were not rerun on the four extracted blocks, so they do not include the mirror's larger units. The characteristics table, which does, gives the wake-up from 100 kOhm at the four corners.
 
 Wake-up
 -------
 
-On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.27 us to 0.50 us after the edge (model bench's transistor runs in the sign-off run of 69d47cf, regulator extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 71% above its settled value, highest at 3.6 V, and the plate's top reaches 2.60 V to 3.27 V (cycle bench, transistors with the regulator extracted, ``make crossings`` on commit 685c3a1). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.32 us to 0.65 us after the edge (model bench's transistor runs in the sign-off run of 2f9cedf, four blocks extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 71% above its settled value, highest at 3.6 V, and the plate's top reaches 2.60 V to 3.27 V (cycle bench, transistors with the regulator extracted, ``make crossings`` on commit 685c3a1). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
 
 .. figure:: wake_corners.png
 
-   Drive current, pgate, fgate and rtop after the en edge at the four corners (transistors, regulator extracted; model bench's transistor run, ``make datasheet``, script ``sweep/datasheet_plots.py``).
+   Drive current, pgate, fgate and rtop after the en edge at the four corners (transistors, four blocks extracted; model bench's transistor run, ``make datasheet``, script ``sweep/datasheet_plots.py``).
 
 Drive accuracy
 --------------
@@ -117,11 +117,11 @@ Loops and noise
 
 .. figure:: return_loop.png
 
-   Return-loop gain and phase with the plate model and 10 pF on ret (return_loop bench, Tian's method, transistors, regulator extracted; ``make datasheet``, script ``sweep/datasheet_plots.py``).
+   Return-loop gain and phase with the plate model and 10 pF on ret (return_loop bench, Tian's method, transistors, four blocks extracted; ``make datasheet``, script ``sweep/datasheet_plots.py``).
 
 .. figure:: noise_density.png
 
-   Noise density at sense, which is the regulator's input noise with its reference path (noise bench, .noise, transistors, regulator extracted; ``make datasheet``, script ``sweep/datasheet_plots.py``).
+   Noise density at sense, which is the regulator's input noise with its reference path (noise bench, .noise, transistors, four blocks extracted; ``make datasheet``, script ``sweep/datasheet_plots.py``).
 
 Behavioural model
 -----------------
@@ -131,9 +131,9 @@ Behavioural model
    .model macro runhallbias rref=12000 drive_ratio=10
    Nmacro vdd vss vssr vref en drive ret sense bias1 bias2 bias3 bias4 macro
 
-en is read as a continuous input against vdd/2. The model's states are the macro's gate lines and loop nodes, so it follows a wake from whatever state the last run and sleep left. On a rising en the kick capacitors share their charge onto pgate and cgate, and the pull carries pgate toward the diode while the V-to-I amplifier's tail charges to the pair's turn-on. rtop then slews at the tail's current and settles under the V-to-I loop, and the detector ends the pull when rtop passes its trip. The diode settles pgate, the cascode bias settles cgate, and the hold timer closes the hold switch, which adds a short pulse to the drive and removes the follower's offset. Every pgate copy (the amplifier tails, the timer, the cascode bias) runs at the diode's share of its running current. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret is held at vss.
+en is read as a continuous input against vdd/2. The model's states are the macro's gate lines and loop nodes, so it follows a wake from whatever state the last run and sleep left. On a rising en the kick capacitors share their charge onto pgate and cgate, and the pull carries pgate toward the diode while the V-to-I amplifier's tail charges to the pair's turn-on. rtop then slews at the tail's current and settles under the V-to-I loop, and the detector ends the pull its delay after rtop passes its trip. The diode settles pgate, the cascode bias settles cgate, and the hold timer closes the hold switch, which adds a short pulse to the drive and removes the follower's offset. Every pgate copy (the amplifier tails, the timer, the cascode bias) runs at the diode's share of its running current. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret is held at vss.
 
-Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table) and at seven of the eight crossings. At ss_cold_3v0_bcs it is 17.3% early on the wake and 17.7% on the rewake (model against transistors with the regulator extracted, ``make crossings`` on commit 685c3a1), because the wake's overshoot takes the drive's cascodes into triode there, which couples the drive pin into cgate, and the model leaves that coupling out. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 67 pF that the blocks give at typical (``parameters.txt`` of the model bench in the sign-off run of 69d47cf).
+Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table) and at seven of the eight crossings. At ss_cold_3v0_bcs it is 17.3% early on the wake and 17.7% on the rewake (model against transistors with the regulator extracted, ``make crossings`` on commit 685c3a1), because the wake's overshoot takes the drive's cascodes into triode there, which couples the drive pin into cgate, and the model leaves that coupling out. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give over the four corners (``parameters.txt`` of the model bench in the sign-off run of 2f9cedf).
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ Every parameter comes from a run of one block at the same corner and sample, wit
      - the diode's current against Vsg, the drive's and each bias output's ratio to the diode, pgate's and cgate's admittance, cgate's settled Vsg against the diode current, pgate's and the drive's response to cgate, the drive's fall near vdd, the cascode bias's running current and the mirror's sleep current
    * - power_control
      - mirror, plate, a bench source for the follower's current
-     - the kicks' landings on pgate and cgate and their time, the pull's conductance, the detector's trip on a slow rtop ramp, the hold timer's charge in units of its running current, the pgate clamp's return to vdd, the running and sleep currents
+     - the kicks' landings on pgate and cgate and their time, the pull's conductance, the detector's trip on a slow rtop ramp and its delay on a ramp at a wake's slew, the hold timer's charge in units of its running current, the pgate clamp's return to vdd, the running and sleep currents
    * - regulator_loop
      - plate and 10 pF on ret, fed 1 mA through a kit pMOS mirror, tap from an rppd string
      - the return loop's crossing (Tian's method at sense), from the regulator's own sign-off bench
@@ -170,7 +170,7 @@ Average current
 
 The chip measures at 2 kHz, so the macro wakes once in each 500 us frame, stays awake for its wake-up and a window of the 128 kHz modulator's clocks, and sleeps for the rest. The model bench runs a 100 ms record of such frames through the model and averages the supply current. With the 32 clocks of the default window the macro is awake for about half of each frame, so the average is about half of the running current.
 
-At the typical corner the average is 170 uA with a window of 8 clocks, 676 uA with the default 32 clocks and 1348 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model, with its parameters from the block runs at typical (``make average-current``, record in ``doc/average_current.rst``, commit bce8aa2). The characteristics table gives the default window at every corner.
+At the typical corner the average is 170 uA with a window of 8 clocks, 676 uA with the default 32 clocks and 1348 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model, with its parameters from the block runs at typical (``make average-current``, record in ``doc/average_current.rst``, commit bce8aa2). That record was made before the mirror's units were enlarged and was not rerun. The characteristics table, from the run on the four extracted blocks, gives the default window at every corner.
 
 .. figure:: average_current.png
 
@@ -179,8 +179,32 @@ At the typical corner the average is 170 uA with a window of 8 clocks, 676 uA wi
 Layout
 ------
 
-The return regulator is drawn (``make layout``, script ``layout/return_regulator.py``) and measures 210 um by 153 um (32,170 um2). Its input pair is placed in common centroid with dummies, with 4 plus 4 units in one well. vtoi, mirror and power_control are not drawn yet, so their figures come from schematic netlists with estimated wire loads.
+All four blocks are drawn, each by its own script in ``layout/`` (``make layout``), and each passes the kit's DRC deck and matches its schematic in LVS in its own sign-off configuration. Their areas are the bounding boxes of their top cells, which ``layout/rules.py`` prints:
+
+==================  =======================  ============
+Block               Size                     Area
+==================  =======================  ============
+return_regulator    210.02 um x 153.18 um    32,170 um2
+vtoi                209.50 um x 209.96 um    43,987 um2
+mirror              542.74 um x 158.60 um    86,079 um2
+power_control       222.78 um x 95.60 um     21,298 um2
+Sum                                          183,534 um2
+==================  =======================  ============
+
+The sum is the blocks' own area. The top, which places them and runs the wires between them, is not drawn yet, so the macro's area will be larger, and the wires between the blocks are still the top netlist's estimated loads. The return regulator's input pair is placed in common centroid with dummies, 4 plus 4 units in one well. vtoi's twelve Rref units are interleaved BABABABBBAAB, the five below the tap against the seven above it, with dummies at the string's ends, and its input pair sits in common centroid in its well on vdd. The mirror's 4 diode units, 40 drive units, bias halves and pgate copies share one common-centroid array with dummies at its edges, with the cascodes in rows of their own. power_control keeps the kick capacitors' share and discharge switches beside the capacitors.
 
 .. figure:: return_regulator_layout.png
 
    Return regulator layout (``make layout-png``, script ``layout/picture.py``).
+
+.. figure:: vtoi_layout.png
+
+   V-to-I converter layout (``make layout-png``, script ``layout/picture.py``).
+
+.. figure:: mirror_layout.png
+
+   Drive mirror layout (``make layout-png``, script ``layout/picture.py``).
+
+.. figure:: power_control_layout.png
+
+   Power control layout (``make layout-png``, script ``layout/picture.py``).

@@ -70,7 +70,7 @@ The follower and the pair's tail are clamped in sleep, because floating nodes th
 Kick capacitors on vss
 ----------------------
 
-While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick capacitors tied pgate and cgate to vss. Supply ripple then moved the mirror's Vsg, and the drive's supply rejection was 63 dB at 1 kHz and 3.6 dB at 1 MHz at typical (supply bench). A slow return of the kick node to vdd would have injected its charge into the diode branch, which the mirror copies tenfold into the drive. The capacitors now keep their bottom plates on vdd, their top plates are emptied to vss in sleep, and pMOS switches share them onto pgate and cgate on a wake and hold them there while running. A NOR of en and the kick drives the discharge switches, so pgate is never tied to vss through both switches. The 82 um kick square broke MIM.g, so the 10 pF capacitor is drawn as two 58 um squares. (For the larger mirror it was later raised to 14.7 pF, two 70 um squares: see Kick capacitor for the larger mirror.) In the same sign-off run the rejection at 1 MHz is 26.6 dB to 29.5 dB over the corners, and 14.5 dB to 16.1 dB at 10 MHz.
+While the macro ran, the kick node rested at vss, so the 10 pF and 3 pF kick capacitors tied pgate and cgate to vss. Supply ripple then moved the mirror's Vsg, and the drive's supply rejection was 63 dB at 1 kHz and 3.6 dB at 1 MHz at typical (supply bench). A slow return of the kick node to vdd would have injected its charge into the diode branch, which the mirror copies tenfold into the drive. The capacitors now keep their bottom plates on vdd, their top plates are emptied to vss in sleep, and pMOS switches share them onto pgate and cgate on a wake and hold them there while running. A NOR of en and the kick drives the discharge switches, so pgate is never tied to vss through both switches. The 82 um kick square broke MIM.g, so the 10 pF capacitor is drawn as two 58 um squares. For the larger mirror it was later raised to 14.7 pF, as Kick capacitor for the larger mirror describes. In the same sign-off run the rejection at 1 MHz is 26.6 dB to 29.5 dB over the corners, and 14.5 dB to 16.1 dB at 10 MHz.
 
 Model wake-up at slow_cold
 --------------------------
@@ -148,7 +148,7 @@ With the kept units the drawn mirror alone signs off (``signoff run signoff/mirr
 Kick capacitor for the larger mirror
 ------------------------------------
 
-The larger units raised pgate's capacitance from 67 pF to 101 pF, so the 10 pF kick capacitor of Kick capacitors on vss landed pgate further short. It is now 14.7 pF, two 70 um squares for MIM.g, at the same sharing ratio. The wake-up grew all the same, because pgate settles through the diode's gm with the time constant Cp/gm, which grew with the gate. In ``signoff sim`` runs of the cycle bench on the schematics the wake went from 0.776 us to 0.928 us at typical and from 0.959 us to 1.107 us at slow_cold. It stays well within the 2 us limit, but the 1 us stretch row is now missed at slow_hot and slow_cold. The model's power_control deck let the pull run for 3.6 us before it ramped rtop, and on the larger pgate the pull had not settled by then, so the ramps now start at 4 us.
+The larger units raised pgate's capacitance from 67 pF to 101 pF, so the 10 pF kick capacitor of Kick capacitors on vss landed pgate further short. It is now 14.7 pF, two 70 um squares for MIM.g, at the same sharing ratio. The wake-up grew all the same, because pgate settles through the diode's gm with the time constant Cp/gm, which grew with the gate. In ``signoff sim`` runs of the cycle bench on the work tree that became commits 61f75a8 and 7a91311, with the regulator extracted and the other blocks as schematics, the wake went from 0.776 us to 0.928 us at typical and from 0.959 us to 1.107 us at slow_cold. It stays well within the 2 us limit, but the 1 us stretch row is now missed at slow_hot and slow_cold, and with all four blocks extracted also at typical (1.004 us in the sign-off run of 2f9cedf). The model's power_control deck let the pull run alone for about 0.6 us, from the en edge at 3 us to rtop's ramp at 3.6 us, and on the larger pgate the pull had not settled by then, so the ramps now start at 4 us.
 
 Layout of power_control
 -----------------------
@@ -165,5 +165,9 @@ Whole macro on four extracted blocks
 
 The first sign-off run of the whole macro with all four blocks extracted (``signoff run signoff/runhallbias.toml`` on the work tree of commit ca51ed4) failed in two places.
 
-* The model bench stopped at slow_cold, because the mirror block's sleep current read -6.9e-13 A and the model's leakage parameter may not be negative. ngspice resolves a branch current only to its abstol, 1 pA by default, so that reading is a leakage too small to resolve, not a current back into the supply. The block runs now take a sleep current that lies below zero by no more than 1 pA as 0 A and print that they did, and fail on a larger negative one. In a ``signoff sim`` run of the model bench at slow_cold the model then agreed within 3.34% on the wake and 3.87% on the rewake.
+* The model bench stopped at slow_cold, because the mirror block's sleep current read -6.9e-13 A and the model's leakage parameter may not be negative. ngspice resolves a branch current only to its abstol, 1 pA by default, so that reading is a leakage too small to resolve, not a current back into the supply. The block runs now take a sleep current that lies below zero by no more than 1 pA as 0 A and print that they did, and fail on a larger negative one. In a ``signoff sim`` run of the model bench at slow_cold on the sources of commit 5a14bda the model then agreed within 3.34% on the wake and 3.87% on the rewake.
 * The planted faults tap_one_unit_high and stage_load_tenfold were not caught, because they patched only vtoi's schematic, and the run now simulates the extraction of the drawn vtoi. Each patch now makes the same change in the schematic and in ``layout/vtoi.py``, and the fault rebuilds vtoi's layout before its run.
+
+The second run (``signoff run signoff/runhallbias.toml`` on commit fcbb9e6) caught both faults and met every specification row, but the model missed both of its rows at slow_hot: it was 15.05% early on the wake (0.968 us against the transistors' 1.140 us) and 19.04% early on the rewake, and it was 7% to 11% early at typical and fast_hot. Its waveforms showed why. In the transistors pgate went on falling for about 40 ns after rtop passed the detector's trip, so the pull left pgate 27 mV below its settled level and the drive 25% high, which then settled with pgate's Cp/gm of about 0.1 us. The model ended the pull as rtop passed the trip, so its drive overshot only 6%. The trip is read on a slow ramp of rtop, which hides the detector's delay, and the drawn power_control adds its wires' capacitance to the detector's inverters. A scratch copy of the power_control block deck at slow_hot, with rtop ramped at 5 V/us, put the pull's end 38 ns behind rtop's crossing of the trip. The power_control block deck now ends with a second wake in which rtop ramps from 0 V at 5 V/us, about the V-to-I's slew on a wake, and its run reads detector_delay, the pull's end behind the crossing of the slow ramp's trip. The model sees rtop through a first-order lag of that time constant, which puts the pull's end the same delay behind rtop on a ramp. In a ``signoff sim`` run of the model bench at slow_hot (commit 2f9cedf) detector_delay read 38.1 ns, and the model agreed within 3.54% on the wake and 4.38% on the rewake.
+
+The third run of the whole macro (``signoff run signoff/runhallbias.toml`` on commit 2f9cedf) ended in SIGNOFF PASS with every binding and project row met and both faults caught. The model agreed within 0.17% to 3.54% on the wake and 0.01% to 4.38% on the rewake over the four corners, and detector_delay read 31.8 ns to 38.1 ns.

@@ -61,7 +61,7 @@ The plan was reviewed before any design work. The reviewers had only the specifi
      - moderate
      - The CI time table left out the planted faults, each of which reruns its row at every corner (about 700 CPU s).
      - The table counts them, and each fault aims at a short bench.
-     - CI wall time printed by ``.ci/run``. Three faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold aim at the dc bench, and the regulator's pair well on vdd is caught by LVS. The tenfold load moves the model's quiescent current, which the model now takes from the vtoi block's running current. In a run of the model bench at typical with that patch applied to a copy (commit a029d58, schematic netlists with the regulator extracted), the model's quiescent current rose from 308 uA to 671 uA and its average current from 676 uA to 858 uA, while the model still predicted the patched macro's wake-up within 5.2% and its rewake within 8.0%.
+     - CI wall time printed by ``.ci/run``. Four faults are built. The return tap one unit high and the V-to-I second-stage load drawn tenfold aim at the dc bench, the regulator's pair well on vdd is caught by LVS, and so is one of the mirror's drive units with its gate on cgate. The tenfold load moves the model's quiescent current, which the model now takes from the vtoi block's running current. In a run of the model bench at typical with that patch applied to a copy (commit a029d58, schematic netlists with the regulator extracted), the model's quiescent current rose from 308 uA to 671 uA and its average current from 676 uA to 858 uA, while the model still predicted the patched macro's wake-up within 5.2% and its rewake within 8.0%.
 
 Thirty mismatch samples estimate sigma only to about 13%, so each mismatch row keeps at least that much margin. Both mismatch rows above do.
 

@@ -66,7 +66,7 @@ XI7P pull detb vdd vdd sg13_hv_pmos w=5u l=0.4u
 XPS pgate pull pr vss sg13_hv_nmos w=10u l=0.45u
 XPR pr vss vss rppd w=1u l=92.6u
 
-* sink replica at 1/100 of the sink (3.7 um), fed by a unit-density copy of 1/100 of the drive
+* sink replica at 1/100 of the sink (3.7 um), fed by a copy of 1/100 of the drive at the mirror unit's gm/ID, L 2 um
 * presets sgate during the pull, then both switches open
 XRC rs pgate vdd vdd sg13_hv_pmos w=96u l=2u ng=6
 XRS rep detb rs vdd sg13_hv_pmos w=10u l=0.4u
@@ -74,7 +74,7 @@ XRD rep rep vss vss sg13_hv_nmos w=3.7u l=1u
 XRT sgate pull rep vss sg13_hv_nmos w=4u l=0.45u
 
 * hold timer, 0.25 us to 0.4 us from the end of the pull, emptied in sleep and held during the pull
-* 1 uA at the mirror unit's density (9.6 um) into 0.25 pF, through a small switch and reset
+* 1 uA at the mirror unit's gm/ID, L 2 um (9.6 um) into 0.25 pF, through a small switch and reset
 XTW ts pull vdd vdd sg13_hv_pmos w=2u l=0.4u
 XTS tm pgate ts vdd sg13_hv_pmos w=9.6u l=2u
 XTE tm enb vss vss sg13_hv_nmos w=1u l=0.45u

@@ -3,7 +3,7 @@
 
 .subckt return_regulator vdd vss pgate tap sense ret sgate
 
-* tail, 60 uA at the mirror unit's density (577.4 um)
+* tail, 60 uA at the mirror unit's gm/ID, L 2 um (577.4 um)
 XT rt pgate vdd vdd sg13_hv_pmos w=576u l=2u ng=36
 
 * input pair in its own well, 3120 um2 each (gm/ID 14) for 1/f noise at sense

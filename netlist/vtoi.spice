@@ -3,7 +3,7 @@
 
 .subckt vtoi vdd vss vssr vref fb pgate fgate rtop tap track enb
 
-* tail, 20 uA at the mirror unit's density (192.5 um)
+* tail, 20 uA at the mirror unit's gm/ID, L 2 um (192.5 um)
 XT vt pgate vdd vdd sg13_hv_pmos w=192u l=2u ng=12
 
 * input pair, 1600 um2 each for 1/f noise at the tap and under 1 mV of offset at 3 sigma
@@ -32,7 +32,7 @@ XHS bl enb vg vss sg13_hv_nmos w=0.5u l=0.45u
 * The follower supplies the 0.3 pC that the pair's gate takes on a wake, which vref would
 * otherwise have to deliver through its source resistance. It stays on while the macro
 * runs, so that its input draws no charge from vref when the switches change over.
-* tail, 20 uA at the mirror unit's density (192.5 um)
+* tail, 20 uA at the mirror unit's gm/ID, L 2 um (192.5 um)
 * 20 uA rather than 10 uA, because 10 uA restored a gate that started a wake far from vref
 * only after 1.02 us at slow_cold. The bleed now holds the gate in sleep, and 10 uA was not
 * run again with it.
@@ -62,7 +62,7 @@ XIHP hold track vdd vdd sg13_hv_pmos w=2.5u l=0.4u
 XL1 o1 o1 vss vss sg13_hv_nmos w=26u l=10u
 XL2 o2 o1 vss vss sg13_hv_nmos w=26u l=10u
 
-* second stage, 40 uA: nMOS at gm/ID 12 (43.2 um), load at the mirror unit's density (384.9 um)
+* second stage, 40 uA: nMOS at gm/ID 12 (43.2 um), load at the mirror unit's gm/ID, L 2 um (384.9 um)
 XS fgate o2 vss vss sg13_hv_nmos w=44u l=1u ng=2
 XSL fgate pgate vdd vdd sg13_hv_pmos w=384u l=2u ng=24
 
@@ -75,7 +75,7 @@ XRZ o2 o2x vss rppd w=1u l=30u
 XF pgate fgate rtop vss sg13_hv_nmos w=85u l=1u ng=5
 
 * Rref, 12 units of 1 kOhm, tap after the fifth from vssr
-* units 8 um wide (244 um2) for a tap ratio within 0.5 mV at 3 sigma, the 5 and 7 units interleaved in layout
+* units 8 um wide (244 um2), the 5 and 7 units interleaved in layout, give a tap error of about 0.63 mV at 3 sigma, over the 0.5 mV budget
 XR1 vssr r1 vss rppd w=8u l=30.55u
 XR2 r1 r2 vss rppd w=8u l=30.55u
 XR3 r2 r3 vss rppd w=8u l=30.55u

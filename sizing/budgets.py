@@ -26,7 +26,7 @@ DEVICES = [
          reason="drive cascode density, so its Vsg copies the cascodes'"),
 
     dict(block="vtoi", name="tail", type="p", id_ua=20.0, gm_id=11.0, l_um=2.0, corner="slow_hot",
-         reason="mirror unit density"),
+         reason="mirror unit's gm/ID, at L 2 um"),
     dict(block="vtoi", name="pair", type="p", id_ua=10.0, gm_id=14.0, l_um=4.0, corner="typical",
          area_um2=1600.0, reason="area for 1/f noise at the tap and for offset"),
     dict(block="vtoi", name="load", type="n", id_ua=10.0, gm_id=6.5, l_um=10.0, corner="typical",
@@ -34,12 +34,12 @@ DEVICES = [
     dict(block="vtoi", name="second_stage", type="n", id_ua=40.0, gm_id=12.0, l_um=1.0, corner="typical",
          reason="second stage gm for the output pole"),
     dict(block="vtoi", name="second_load", type="p", id_ua=40.0, gm_id=11.0, l_um=2.0, corner="slow_hot",
-         reason="mirror unit density"),
+         reason="mirror unit's gm/ID, at L 2 um"),
     dict(block="vtoi", name="follower", type="n", id_ua=100.0, gm_id=11.0, l_um=1.0, corner="typical",
          reason="keeps fgate under vdd - 0.3 V at slow_cold"),
 
     dict(block="return_regulator", name="tail", type="p", id_ua=60.0, gm_id=11.0, l_um=2.0, corner="slow_hot",
-         reason="mirror unit density"),
+         reason="mirror unit's gm/ID, at L 2 um"),
     dict(block="return_regulator", name="pair", type="p", id_ua=30.0, gm_id=14.0, l_um=4.0, corner="typical",
          area_um2=2560.0, reason="area for 1/f noise at sense"),
     dict(block="return_regulator", name="load", type="n", id_ua=30.0, gm_id=6.0, l_um=10.0, corner="typical",

@@ -1,10 +1,10 @@
 # runhallbias
 
-runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.66 us to 0.96 us with the reference fed from 10 kOhm (transistors with the drawn regulator extracted, in the sign-off run that `.ci/run` made on a clean clone of commit 69d47cf). It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
+runhallbias is the Hall-plate drive and bias hard macro of a magnetic-field measurement chip, in IHP SG13G2 with sg13_hv devices. It drives a 1.8 kOhm Hall plate with 1.000 mA, holds the plate's return terminal at 0.5 V and sources four 10 uA bias currents. Between measurements it sleeps with only leakage flowing, and it wakes to a settled drive in 0.90 us to 1.20 us with the reference fed from 10 kOhm (transistors with the four drawn blocks extracted, in the sign-off run `signoff run signoff/runhallbias.toml` of commit 2f9cedf). It runs from 3.0 V to 3.6 V and from -20 C to 85 C.
 
 The drive is ten times Vref/Rref. A two-stage Miller amplifier forces the 1.2 V reference across a 12 kOhm rppd string through an nMOS follower, and the follower's 100 uA enters the diode branch of a cascoded pMOS mirror. The mirror copies it tenfold into the plate and at one tenth into each bias output. The plate's return current flows through the nMOS sink of the return regulator, a two-stage Miller loop whose second stage is that sink, which holds the sensed return terminal at the 0.5 V tap of the string. The amplifier tails hang on the mirror's gate line, so the core is self-biased, and power_control clamps it in sleep and starts it on a rising en.
 
-On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only 3.4 mV to 5.4 mV in the same run. On entering sleep the hold switch opens two gate delays after en falls, so most of the pair's channel charge stays on its own gate rather than returning into vref, and a switched 1 MOhm bleed returns the gate to vref slowly during the sleep.
+On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's gate lines, and a pull carries pgate onto the diode. Until shortly after the pull ends, the V-to-I amplifier's input gate is held off vref and charged by a small follower, so the wake moves vref by only 1.6 mV to 1.8 mV in the run below. On entering sleep the hold switch opens two gate delays after en falls, so most of the pair's channel charge stays on its own gate rather than returning into vref, and a switched 1 MOhm bleed returns the gate to vref slowly during the sleep.
 
 ```
  vref ──►┌──────────── vtoi ─────────────┐  pgate  ┌────────── mirror ───────────┐
@@ -21,37 +21,55 @@ On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's g
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-24 made by `.ci/run` on a clean clone of commit 69d47cf, in which return_regulator is the drawn layout, extracted with capacitance only, and vtoi, mirror and power_control are schematic netlists (transistors, with estimated wire loads). signoff prints such a mixed run as "met on the schematic". Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last three rows come from the Verilog-A model, with its parameters from block runs at each corner in the same run.
+The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-25 on commit 2f9cedf, which ended in SIGNOFF PASS. In that run all four blocks (return_regulator, vtoi, mirror and power_control) are the drawn layouts, each extracted with capacitance only, and the wires between the blocks are still the top netlist's estimated loads, because the top is not drawn yet. Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last three rows come from the Verilog-A model, with its parameters from block runs at each corner in the same run.
 
-| Row | Limit | Worst (regulator extracted) | Where |
+| Row | Limit | Worst (four blocks extracted) | Where |
 | --- | --- | --- | --- |
-| Drive error against 10 Vref/Rref | within ±1% | -0.016% | slow_hot |
-| Drive error, mean and 3 sigma of mismatch | within ±1% | -0.32% | slow_cold |
-| Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -0.84 mV | typical |
-| Return-loop phase margin | at least 60 deg (stretch 67) | 75.1 deg | fast_hot |
-| V-to-I loop phase margin | at least 60 deg | 67.7 deg | fast_hot |
-| Wake-up to 0.1% of the drive | at most 2 us (stretch 1 us) | 0.96 us | slow_cold |
-| Second wake-up after 10 us of sleep | at most 2 us | 0.92 us | slow_cold |
+| Drive error against 10 Vref/Rref | within ±1% | -0.015% | slow_hot |
+| Drive error, mean and 3 sigma of mismatch | within ±1% | +0.36% | slow_cold |
+| Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -1.00 mV | typical |
+| Return-loop phase margin | at least 60 deg (stretch 67) | 74.5 deg | fast_hot |
+| V-to-I loop phase margin | at least 60 deg | 65.8 deg | fast_hot |
+| Wake-up to 0.1% of the drive | at most 2 us (stretch 1 us, missed) | 1.20 us | slow_cold |
+| Second wake-up after 10 us of sleep | at most 2 us | 1.14 us | slow_cold |
 | Return-regulator input noise, 10 Hz to 500 Hz | at most 2.2 uV rms | 1.93 uV | slow_hot |
-| Power-down supply current | at most 1 uA | 0.093 uA | fast_hot |
-| Quiescent current less drive and bias outputs | at most 500 uA | 308 uA | typical |
+| Power-down supply current | at most 1 uA | 0.055 uA | fast_hot |
+| Quiescent current less drive and bias outputs | at most 500 uA | 313 uA | typical |
 | Settled plate current | 0.99 mA to 1.01 mA | 0.9998 mA | typical |
-| Drive error 10 us after a 1 us or 100 us supply ramp | within ±1% | -0.016% | slow_hot |
-| Wake-up with the reference fed from 100 kOhm (project row) | at most 2 us | 1.22 us | slow_hot |
-| Second wake-up after a 0.2 us sleep, reference from 100 kOhm (project row) | at most 2 us | 1.04 us | fast_hot |
-| Largest move of vref after the en edge (project row) | within ±10 mV | +5.4 mV | fast_hot |
-| Drive's supply rejection, 10 Hz to 10 MHz (project row) | at least 10 dB | 14.6 dB | slow_cold |
-| Model against transistors on wake-up time (model) | at most 15% | 2.25% | slow_cold |
-| Model against transistors on a second wake-up after 0.2 us of sleep (model, project row) | at most 15% | 3.16% | fast_hot |
-| Average supply current, 100 ms at 2 kHz, 32 clocks a frame (model, stretch, no limit) | none | 619 uA to 743 uA | slow_cold to fast_hot |
+| Drive error 10 us after a 1 us or 100 us supply ramp | within ±1% | -0.015% | slow_hot |
+| Wake-up with the reference fed from 100 kOhm (project row) | at most 2 us | 1.24 us | slow_hot |
+| Second wake-up after a 0.2 us sleep, reference from 100 kOhm (project row) | at most 2 us | 1.10 us | slow_cold |
+| Largest move of vref after the en edge (project row) | within ±10 mV | +1.8 mV | slow_hot |
+| Drive's supply rejection, 10 Hz to 10 MHz (project row) | at least 10 dB | 15.2 dB | slow_cold |
+| Model against transistors on wake-up time (model) | at most 15% | 3.54% | slow_hot |
+| Model against transistors on a second wake-up after 0.2 us of sleep (model, project row) | at most 15% | 4.38% | slow_hot |
+| Average supply current, 100 ms at 2 kHz, 32 clocks a frame (model, stretch, no limit) | none | 622 uA to 746 uA | slow_cold to fast_hot |
 
-The drawn regulator alone (`signoff run signoff/return_regulator.toml` of the same CI run, extracted) has a phase margin of 74.5 deg at worst (fast_hot), with the plate model and 10 pF on ret, passes the kit's KLayout DRC deck with no error and matches its schematic in signoff's Magic and netgen LVS. Its area is 32,170 um2 (210 um by 153 um).
+Every binding row is met. The stretch row for a 1 us wake-up is missed at typical (1.004 us), slow_hot (1.14 us) and slow_cold (1.20 us), and met at fast_hot (0.90 us). pgate's capacitance grew from 67 pF to about 100 pF when the mirror's units were enlarged for its matching budget, and the extracted wiring of the drawn blocks adds to the gate lines (see the design notes). A stretch row is printed and gates nothing, so it has no row in `signoff/pending`.
+
+All four blocks are drawn, each by its own script in `layout/`, and each is signed off alone in its own configuration (`signoff/BLOCK.toml`) on one row measured with its next stage as load (vtoi also prints its tap's error as a stretch row), with no DRC error in the kit's KLayout deck and an LVS match in signoff's Magic and netgen LVS. Their areas are the bounding boxes that `layout/rules.py` prints:
+
+| Block | Size | Area | Own row |
+| --- | --- | --- | --- |
+| return_regulator | 210.02 um x 153.18 um | 32,170 um2 | return-loop phase margin with the plate model and 10 pF on ret |
+| vtoi | 209.50 um x 209.96 um | 43,987 um2 | rtop against vref, mean and 3 sigma of 30 mismatch samples, within the 3 mV of the pair and load |
+| mirror | 542.74 um x 158.60 um | 86,079 um2 | drive against ten times the diode current, mean and 3 sigma of 30 mismatch samples, within 0.55% |
+| power_control | 222.78 um x 95.60 um | 21,298 um2 | own supply current in sleep at fast_hot, within 0.25 uA |
+| Sum | | 183,534 um2 | |
+
+The sum is the blocks' own area. The top, which places the blocks and runs the wires between them, is not drawn yet, so the macro will be larger.
 
 ![Return regulator layout](doc/return_regulator_layout.png)
 
-The drive's supply rejection (supply bench in the same run, regulator extracted) is at least 69 dB at 10 Hz and 1 kHz, 26.5 dB at 1 MHz and 14.6 dB at 10 MHz over the four corners. The runs at the eight crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
+![V-to-I converter layout](doc/vtoi_layout.png)
 
-The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on a first wake and on a rewake after 0.2 us of sleep, neither of which any block run uses. Its figures are in the table above, marked "model". At the eight crossings (`make crossings` on commit 685c3a1, model against transistors with the regulator extracted) it agrees within 15% at seven, and misses by 17.3% on the wake and 17.7% on the rewake at ss_cold_3v0_bcs, where the wake's overshoot takes the drive stack out of saturation (see the design notes). The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no item of the specification is open.
+![Drive mirror layout](doc/mirror_layout.png)
+
+![Power control layout](doc/power_control_layout.png)
+
+The drive's supply rejection (supply bench in the same run, four blocks extracted) is at least 70.9 dB at 10 Hz and 1 kHz, 27.6 dB at 1 MHz and 15.2 dB at 10 MHz over the four corners. The runs at the eight crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
+
+The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on a first wake and on a rewake after 0.2 us of sleep, neither of which any block run uses. Its figures are in the table above, marked "model". At the eight crossings (`make crossings` on commit 685c3a1, model against transistors with the regulator extracted) it agreed within 15% at seven, and missed by 17.3% on the wake and 17.7% on the rewake at ss_cold_3v0_bcs, where the wake's overshoot takes the drive stack out of saturation (see the design notes). The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no binding item of the specification is open.
 
 ## Set-up
 
@@ -60,7 +78,7 @@ You need a Debian machine with ngspice 45, OpenVAF, KLayout, Magic and Netgen, t
 Two commands do all the set-up and the work:
 
 ```
-make          # installs the Python packages, builds the gm/ID and delay tables, prints the block sizes, draws the regulator, runs the sign-off
+make          # installs the Python packages, builds the gm/ID and delay tables, prints the block sizes, draws the four blocks, runs the sign-off
 make test     # installs the Python packages, runs the tests, the kit's KLayout LVS on the regulator and the sign-off, prints signoff/pending
 ```
 
@@ -91,19 +109,19 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | netlist | one hand-written subcircuit for each block, and the top `runhallbias.spice` |
 | bench | the plate model and one ngspice deck for each bench |
 | sizing | the gm/ID and delay tables and the block sizing (see `sizing/README.md`) |
-| layout | the regulator's gdstk script, its own latch-up and wide-line measurement, and the layout picture |
-| signoff | the two sign-off configurations, the copied specification limits and `pending` |
+| layout | one gdstk script for each drawn block, the primitives that they share, the latch-up, wide-line and area measurement, the LVS netlist writer and the layout pictures |
+| signoff | the whole macro's sign-off configuration, one for each drawn block, the copied specification limits and `pending` |
 | sweep | the sweeps and datasheet generators, which run outside CI |
 | model | the Verilog-A model, its command bench, the block decks that set its parameters, and the block and waveform measurements |
-| doc | the datasheet and its plots, the design review table, the design notes, the sweep records and the layout picture |
+| doc | the datasheet and its plots, the design review table, the design notes, the sweep records and the four layout pictures |
 | tests | pytest tests, their inputs in `tests/cases` and the planted faults in `tests/faults` |
 
 ## More targets
 
 | Target | What it does |
 | --- | --- |
-| `make layout` | draws build/gds/return_regulator.gds and measures its LU.b distance and wide-line spacings (part of `make test`) |
-| `make layout-png` | redraws `doc/return_regulator_layout.png` |
+| `make layout` | draws the four blocks into build/gds (return_regulator, vtoi, mirror, power_control; `make layout-BLOCK` draws one) and measures each one's LU.b distance, wide-line spacings and area (part of `make test`) |
+| `make layout-png` | redraws the four layout pictures `doc/BLOCK_layout.png` |
 | `make lvs-klayout` | runs the kit's KLayout LVS deck on the regulator, with the LVS netlist that `layout/lvs_netlist.py` writes (part of `make test`) |
 | `make crossings` | runs every bench once at the eight crossings and writes `doc/crossings.rst`, outside CI |
 | `make reference-impedance` | sweeps the reference's source impedance at the four corners and writes `doc/reference_impedance.rst`, outside CI |
@@ -126,5 +144,8 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | supply | whole macro, .ac from vdd to the drive current, 10 Hz to 10 MHz | supply_rejection_db and its value at 10 Hz, 1 kHz, 1 MHz and 10 MHz |
 | model | five block runs that set the model's parameters (`model/blocks`), then the whole macro as transistors and as the Verilog-A model through a wake and a rewake after 0.2 us of sleep, and the model through a 100 ms record of 2 kHz frames | wake_error_pct, rewake_error_pct, average_supply_ua, the wake and rewake times and quiescent currents of both, and each parameter with its block |
 | regulator_loop | the drawn regulator alone, fed 1 mA through a kit pMOS mirror from a 100 uA bench reference, tap from an rppd string, Tian's method at sense | phase_margin_deg, unity_gain_mhz |
+| vtoi_offset | the drawn V-to-I converter alone, reference through 10 kOhm, pgate into four kit pMOS mirror units, settled with fb on rtop | rtop_error_mv, tap_error_mv |
+| mirror_ratio | the drawn mirror alone, 100 uA pulled from pgate, the drive into the plate model with its bottom held at 0.5 V, each bias output into an hv nMOS diode | drive_ratio_error_pct |
+| power_control_sleep | the drawn power control alone, loaded with kit devices in the place of the gate lines, the follower, the sink and the plate, 3 us awake, read 4 us into sleep | sleep_current_ua |
 
 Every bench of the macro includes `bench/fixture.spice`, which holds the reference's source impedance (1.2 V through `rsource`, 10 kOhm by default, with 5 pF at the pin), the plate model with 10 pF on ret and an hv nMOS diode on each bias output. en comes through 1 kOhm with 5 ns edges. The plate model has four 1.8 kOhm arms, a Hall source of 80 V/(A T), 0.5 mV of offset at 1 mA and 2 pF over its terminals. Idle and sleep currents come from transients. A wake-up is reported only when the drive was below 1% of its final value just before the en edge, and the loop, noise and supply benches measure only when rtop, sense and the start-up pull show the running state. The supply rejection is the drive's change per volt of vdd as a share of the drive, in dB.
