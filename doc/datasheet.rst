@@ -76,7 +76,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 * vref must be present before en rises. The start-up detector ends the wake's pull when rtop, the top of Rref, reaches about 3/4 of the reference, so a wake with no reference leaves the pull on until the reference arrives.
 * en is a vdd-level input with its threshold near vdd/2. Logic on a lower supply needs a level shifter in front of it.
 * The reference's source impedance may be up to 100 kOhm. The wake-up then holds 2 us after a sleep of 10 us, and the second wake-up after a sleep of 0.2 us.
-* Entering sleep pulls vref down, because the V-to-I pair's channel charge leaves its gate as the tail is clamped. Over the crossings the dip is at most -11.7 mV from a 10 kOhm source and -13.0 mV from 100 kOhm, both at ff, 3.6 V, -20 C with every passive at wcs (cycle bench, transistors with the regulator extracted, ``make crossings`` on commit 685c3a1, record in ``doc/crossings.rst``). It recovers with the time constant of the source and the pin's capacitance, 0.5 us for 100 kOhm and 5 pF. A reference shared with other circuits carries this dip into them at every sleep entry, so you must not sample such a reference within a few of those time constants after en falls, or you must feed the macro from its own buffer.
+* Entering sleep pulls vref down, because the V-to-I pair's channel charge leaves its gate as the tail is clamped. Over the crossings the dip is at most -6.6 mV from a 10 kOhm source and -7.1 mV from 100 kOhm, both at ff, 3.6 V, -20 C with every passive at wcs (cycle bench, transistors with the four blocks extracted, ``make crossings`` on the sources of commit 2f9cedf, record in ``doc/crossings.rst``). It recovers with the time constant of the source and the pin's capacitance, 0.5 us for 100 kOhm and 5 pF. A reference shared with other circuits carries this dip into them at every sleep entry, so you must not sample such a reference within a few of those time constants after en falls, or you must feed the macro from its own buffer.
 * The plate's resistance between drive and ret is 1.8 kOhm nominal. The drive stays within 1% of 10 Vref/Rref at 3.0 V for plate resistances up to the value given under Plate range below.
 * ret and sense are joined at the plate's return terminal, with no resistance in the sense line that carries current.
 * Each bias output drives a gate-drain connected nMOS or a similar load that keeps it below vdd - 0.6 V.
@@ -99,7 +99,7 @@ The wake-up holds 2 us at every corner for every swept reference source impedanc
 Wake-up
 -------
 
-On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.32 us to 0.65 us after the edge (model bench's transistor runs in the sign-off run of 2f9cedf, four blocks extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 71% above its settled value, highest at 3.6 V, and the plate's top reaches 2.60 V to 3.27 V (cycle bench, transistors with the regulator extracted, ``make crossings`` on commit 685c3a1). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.32 us to 0.65 us after the edge (model bench's transistor runs in the sign-off run of 2f9cedf, four blocks extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 69% above its settled value, highest at 3.6 V, and the plate's top reaches 2.56 V to 3.21 V (cycle bench, transistors with the four blocks extracted, ``make crossings`` on the sources of commit 2f9cedf). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
 
 .. figure:: wake_corners.png
 
@@ -133,7 +133,7 @@ Behavioural model
 
 en is read as a continuous input against vdd/2. The model's states are the macro's gate lines and loop nodes, so it follows a wake from whatever state the last run and sleep left. On a rising en the kick capacitors share their charge onto pgate and cgate, and the pull carries pgate toward the diode while the V-to-I amplifier's tail charges to the pair's turn-on. rtop then slews at the tail's current and settles under the V-to-I loop, and the detector ends the pull its delay after rtop passes its trip. The diode settles pgate, the cascode bias settles cgate, and the hold timer closes the hold switch, which adds a short pulse to the drive and removes the follower's offset. Every pgate copy (the amplifier tails, the timer, the cascode bias) runs at the diode's share of its running current. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret is held at vss.
 
-Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table) and at seven of the eight crossings. At ss_cold_3v0_bcs it is 17.3% early on the wake and 17.7% on the rewake (model against transistors with the regulator extracted, ``make crossings`` on commit 685c3a1), because the wake's overshoot takes the drive's cascodes into triode there, which couples the drive pin into cgate, and the model leaves that coupling out. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give over the four corners (``parameters.txt`` of the model bench in the sign-off run of 2f9cedf).
+Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table), and within 7.2% on the wake and 5.6% on the rewake at six of the eight crossings (model against transistors with the four blocks extracted, ``make crossings`` on the sources of commit 2f9cedf). At the other two the model bench stopped before its comparison, on a mirror sleep current below the solver's resolution at ss_cold_3v6_wcs and on the vtoi block's operating point at ss_hot_3v0_reswcs. The model leaves out the coupling of the drive pin into cgate that appears when the wake's overshoot takes the drive's cascodes into triode, which made it 17.3% early at ss_cold_3v0_bcs before the detector's delay was added and is 5.6% there now. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give over the four corners (``parameters.txt`` of the model bench in the sign-off run of 2f9cedf).
 
 .. list-table::
    :header-rows: 1

@@ -171,3 +171,13 @@ The first sign-off run of the whole macro with all four blocks extracted (``sign
 The second run (``signoff run signoff/runhallbias.toml`` on commit fcbb9e6) caught both faults and met every specification row, but the model missed both of its rows at slow_hot: it was 15.05% early on the wake (0.968 us against the transistors' 1.140 us) and 19.04% early on the rewake, and it was 7% to 11% early at typical and fast_hot. Its waveforms showed why. In the transistors pgate went on falling for about 40 ns after rtop passed the detector's trip, so the pull left pgate 27 mV below its settled level and the drive 25% high, which then settled with pgate's Cp/gm of about 0.1 us. The model ended the pull as rtop passed the trip, so its drive overshot only 6%. The trip is read on a slow ramp of rtop, which hides the detector's delay, and the drawn power_control adds its wires' capacitance to the detector's inverters. A scratch copy of the power_control block deck at slow_hot, with rtop ramped at 5 V/us, put the pull's end 38 ns behind rtop's crossing of the trip. The power_control block deck now ends with a second wake in which rtop ramps from 0 V at 5 V/us, about the V-to-I's slew on a wake, and its run reads detector_delay, the pull's end behind the crossing of the slow ramp's trip. The model sees rtop through a first-order lag of that time constant, which puts the pull's end the same delay behind rtop on a ramp. In a ``signoff sim`` run of the model bench at slow_hot (commit 2f9cedf) detector_delay read 38.1 ns, and the model agreed within 3.54% on the wake and 4.38% on the rewake.
 
 The third run of the whole macro (``signoff run signoff/runhallbias.toml`` on commit 2f9cedf) ended in SIGNOFF PASS with every binding and project row met and both faults caught. The model agreed within 0.17% to 3.54% on the wake and 0.01% to 4.38% on the rewake over the four corners, and detector_delay read 31.8 ns to 38.1 ns.
+
+Crossings on four extracted blocks
+----------------------------------
+
+``make crossings`` on the sources of commit 2f9cedf ran every bench at the eight crossings. The five runs that began after 03:42 UTC read the netlists of commit 4208cd3, which differ from 2f9cedf only in comments. Two faults were met.
+
+* The script stopped before writing its record, because signoff sim now closes with "Configured netlists" where it named the schematic cells before. The record's sentence on the netlists now reads the configuration's layout keys for that form, and the record was written from the same runs by the script's own writer.
+* The model bench stopped at two crossings. At ss_cold_3v6_wcs the mirror block's sleep current read -3.6 pA, beyond the 1 pA that is taken as zero, so the block run failed as it is meant to on a current out of the block. At ss_hot_3v0_reswcs the vtoi block's deck hung in ngspice's gmin stepping for its operating point and the bench reached its 30-minute time-out. Neither is fixed yet. A likely cause of the first is a leakage still settling 4 us into the mirror deck's sleep at -20 C, and of the second the extracted netlist's small nodes, for which a nodeset from the schematic's operating point is the next step to run.
+
+At the other six crossings the model agrees within 7.2% on the wake and 5.6% on the rewake. At ss_cold_3v0_bcs, where it was 17.3% early before the detector's delay was added, it is now 5.6% early.

@@ -199,7 +199,10 @@ def main():
         "crossings",
     )
     seconds = (datetime.now().astimezone() - started).total_seconds()
+    return write_record(config, crossings, benches, spec_folders, started, state, seconds)
 
+
+def write_record(config, crossings, benches, spec_folders, started, state, seconds):
     # read signoff's table and every bench log
     keys = at_keys(config)
     tables = {name: read_table(spec / "table.md") for name, spec in spec_folders.items()}

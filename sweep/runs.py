@@ -258,6 +258,10 @@ def netlist_sentence(config, spec_folders):
         schematic = [cell.strip() for cell in text[len("Schematic of "):].split(",")]
     elif text.startswith("Extracted netlists"):
         schematic = []
+    elif text.startswith("Configured netlists"):
+        # each cell as the configuration gives it, extracted where it names a layout
+        drawn = {cell["name"] for cell in load_config(config).get("cell", []) if cell.get("layout")}
+        schematic = [cell for cell in cells if cell not in drawn]
     else:
         raise GarbledLogError(f"signoff sim named its netlists as {text!r}")
     drawn = [cell for cell in cells if cell not in schematic]

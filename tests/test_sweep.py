@@ -177,6 +177,14 @@ def test_netlist_sentence_names_schematic_and_extracted_blocks(tmp_path):
     assert "extracted layout of return_regulator" in sentence
 
 
+def test_netlist_sentence_reads_configured_netlists_from_the_configuration(tmp_path):
+    closing = "Not a sign-off. Configured netlists; runs in build/x/spec"
+    sentence = netlist_sentence("signoff/runhallbias.toml", [sim_run(tmp_path, "one", closing)])
+    print(sentence)
+    assert "schematic" not in sentence
+    assert "extracted layout of vtoi, mirror, return_regulator, power_control" in sentence
+
+
 def test_netlist_sentence_fails_without_closing_line_or_on_mixed_runs(tmp_path):
     with pytest.raises(GarbledLogError):
         netlist_sentence("signoff/runhallbias.toml", [sim_run(tmp_path, "bare", "done")])

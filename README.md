@@ -69,7 +69,7 @@ The sum is the blocks' own area. The top, which places the blocks and runs the w
 
 The drive's supply rejection (supply bench in the same run, four blocks extracted) is at least 70.9 dB at 10 Hz and 1 kHz, 27.6 dB at 1 MHz and 15.2 dB at 10 MHz over the four corners. The runs at the eight crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
-The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on a first wake and on a rewake after 0.2 us of sleep, neither of which any block run uses. Its figures are in the table above, marked "model". At the eight crossings (`make crossings` on commit 685c3a1, model against transistors with the regulator extracted) it agreed within 15% at seven, and missed by 17.3% on the wake and 17.7% on the rewake at ss_cold_3v0_bcs, where the wake's overshoot takes the drive stack out of saturation (see the design notes). The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no binding item of the specification is open.
+The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on a first wake and on a rewake after 0.2 us of sleep, neither of which any block run uses. Its figures are in the table above, marked "model". At the eight crossings (`make crossings` on the sources of commit 2f9cedf, model against transistors with the four blocks extracted) it agrees within 7.2% on the wake and 5.6% on the rewake at six. At the other two the model bench stopped before its comparison: at ss_cold_3v6_wcs the mirror block's sleep current read -3.6 pA, more negative than the solver's 1 pA resolution, and at ss_hot_3v0_reswcs the vtoi block's operating point did not converge within the bench's 30-minute time-out. Both misses stand in `doc/crossings.rst` and the design notes, and neither is fixed yet. The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no binding item of the specification is open.
 
 ## Set-up
 
@@ -95,7 +95,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | vdd | supply | 3.0 V to 3.6 V | Supply |
 | vss | ground | 0 V | Power ground, returns the drive |
 | vssr | ground | 0 V | Kelvin return of Rref, tied to vss at one point outside the macro |
-| vref | input | 1.2 V | Reference, from a source of up to 100 kOhm, the highest swept impedance at which the wake-up holds 2 us at every corner after a 10 us sleep (`make reference-impedance`, regulator extracted). A project row holds the rewake after a 0.2 us sleep at 100 kOhm. |
+| vref | input | 1.2 V | Reference, from a source of up to 100 kOhm, the highest swept impedance at which the wake-up holds 2 us at every corner after a 10 us sleep (`make reference-impedance` on commit b33c925, regulator extracted, before the other blocks were drawn). A project row holds the rewake after a 0.2 us sleep at 100 kOhm. |
 | en | input | 0 V or vdd | High runs the macro, low puts it to sleep |
 | drive | output | about 2.3 V | 1 mA into the plate's supply terminal |
 | ret | inout | 0.5 V | Sink drain, to the plate's return terminal, held at vss in sleep |
