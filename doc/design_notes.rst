@@ -130,7 +130,7 @@ vtoi is drawn by ``layout/vtoi.py`` with the primitives of ``layout/primitives.p
 * In the first routing fgate crossed the vref and vg lines, with 10.5 fF from fgate to vref in the extraction. In a scratch configuration of the whole macro at typical with only vtoi extracted, the wake at 100 kOhm grew from 0.87 us to 2.13 us, the rewake from 0.72 us to 1.54 us, and the kick on vref from 4.2 mV to 5.9 mV: fgate swings by volts on a wake, and vref is fed from 100 kOhm. vref and vg now run on Metal1 under a 5 um Metal2 shield on vss, with a vss Metal1 line between them and grounded Metal3 beside their risers. Two routings of that form were run in the same scratch configuration. The first brought the kick to 1.64 mV, and the kept second leaves 0.92 fF from vg to vref with the same kick.
 * The vtoi_offset bench read a current with its ammeter the wrong way round, and two of its measurements shared a name. Both were fixed in the bench.
 
-vtoi alone signs off (``signoff run signoff/vtoi.toml``), but its stretch figure for the tap's error, -0.632 mV to +0.626 mV at 3 sigma, misses the 0.5 mV tap budget. It comes from the rppd units' own mismatch, about 0.21 mV of sigma at the tap, not from the placement. Meeting it needs about 1.5 times the resistor area. The row is a stretch row, which signoff prints and does not judge, and the whole macro's return accuracy rows are met.
+vtoi alone signs off (``signoff run signoff/vtoi.toml``, and again in the ``.ci/run`` on a clean clone of commit 4208cd3), but its stretch figure for the tap's error, -0.632 mV to +0.626 mV at 3 sigma, misses the 0.5 mV tap budget. It comes from the rppd units' own mismatch, about 0.21 mV of sigma at the tap, not from the placement. Meeting it needs about 1.5 times the resistor area. The row is a stretch row, which signoff prints and does not judge, and the whole macro's return accuracy rows are met.
 
 Mirror matching
 ---------------
@@ -143,7 +143,7 @@ The first drawn mirror had units of 240 um by 2 um in 12 fingers, and its own si
 #. 190 um by 2.5 um: sigma 0.154%, and pgate 36 mV lower, which takes headroom from the drive.
 #. 360 um by 3 um: sigma 0.122%, with 2.25 times the gate area of the first, and so 2.25 times its capacitance on pgate.
 
-With the kept units the drawn mirror alone signs off (``signoff run signoff/mirror.toml``, extracted): mean plus and minus 3 sigma lie within -0.300% to +0.311% at typical, -0.334% to +0.339% at slow_cold, -0.260% to +0.265% at slow_hot and -0.262% to +0.282% at fast_hot. The planted fault that puts one drive unit's gate on cgate is caught by LVS.
+With the kept units the drawn mirror alone signs off (``signoff run signoff/mirror.toml``, extracted, with the same figures in the ``.ci/run`` on a clean clone of commit 4208cd3): mean plus and minus 3 sigma lie within -0.300% to +0.311% at typical, -0.334% to +0.339% at slow_cold, -0.260% to +0.265% at slow_hot and -0.262% to +0.282% at fast_hot. The planted fault that puts one drive unit's gate on cgate is caught by LVS.
 
 Kick capacitor for the larger mirror
 ------------------------------------
@@ -158,7 +158,7 @@ power_control is drawn by ``layout/power_control.py`` in one row of devices unde
 * The bench's first run failed on a vector it had not saved. It now saves vdd beside the supply's current.
 * signoff took the sleep current, about 0.002 uA, for a figure that lacks its unit's prefix. The configuration lists that figure as printed in uA.
 
-In its own sign-off (``signoff run signoff/power_control.toml``, extracted) the sleep current at fast_hot is 0.00163 uA against the quarter of the macro's 1 uA.
+In its own sign-off (``signoff run signoff/power_control.toml``, extracted, in the ``.ci/run`` on a clean clone of commit 4208cd3, after the kick capacitor's change) the sleep current at fast_hot is 0.00163 uA against the quarter of the macro's 1 uA.
 
 Whole macro on four extracted blocks
 ------------------------------------

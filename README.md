@@ -47,7 +47,7 @@ The figures below come from the sign-off run `signoff run signoff/runhallbias.to
 
 Every binding row is met. The stretch row for a 1 us wake-up is missed at typical (1.004 us), slow_hot (1.14 us) and slow_cold (1.20 us), and met at fast_hot (0.90 us). pgate's capacitance grew from 67 pF to about 100 pF when the mirror's units were enlarged for its matching budget, and the extracted wiring of the drawn blocks adds to the gate lines (see the design notes). A stretch row is printed and gates nothing, so it has no row in `signoff/pending`.
 
-All four blocks are drawn, each by its own script in `layout/`, and each is signed off alone in its own configuration (`signoff/BLOCK.toml`) on one row measured with its next stage as load (vtoi also prints its tap's error as a stretch row), with no DRC error in the kit's KLayout deck and an LVS match in signoff's Magic and netgen LVS. Their areas are the bounding boxes that `layout/rules.py` prints:
+All four blocks are drawn, each by its own script in `layout/`, and each is signed off alone in its own configuration (`signoff/BLOCK.toml`) on one row measured with its next stage as load (vtoi also prints its tap's error as a stretch row), with no DRC error in the kit's KLayout deck and an LVS match in signoff's Magic and netgen LVS (each in the `.ci/run` on a clean clone of commit 4208cd3). Their areas are the bounding boxes that `layout/rules.py` prints:
 
 | Block | Size | Area | Own row |
 | --- | --- | --- | --- |
@@ -57,7 +57,7 @@ All four blocks are drawn, each by its own script in `layout/`, and each is sign
 | power_control | 222.78 um x 95.60 um | 21,298 um2 | own supply current in sleep at fast_hot, within 0.25 uA |
 | Sum | | 183,534 um2 | |
 
-The sum is the blocks' own area. The top, which places the blocks and runs the wires between them, is not drawn yet, so the macro will be larger.
+The sum is the blocks' own area. The top, which places the blocks and runs the wires between them, is not drawn yet, so the macro will be larger. In the block sign-offs of the `.ci/run` on a clean clone of commit 4208cd3, all extracted, the regulator's phase margin is 74.3 deg at worst (fast_hot), the mirror's drive ratio lies within -0.334% to +0.339% at 3 sigma (slow_cold), vtoi's rtop error within -0.822 mV to +0.618 mV at 3 sigma (budget 3 mV), and power_control draws 0.0016 uA in sleep at fast_hot. vtoi's tap error, -0.632 mV to +0.626 mV at 3 sigma, misses its 0.5 mV budget. That is a stretch row, which comes from the rppd units' own mismatch (see the design notes), and the whole macro's return-node row is met.
 
 ![Return regulator layout](doc/return_regulator_layout.png)
 
@@ -82,7 +82,7 @@ make          # installs the Python packages, builds the gm/ID and delay tables,
 make test     # installs the Python packages, runs the tests, the kit's KLayout LVS on the regulator and the sign-off, prints signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit 69d47cf `.ci/run` took 548 s of wall time on eight cores, most of it the whole sign-off of both configurations. While you design, run one bench at one corner:
+`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit 4208cd3 `.ci/run` took 4712 s of wall time on eight cores, most of it the whole macro's sign-off, while `make crossings` shared the cores for its first hour. All five configurations ended in SIGNOFF PASS. While you design, run one bench at one corner:
 
 ```
 signoff sim signoff/runhallbias.toml cycle --corner typical
