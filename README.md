@@ -82,7 +82,7 @@ make          # installs the Python packages, builds the gm/ID and delay tables,
 make test     # installs the Python packages, runs the tests, the kit's KLayout LVS on the regulator and the sign-off, prints signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit 4208cd3 `.ci/run` took 4712 s of wall time on eight cores, most of it the whole macro's sign-off, while `make crossings` shared the cores for its first hour. All five configurations ended in SIGNOFF PASS. While you design, run one bench at one corner:
+`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit 5169942 `.ci/run` took 2966 s of wall time on eight cores, most of it the whole macro's sign-off, and all five configurations ended in SIGNOFF PASS. While you design, run one bench at one corner:
 
 ```
 signoff sim signoff/runhallbias.toml cycle --corner typical
