@@ -133,7 +133,7 @@ Behavioural model
 
 en is read as a continuous input against vdd/2. The model's states are the macro's gate lines and loop nodes, so it follows a wake from whatever state the last run and sleep left. On a rising en the kick capacitors share their charge onto pgate and cgate, and the pull carries pgate toward the diode while the V-to-I amplifier's tail charges to the pair's turn-on. rtop then slews at the tail's current and settles under the V-to-I loop, and the detector ends the pull its delay after rtop passes its trip. The diode settles pgate, the cascode bias settles cgate, and the hold timer closes the hold switch, which adds a short pulse to the drive and removes the follower's offset. Every pgate copy (the amplifier tails, the timer, the cascode bias) runs at the diode's share of its running current. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret is held at vss.
 
-Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table), and within 7.2% on the wake and 5.6% on the rewake at six of the eight crossings (model against transistors with the four blocks extracted, ``make crossings`` on the sources of commit 2f9cedf). At the other two the model bench stopped before its comparison, on a mirror sleep current below the solver's resolution at ss_cold_3v6_wcs and on the vtoi block's operating point at ss_hot_3v0_reswcs. The model leaves out the coupling of the drive pin into cgate that appears when the wake's overshoot takes the drive's cascodes into triode, which made it 17.3% early at ss_cold_3v0_bcs before the detector's delay was added and is 5.6% there now. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give over the four corners (``parameters.txt`` of the model bench in the sign-off run of 2f9cedf).
+Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table), and within 7.2% on the wake and 5.6% on the rewake at six of the eight crossings (model against transistors with the four blocks extracted, ``make crossings`` on the sources of commit 2f9cedf). At the other two the model bench stopped before its comparison, on a mirror sleep current below the solver's resolution at ss_cold_3v6_wcs and on the vtoi block's operating point at ss_hot_3v0_reswcs. The model leaves out the coupling of the drive pin into cgate that appears when the wake's overshoot takes the drive's cascodes into triode, which made it 17.3% early at ss_cold_3v0_bcs in the crossings of commit 685c3a1 (regulator extracted alone, smaller mirror, no detector delay). It is 5.6% early there now. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give over the four corners (``parameters.txt`` of the model bench in the sign-off run of 2f9cedf).
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ At the typical corner the average is 170 uA with a window of 8 clocks, 676 uA wi
 Layout
 ------
 
-All four blocks are drawn, each by its own script in ``layout/`` (``make layout``), and each passes the kit's DRC deck and matches its schematic in LVS in its own sign-off configuration. Their areas are the bounding boxes of their top cells, which ``layout/rules.py`` prints:
+All four blocks are drawn, each by its own script in ``layout/`` (``make layout``), and each passes the kit's DRC deck and matches its schematic in LVS in its own sign-off configuration (``.ci/run`` on clean clones of commits 4208cd3 and 5169942). Their areas are the bounding boxes of their top cells, which ``layout/rules.py`` prints:
 
 ==================  =======================  ============
 Block               Size                     Area

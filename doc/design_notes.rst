@@ -178,6 +178,6 @@ Crossings on four extracted blocks
 ``make crossings`` on the sources of commit 2f9cedf ran every bench at the eight crossings. The five runs that began after 03:42 UTC read the netlists of commit 4208cd3, which differ from 2f9cedf only in comments. Two faults were met.
 
 * The script stopped before writing its record, because signoff sim now closes with "Configured netlists" where it named the schematic cells before. The record's sentence on the netlists now reads the configuration's layout keys for that form, and the record was written from the same runs by the script's own writer.
-* The model bench stopped at two crossings. At ss_cold_3v6_wcs the mirror block's sleep current read -3.6 pA, beyond the 1 pA that is taken as zero, so the block run failed as it is meant to on a current out of the block. At ss_hot_3v0_reswcs the vtoi block's deck hung in ngspice's gmin stepping for its operating point and the bench reached its 30-minute time-out. Neither is fixed yet. A likely cause of the first is a leakage still settling 4 us into the mirror deck's sleep at -20 C, and of the second the extracted netlist's small nodes, for which a nodeset from the schematic's operating point is the next step to run.
+* The model bench stopped at two crossings. At ss_cold_3v6_wcs the mirror block's sleep current read -3.6 pA, beyond the 1 pA that is taken as zero, so the block run failed as it is meant to on a current out of the block. At ss_hot_3v0_reswcs the vtoi block's deck hung in ngspice's gmin stepping for its operating point and the bench reached its 30-minute time-out. Neither is fixed yet, and neither cause has been analysed. The candidates to try first are a leakage still settling 4 us into the mirror deck's sleep at -20 C for the first, and a nodeset from the schematic's operating point for the second.
 
-At the other six crossings the model agrees within 7.2% on the wake and 5.6% on the rewake. At ss_cold_3v0_bcs, where it was 17.3% early before the detector's delay was added, it is now 5.6% early.
+At the other six crossings the model agrees within 7.2% on the wake and 5.6% on the rewake. At ss_cold_3v0_bcs it is 5.6% early. It was 17.3% early in the crossings of commit 685c3a1, which had only the regulator extracted, the smaller mirror and no detector delay, so these runs do not tell how much of the gain comes from the delay alone.
