@@ -76,7 +76,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 * vref must be present before en rises. The start-up detector ends the wake's pull when rtop, the top of Rref, reaches about 3/4 of the reference, so a wake with no reference leaves the pull on until the reference arrives.
 * en is a vdd-level input with its threshold near vdd/2. Logic on a lower supply needs a level shifter in front of it.
 * The reference's source impedance may be up to 100 kOhm. The wake-up then holds 2 us after a sleep of 10 us, and the second wake-up after a sleep of 0.2 us.
-* Entering sleep pulls vref down, because the V-to-I pair's channel charge leaves its gate as the tail is clamped. Over the crossings the dip is at most -6.6 mV from a 10 kOhm source and -7.1 mV from 100 kOhm, both at ff, 3.6 V, -20 C with every passive at wcs (cycle bench, transistors with the four blocks extracted, ``make crossings`` on the sources of commit 2f9cedf, record in ``doc/crossings.rst``). It recovers with the time constant of the source and the pin's capacitance, 0.5 us for 100 kOhm and 5 pF. A reference shared with other circuits carries this dip into them at every sleep entry, so you must not sample such a reference within a few of those time constants after en falls, or you must feed the macro from its own buffer.
+* Entering sleep pulls vref down, because the V-to-I pair's channel charge leaves its gate as the tail is clamped. Over the crossings the dip is at most -6.6 mV from a 10 kOhm source and -7.1 mV from 100 kOhm, both at ff, 3.6 V, -20 C with every passive at wcs (cycle bench, transistors with the four blocks extracted, ``make crossings`` on the sources of commit 5911f77, record in ``doc/crossings.rst``). It recovers with the time constant of the source and the pin's capacitance, 0.5 us for 100 kOhm and 5 pF. A reference shared with other circuits carries this dip into them at every sleep entry, so you must not sample such a reference within a few of those time constants after en falls, or you must feed the macro from its own buffer.
 * The plate's resistance between drive and ret is 1.8 kOhm nominal. The drive stays within 1% of 10 Vref/Rref at 3.0 V for plate resistances up to the value given under Plate range below.
 * ret and sense are joined at the plate's return terminal, with no resistance in the sense line that carries current.
 * Each bias output drives a gate-drain connected nMOS or a similar load that keeps it below vdd - 0.6 V.
@@ -84,7 +84,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 Electrical characteristics
 --------------------------
 
-The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run ``signoff run signoff/runhallbias.toml`` on commit 2f9cedf, with the four drawn blocks extracted. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
+The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run ``signoff run signoff/runhallbias.toml`` that ``.ci/run`` made on a clean clone of commit dc27bc9, with the four drawn blocks extracted. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
 
 .. include:: characteristics.rst
    :start-line: 3
@@ -99,7 +99,7 @@ The wake-up holds 2 us at every corner for every swept reference source impedanc
 Wake-up
 -------
 
-On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.32 us to 0.65 us after the edge (model bench's transistor runs in the sign-off run of 2f9cedf, four blocks extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 69% above its settled value, highest at 3.6 V, and the plate's top reaches 2.56 V to 3.21 V (cycle bench, transistors with the four blocks extracted, ``make crossings`` on the sources of commit 2f9cedf). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.32 us to 0.65 us after the edge (model bench's transistor runs in the sign-off run of dc27bc9, four blocks extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 69% above its settled value, highest at 3.6 V, and the plate's top reaches 2.56 V to 3.21 V (cycle bench, transistors with the four blocks extracted, ``make crossings`` on the sources of commit 5911f77). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
 
 .. figure:: wake_corners.png
 
@@ -131,35 +131,63 @@ Behavioural model
    .model macro runhallbias rref=12000 drive_ratio=10
    Nmacro vdd vss vssr vref en drive ret sense bias1 bias2 bias3 bias4 macro
 
-en is read as a continuous input against vdd/2. The model's states are the macro's gate lines and loop nodes, so it follows a wake from whatever state the last run and sleep left. On a rising en the kick capacitors share their charge onto pgate and cgate, and the pull carries pgate toward the diode while the V-to-I amplifier's tail charges to the pair's turn-on. rtop then slews at the tail's current and settles under the V-to-I loop, and the detector ends the pull its delay after rtop passes its trip. The diode settles pgate, the cascode bias settles cgate, and the hold timer closes the hold switch, which adds a short pulse to the drive and removes the follower's offset. Every pgate copy (the amplifier tails, the timer, the cascode bias) runs at the diode's share of its running current. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret is held at vss.
+en is a continuous input. The model follows the en buffer's DC transfer, with its threshold and width from a ramp of en through power_control, so a slow enable from a logic block wakes it where it wakes the transistors. It reads three thresholds on en: the en buffer's output, which releases the gate-line clamps and fires the kick, the pull's turn-on, and the point where enb's clamps let fgate rise, which releases the V-to-I amplifier, the hold timer, sgate and ret. The model's states are the macro's gate lines and loop nodes, so it follows a wake from whatever state the last run and sleep left.
 
-Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on two wakes, the first after a long sleep and a second after 0.2 us of sleep. No block run uses either wake. The model agrees within 15% at the four sign-off corners (characteristics table), and within 7.2% on the wake and 5.6% on the rewake at six of the eight crossings (model against transistors with the four blocks extracted, ``make crossings`` on the sources of commit 2f9cedf). At the other two the model bench stopped before its comparison, on a mirror sleep current below the solver's resolution at ss_cold_3v6_wcs and on the vtoi block's operating point at ss_hot_3v0_reswcs. The model leaves out the coupling of the drive pin into cgate that appears when the wake's overshoot takes the drive's cascodes into triode, which made it 17.3% early at ss_cold_3v0_bcs in the crossings of commit 685c3a1 (regulator extracted alone, smaller mirror, no detector delay). It is 5.6% early there now. pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give over the four corners (``parameters.txt`` of the model bench in the sign-off run of 2f9cedf).
+On a rising en the kick capacitors share their charge onto pgate and cgate, and the pull carries pgate toward the diode while the V-to-I amplifier's tail charges to the pair's turn-on. rtop then slews at the tail's current and settles under the V-to-I loop, and the detector ends the pull its delay after rtop passes its trip. The diode settles pgate, the cascode bias settles cgate, and the hold timer closes the hold switch, which adds a short pulse to the drive and removes the follower's offset. Every pgate copy (the amplifier tails, the cascode bias, the regulator's tail, the hold timer's charging current) runs at the diode's share of the reference current that the vtoi run measures, so a step of vref moves the block currents as it moves the transistors'. power_control's own running current is a constant.
+
+ret is held by the sink, whose gate sgate is a node of the model. The regulator's first stage drives sgate with its transconductance up to its largest current, sgate couples to ret through the Miller capacitor, and during the pull the replica presets sgate toward the drive's current. On a wake the drive lifts ret until sgate, pulled up through the Miller capacitor, lets the sink take the drive, as in the transistors. The wake draws two charges from vref, one as the follower turns on and one returned as the tails settle, and the hold switch draws a third as it closes, so a reference fed from a high impedance moves as the transistors move it. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret and sgate are held at vss.
+
+Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on seven cases, none of which any block run uses: the first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Each has a row, at most 15% (5% for the quiescent current) at every corner. The characteristics table gives each figure. The form of the model was chosen on these cases at the four corners (see the design notes), and the crossings are the cases that no form was run against. At the eight crossings (``make crossings`` on the sources of commit 5911f77, four blocks extracted) the model agrees within 6.0% on the wake and 5.9% on the rewake. It misses two rows there: the ramp case by 15.7% at ss_cold_3v0_bcs, whose cause is not analysed, and the quiescent current after the reference step by 6.3% at ss_cold_3v6_wcs, where power_control's block run averaged its running current while that current was still settling after a late rise of track. Neither is fixed yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 60
+   :widths: 18 22 60
 
    * - Block run
      - Load
      - Parameters
    * - vtoi
-     - mirror, plate, bias loads
-     - Rref (rtop over the Rref current), the pair's offset, the follower's offset while the hold switch is open, the tap's ratio, the V-to-I loop's crossing and phase margin (Tian's method at fb), pgate's load from vtoi's tails, the drive's pulse when the hold switch closes and its time constant, vtoi's running current
+     - mirror, plate, bias loads, reference through 10 kOhm
+     - ``rref`` (rtop over the Rref current), ``reference_current``, ``pair_offset``, ``follower_offset`` (while the hold switch is open), ``tap_ratio``, ``loop_unity_gain`` and ``loop_phase_margin`` (Tian's method at fb), pgate's load from vtoi's tails (part of ``pgate_capacitance``), ``release_step`` and ``release_time`` (the drive's pulse when the hold switch closes), ``track_charge`` and ``track_charge_time`` (the charge that vref gives as it closes), ``vtoi_current``
    * - vtoi_wake
-     - tails at their running current from a bench pgate, fgate clamp as in power_control
-     - rtop's starting level, the start of its ramp and its slope after a long sleep, the start's growth at half the tail current, the start's saving after 0.1 us and 1 us of sleep, vtoi's sleep current
+     - tails at their running current from a bench pgate, fgate clamp as in power_control, reference through 10 kOhm
+     - ``start_level``, ``start_time`` and ``slew_rate`` (rtop's ramp after a long sleep), ``start_exponent`` (the start at half the tail current), ``memory_share`` and ``memory_time`` (the start after 0.1 us and 1 us of sleep), ``wake_charge``, ``wake_charge_time``, ``wake_return`` and ``wake_return_time`` (the charge that vref gives through the wake, in two parts), ``vtoi_sleep``
    * - mirror
      - plate on a 0.5 V return, bias loads, diode fed from a bench source
-     - the diode's current against Vsg, the drive's and each bias output's ratio to the diode, pgate's and cgate's admittance, cgate's settled Vsg against the diode current, pgate's and the drive's response to cgate, the drive's fall near vdd, the cascode bias's running current and the mirror's sleep current
-   * - power_control
-     - mirror, plate, a bench source for the follower's current
-     - the kicks' landings on pgate and cgate and their time, the pull's conductance, the detector's trip on a slow rtop ramp and its delay on a ramp at a wake's slew, the hold timer's charge in units of its running current, the pgate clamp's return to vdd, the running and sleep currents
-   * - regulator_loop
-     - plate and 10 pF on ret, fed 1 mA through a kit pMOS mirror, tap from an rppd string
-     - the return loop's crossing (Tian's method at sense), from the regulator's own sign-off bench
+     - ``diode_is``, ``diode_vt`` and ``diode_n`` (the diode's current against Vsg), ``drive_ratio`` and ``bias_ratio1`` to ``bias_ratio4``, pgate's admittance (part of ``pgate_capacitance``), ``cascode_capacitance`` and ``cascode_conductance`` (cgate's admittance), ``cascode_threshold``, ``cascode_overdrive`` and ``cascode_drop`` (cgate's settled Vsg against the diode current), ``cascode_gain`` and ``cascode_coupling`` (pgate's and the drive's response to cgate), ``compliance`` (the drive's fall near vdd), ``mirror_current``, ``mirror_sleep``
    * - return_regulator
      - plate and 10 pF on ret, drive and pgate from bench sources
-     - pgate's load from the tail, the running and sleep currents
+     - ``sink_is``, ``sink_vt`` and ``sink_n`` (the sink's current against sgate with ret at 0.5 V), ``miller_capacitance`` and ``sgate_capacitance`` (sgate's admittance to ret and to vss at 100 kHz), ``stage_gm`` and ``stage_current`` (the first stage's output into a held sgate against the tap), pgate's load from the tail (part of ``pgate_capacitance``), ``regulator_current``, ``regulator_sleep``
+   * - power_control_en
+     - mirror, plate, 14 pF on sgate, about 40 uA into fgate, rtop at 0 V
+     - ``en_threshold`` and ``en_width`` (the en buffer's output), ``pull_threshold`` and ``pull_width`` (the pull), ``release_threshold`` and ``release_width`` (fgate's clamp), all against en ramped from 40% to 60% of vdd over 40 us, and sgate's preset level with the pull on (part of ``replica_scale``)
+   * - power_control
+     - mirror, plate, 14 pF on sgate, a bench source for the follower's current
+     - ``kick_capacitance``, ``cascode_kick_capacitance`` and ``kick_time`` (the kicks' landings), ``pull_conductance``, ``detector_trip`` and ``detector_width`` (on a slow rtop ramp), ``detector_delay`` (on a ramp at a wake's slew), ``preset_share`` (sgate's slope before the replica conducts) and ``replica_scale``, ``hold_time`` (the timer's charge in units of its running current), ``clamp_time`` (pgate's return to vdd), ``control_current``, ``control_sleep``
+
+Four constants of the model come from no block run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Constant
+     - Value
+     - Reason
+   * - ``edge_time``
+     - 1 ns
+     - The time constant of the states that follow the three en thresholds. It only keeps those states continuous for the solver, and is short against the 30 ns to 65 ns of the kick.
+   * - ``reset_time``
+     - 10 ns
+     - The sleep clamps of the inner states. It is short against the shortest sleep that the bench runs, 0.2 us.
+   * - ``switching``
+     - 0.02
+     - The width of the kick's, the V-to-I tail's and the hold timer's switching on their normalised states. Each is a decision of an inverter chain or a comparator, far sharper than the states that it gates.
+   * - ``ret_clamp``
+     - 1 kOhm
+     - ret's clamp in sleep. It sets only ret's level in sleep, where no current flows through the plate.
+
+The model leaves out the response to steps of the supply (only the en thresholds and the kick's landing follow vdd, and no supply rejection is modelled), every noise source, the drive pin's own capacitance and the memory of the cascodes' drains when the drive runs out of headroom. The last is why the model is 13.1% early at slow_hot with plate arms of 2.0 kOhm, its closest figure to a limit (sign-off run of dc27bc9). pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give.
 
 .. figure:: model_wake.png
 
@@ -170,7 +198,7 @@ Average current
 
 The chip measures at 2 kHz, so the macro wakes once in each 500 us frame, stays awake for its wake-up and a window of the 128 kHz modulator's clocks, and sleeps for the rest. The model bench runs a 100 ms record of such frames through the model and averages the supply current. With the 32 clocks of the default window the macro is awake for about half of each frame, so the average is about half of the running current.
 
-At the typical corner the average is 170 uA with a window of 8 clocks, 676 uA with the default 32 clocks and 1348 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model, with its parameters from the block runs at typical (``make average-current``, record in ``doc/average_current.rst``, commit bce8aa2). That record was made before the mirror's units were enlarged and was not rerun. The characteristics table, from the run on the four extracted blocks, gives the default window at every corner.
+At the typical corner the average is 172 uA with a window of 8 clocks, 679 uA with the default 32 clocks and 1353 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model of this release, with its parameters from the block runs at typical on the four extracted blocks (``make average-current`` on the sources of commit 6acc580, whose model differs from the released one only in two parameters' labels and in comments, recorded in the average-current record). The characteristics table, from the run on the four extracted blocks, gives the default window at every corner.
 
 .. figure:: average_current.png
 

@@ -118,7 +118,7 @@ These failures of the measurements were met on the way, each fixed in ``model/me
 
 At the crossings (``make crossings`` on commit 685c3a1, the model against the transistors with the regulator extracted) the model meets the 15% of model_agreement and model_rewake_agreement at seven of the eight, with sf_cold_3v0 the closest at 12.8% on the first wake. At ss_cold_3v0_bcs it misses by 17.3% on the first wake and 17.7% on the rewake, early in both. There the resistors at bcs raise the drive to 1.12 mA at 3.0 V, so the wake's overshoot lifts the plate's top to 2.91 V and the drive stack leaves saturation. A scratch run with cgate probed showed cgate pulled 0.4 V up and then 0.1 V down as the drive pin swings, and the drive 0.2% below its settled value for 0.3 us after the hold switch closes. In an ac sweep of the mirror block at that crossing, cgate's coupling from the drive pin rises from 0.8 pF to 12 pF as the drive's headroom falls below about 0.3 V, because the cascodes enter triode. A fifth form coupled the drive pin into cgate through such a capacitance. It moved the four corners by under 1% and stopped with "timestep too small" at ss_cold_3v0_bcs, so it was dropped. The miss stands in the crossings record. At the four sign-off corners the drive's headroom at the overshoot's peak is 0.17 V to 0.27 V (cycle bench, ``signoff sim`` runs on commit 685c3a1), against 0.09 V at ss_cold_3v0_bcs.
 
-A later reading of the block decks found two faults. The return_regulator deck fed the tap and the drive from ideal sources and repeated the Tian probe of the regulator_loop bench, and its crossing read 6.3 MHz at typical against the 5.2 MHz of that bench, which feeds the regulator through a kit pMOS mirror and an rppd tap string. The model now takes the return loop's crossing from the regulator_loop bench, and the deck measures only the tail's load on pgate and the regulator's own currents. power_control's deck loaded sgate with 1 pF, where the sink's gate and the regulator's 13.4 pF Miller capacitor sit on it in the macro, so sgate is now loaded with 14 pF. In the sign-off run that ``.ci/run`` made on a clean clone of commit 69d47cf the model's wake-up is within 0.11% to 2.25% of the transistors' and its rewake within 0.38% to 3.16%. Three simplifications are left. The vtoi deck leaves the tap without the regulator's input pair on it, which loads only the tap and not the loop. The pgate kick's landing is read with the mirror alone on pgate. The pair's offset is taken against the deck's 1.2 V reference.
+A later reading of the block decks found two faults. The return_regulator deck fed the tap and the drive from ideal sources and repeated the Tian probe of the regulator_loop bench, and its crossing read 6.3 MHz at typical against the 5.2 MHz of that bench, which feeds the regulator through a kit pMOS mirror and an rppd tap string. The model now takes the return loop's crossing from the regulator_loop bench, and the deck measures only the tail's load on pgate and the regulator's own currents. (The model with the sink as a state, described in Model on cases it was not chosen on, no longer reads that crossing.) power_control's deck loaded sgate with 1 pF, where the sink's gate and the regulator's 13.4 pF Miller capacitor sit on it in the macro, so sgate is now loaded with 14 pF. In the sign-off run that ``.ci/run`` made on a clean clone of commit 69d47cf the model's wake-up is within 0.11% to 2.25% of the transistors' and its rewake within 0.38% to 3.16%. Three simplifications are left. The vtoi deck leaves the tap without the regulator's input pair on it, which loads only the tap and not the loop. The pgate kick's landing is read with the mirror alone on pgate. The pair's offset is taken against the deck's 1.2 V reference.
 
 Layout of vtoi
 --------------
@@ -165,7 +165,7 @@ Whole macro on four extracted blocks
 
 The first sign-off run of the whole macro with all four blocks extracted (``signoff run signoff/runhallbias.toml`` on the work tree of commit ca51ed4) failed in two places.
 
-* The model bench stopped at slow_cold, because the mirror block's sleep current read -6.9e-13 A and the model's leakage parameter may not be negative. ngspice resolves a branch current only to its abstol, 1 pA by default, so that reading is a leakage too small to resolve, not a current back into the supply. The block runs now take a sleep current that lies below zero by no more than 1 pA as 0 A and print that they did, and fail on a larger negative one. In a ``signoff sim`` run of the model bench at slow_cold on the sources of commit 5a14bda the model then agreed within 3.34% on the wake and 3.87% on the rewake.
+* The model bench stopped at slow_cold, because the mirror block's sleep current read -6.9e-13 A and the model's leakage parameter may not be negative. ngspice resolves a branch current only to its abstol, 1 pA by default, so that reading is a leakage too small to resolve, not a current back into the supply. The block runs now take a sleep current that lies below zero by no more than 1 pA as 0 A and print that they did, and fail on a larger negative one. In a ``signoff sim`` run of the model bench at slow_cold on the sources of commit 5a14bda the model then agreed within 3.34% on the wake and 3.87% on the rewake. That rule was replaced later, as Model on cases it was not chosen on describes.
 * The planted faults tap_one_unit_high and stage_load_tenfold were not caught, because they patched only vtoi's schematic, and the run now simulates the extraction of the drawn vtoi. Each patch now makes the same change in the schematic and in ``layout/vtoi.py``, and the fault rebuilds vtoi's layout before its run.
 
 The second run (``signoff run signoff/runhallbias.toml`` on commit fcbb9e6) caught both faults and met every specification row, but the model missed both of its rows at slow_hot: it was 15.05% early on the wake (0.968 us against the transistors' 1.140 us) and 19.04% early on the rewake, and it was 7% to 11% early at typical and fast_hot. Its waveforms showed why. In the transistors pgate went on falling for about 40 ns after rtop passed the detector's trip, so the pull left pgate 27 mV below its settled level and the drive 25% high, which then settled with pgate's Cp/gm of about 0.1 us. The model ended the pull as rtop passed the trip, so its drive overshot only 6%. The trip is read on a slow ramp of rtop, which hides the detector's delay, and the drawn power_control adds its wires' capacitance to the detector's inverters. A scratch copy of the power_control block deck at slow_hot, with rtop ramped at 5 V/us, put the pull's end 38 ns behind rtop's crossing of the trip. The power_control block deck now ends with a second wake in which rtop ramps from 0 V at 5 V/us, about the V-to-I's slew on a wake, and its run reads detector_delay, the pull's end behind the crossing of the slow ramp's trip. The model sees rtop through a first-order lag of that time constant, which puts the pull's end the same delay behind rtop on a ramp. In a ``signoff sim`` run of the model bench at slow_hot (commit 2f9cedf) detector_delay read 38.1 ns, and the model agreed within 3.54% on the wake and 4.38% on the rewake.
@@ -178,6 +178,59 @@ Crossings on four extracted blocks
 ``make crossings`` on the sources of commit 2f9cedf ran every bench at the eight crossings. The five runs that began after 03:42 UTC read the netlists of commit 4208cd3, which differ from 2f9cedf only in comments. Two faults were met.
 
 * The script stopped before writing its record, because signoff sim now closes with "Configured netlists" where it named the schematic cells before. The record's sentence on the netlists now reads the configuration's layout keys for that form, and the record was written from the same runs by the script's own writer.
-* The model bench stopped at two crossings. At ss_cold_3v6_wcs the mirror block's sleep current read -3.6 pA, beyond the 1 pA that is taken as zero, so the block run failed as it is meant to on a current out of the block. At ss_hot_3v0_reswcs the vtoi block's deck hung in ngspice's gmin stepping for its operating point and the bench reached its 30-minute time-out. Neither is fixed yet, and neither cause has been analysed. The candidates to try first are a leakage still settling 4 us into the mirror deck's sleep at -20 C for the first, and a nodeset from the schematic's operating point for the second.
+* The model bench stopped at two crossings. At ss_cold_3v6_wcs the mirror block's sleep current read -3.6 pA, beyond the 1 pA that is taken as zero, so the block run failed as it is meant to on a current out of the block. At ss_hot_3v0_reswcs the vtoi block's deck hung in ngspice's gmin stepping for its operating point and the bench reached its 30-minute time-out. Both were fixed later, as Model on cases it was not chosen on describes.
 
 At the other six crossings the model agrees within 7.2% on the wake and 5.6% on the rewake. At ss_cold_3v0_bcs it is 5.6% early. It was 17.3% early in the crossings of commit 685c3a1, which had only the regulator extracted, the smaller mirror and no detector delay, so these runs do not tell how much of the gain comes from the delay alone.
+
+Model on cases it was not chosen on
+-----------------------------------
+
+The review of the predicting model (DR32 to DR36 in the design review) ran the model against the transistors on cases that no block run and neither of its two comparisons use, and it missed by up to 134%. The model bench now runs five more cases at every corner, each against the transistors at the same corner: en ramped over 20 us, the reference fed from 100 kOhm, plate arms of 2.0 kOhm, the peak drive of the first wake and the quiescent current after a +10% step of the reference. The wake, the rewake, the reference step and the ramp share one transistor run of 36 us, and the other two cases are a wake each, because each changes the fixture. Before any form was run against these cases, its new parameters were taken from block runs.
+
+The forms below were each run against all five cases and the wake and rewake, in scratch runs of the model bench's cases on the extracted cells of the sign-off run of 2f9cedf, so the kept form was chosen on these cases too. The crossings, which no form was run against, are the out-of-sample check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Form
+     - Change
+     - Cases run, and the worst difference from the transistors
+   * - 0
+     - The model of commit c960ec3: en read against vdd/2 through a tanh 50 mV wide, ret held by an ideal integrator through 1 S, the block currents scaled by V(vref)/Rref, no charge drawn from vref.
+     - All four corners. Ramp +169.5% (slow_cold, 1.895 us against 0.703 us), source -11.7% and headroom -13.9% (slow_hot), peak -4.9% (slow_cold), reference -6.0%. The model's ret never rose above 0.50 V, where the transistors' reached 0.76 V to 0.84 V.
+   * - 1
+     - en through a state that follows the en buffer's DC transfer, the pull at its own threshold, ret held by a sink whose gate moves through the Miller capacitor and is preset by the replica, the block currents scaled by the vtoi run's reference current, and vref's charges from the vtoi runs.
+     - Typical only. Ramp -49.6%, every other case within 1.2%. The V-to-I amplifier started at the en buffer's threshold, while its clamps on enb hold it until en is about 40 mV higher.
+   * - 2
+     - Form 1, with vtoi, the timer, sgate and ret released at a third threshold, where enb's clamp lets fgate rise.
+     - Typical, slow_hot and fast_hot. Ramp -11.7% at worst, headroom -13.2% at slow_hot. While en passed the en buffer's threshold slowly, the kick capacitor was emptied and shared at once, which pumped pgate down and lifted ret to 2 V.
+   * - 3
+     - Form 2, with the kick on a squared edge of the en buffer's state.
+     - The same corners. Ramp +13.0% at typical, +7.0% at fast_hot.
+   * - 4
+     - Form 3, with the pgate and cgate clamps on the same squared edge, because their pMOS turn off near the point where the kick's inverter chain switches. The en buffer's thresholds are read on a 40 us ramp of en (see below).
+     - The same corners, then slow_cold. Ramp +11.3% at slow_cold and within 2.0% at the other corners, source within 2.9%, peak within 3.5%, reference within 0.14%, headroom -13.1% at slow_hot.
+
+Form 4 is kept. The headroom case is its closest figure. At slow_hot with plate arms of 2.0 kOhm the plate's top settles at 2.70 V, 0.30 V under the supply, and in the transistors the drive's units sit near triode while their drains recover over about 0.5 us after the overshoot. The model's drive falls near the supply as a function of the drive pin alone, with no memory of the cascodes' drains. That part of DR33's fix, the drive's compliance following the cascodes' Vds with the mirror's capacitance, is not built.
+
+These faults of the block runs were met on the way, each fixed in its deck or in ``model/blocks.py``.
+
+* A DC sweep of en through power_control stopped in ngspice's gmin stepping at slow_cold where the pull switches. The en buffer's thresholds are now read on a ramp of en from 40% to 60% of vdd over 40 us, ten times slower than the 20 us ramp of the bench's case, whose thresholds lay within 3.1 mV of the DC sweep's at typical, slow_hot and fast_hot.
+* In power_control's transient the replica had not settled sgate by the end of the pull, so sgate's preset level is read at the top of that ramp, where the pull has run for about 20 us. The replica's copy of the drive is read from sgate's slope while sgate lies below the replica's turn-on, in the transient with its 14 pF on sgate.
+* The first stage's largest current was read from a tap swept 0.3 V either side of sense, where its output had not levelled, and came out 3.6% low on a known tanh stage. The sweep now spans 0.5 V either side, and the measurement fails unless the output's slope at both ends is under a tenth of its steepest.
+* The sink's coupling to ret read 6.5 pF, because the first stage's current followed sense, which the deck ties to ret. The deck now holds sense still while it drives ret, and reads 13.7 pF at typical.
+
+The two stops of the model bench at the crossings of commit 2f9cedf were analysed and fixed before the crossings were run again.
+
+* At ss_cold_3v6_wcs the mirror's sleep current read -3.6 pA. It read the same with abstol and gmin at 1 fA, so it is not the solver's resolution but a net current out of the mirror's supply in the kit's device models. The block runs now keep a negative sleep current as it is, print that they did, and fail only below -1 nA, a thousandth of the specification's 1 uA power-down limit, where the deck must be wrong. The model's sleep currents accept values down to -1 nA.
+* At ss_hot_3v0_reswcs the vtoi deck's operating points reported a singular matrix at two nodes of the bleed resistor's string, which carries no current with the bleed switch open, and each sat in gmin stepping for minutes. The deck now shunts every node with 1 TOhm (about 1 pA at vref), and its run finishes in about 2 minutes at that crossing.
+
+In the crossings of commit 5911f77 (``make crossings``, the model of form 4, four blocks extracted) the model bench ran at all eight crossings. The later commits up to dc27bc9 change only rtop's level after power_control's slow ramp, which the rerun at ss_cold_3v6_wcs below shows leaves that crossing's figures as they were, and labels and comments. The model agrees within 6.0% on the wake and 5.9% on the rewake, both at ss_cold_3v0_bcs, where the model of the crossings of 2f9cedf, without the sink, was within 5.6% and 5.4%. It misses two project rows.
+
+* At ss_cold_3v0_bcs the ramp case is 15.7% off. Its cause has not been analysed. At the four corners the ramp case is the second closest figure after the headroom case, 11.3% at slow_cold, so the model's start on a slow en is the first part to revisit.
+* At ss_cold_3v6_wcs the quiescent current after the reference step is 6.3% off, and the quiescent current before it 6.8% off, 19.6 uA high. power_control's running current read 25.6 uA there against 2.9 uA to 6.9 uA at the other crossings. A first guess was that the deck held rtop at the end of its slow ramp, 1.1 V, only 30 mV above that crossing's detector trip of 1.07 V, so commit 6acc580 steps rtop to its running 1.2 V before the window. A ``signoff sim`` run of the model bench at that crossing on 6acc580 read the same 25.6 uA and the same 6.3%. Its waveform shows the cause. At that crossing the trip comes late on the slow ramp, so track rises only at 7.31 us, and power_control's supply current is still 112 uA at 7.5 us and settles to 6.9 uA only by 7.8 us, inside the window of 7.5 us to 7.95 us in which the running current is averaged (26.2 uA over that window, 6.0 uA at the end of the deck's last wake). The fix, a window after track has settled (for example at the end of the deck's last wake), is not made yet, and the miss stands.
+
+Two points stay open. On the ramp case the model's ret peaks at 1.1 V to 1.7 V at the fast crossings, where the transistors' peaks at 0.66 V to 0.95 V (crossings record of 5911f77). On the rewake after 0.2 us of sleep the model's ret peaks at 0.72 V to 0.81 V against the transistors' 0.58 V to 0.62 V at the four corners (sign-off run of dc27bc9). Neither cause has been analysed, and neither moves a row. A first candidate for the rewake is that the model empties sgate in sleep within the inner nodes' 10 ns, so each wake starts from the same state.
+
+A clean-clone run of ``.ci/run`` on commit 6acc580 stopped in ``make layout``, where KLayout failed to make a mirror PCell because the kit's PCell library could not find ``/tmp/bondpad_code_pre.py``. Two other clones were building their layouts at the same moment, and the kit's library writes that file at start-up, so KLayout runs started together on one machine can fail each other. The run was repeated with no other layout build running.

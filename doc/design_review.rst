@@ -179,3 +179,43 @@ The landed design was read again with the requirements and run at the model benc
      - Entering sleep moved vref by -10.8 mV from a 100 kOhm source at ss, 3.6 V, -20 C with every passive at wcs, beyond the 10 mV that the wake_vref_kick row holds for the wake's kick. The crossings record of commit 8384523 already showed more, -11.7 mV from 10 kOhm and -13.0 mV from 100 kOhm at ff, 3.6 V, -20 C with every passive at wcs, and the sign-off corners reach about -11 mV from 10 kOhm (``cycle.vref_sleep_kick_mv`` in the characteristics). No row covers the sleep-entry kick.
      - The datasheet's conditions of use state the worst sleep-entry kick over the crossings, -13.0 mV from 100 kOhm, with its run, and what it does to a reference shared with other circuits. The review's point was added as a crossing.
      - cycle bench (``cycle.vref_sleep_kick_mv``) at the crossings (``make crossings``), datasheet.
+
+Review of the predicting model
+------------------------------
+
+The model from block runs was read again, with the regulator extracted, and run against the transistors at typical on cases that no block run and neither of the model's two comparisons use. DR32 and DR34 to DR36 are fixed, and DR33 in part, because the drive's compliance still has no memory of the cascodes' drains. Figures of a failing case are from that review's runs, made before vtoi, mirror and power_control were drawn. Figures of a fix are from the sign-off run that ``.ci/run`` made on a clean clone of commit dc27bc9 (the four blocks extracted), and each is the worst over the four corners. With the four blocks extracted, the model of commit c960ec3 already met the 15% rows on the reference from 100 kOhm, the plate arms of 2.0 kOhm and the peak drive at the four corners (design notes, form 0), so those three rows guard the fixes rather than show them. The peak row compares the peak drive current, on which an overshoot of 35.7% against 49.2% is about 9% apart. The design notes record the forms of the model that were run on these cases, so the cases are in-sample for the choice of form, and the crossings are the out-of-sample check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR32
+     - serious
+     - en ramped over 20 us: after en crosses vdd/2 the model settled in 1.491 us against the transistors' 0.637 us (+134%), and peaked at 1.758 mA against 1.552 mA. The model read en through a tanh 50 mV wide around vdd/2 that no block set, so every state stayed half clamped while en crossed, where the transistors' en buffer switches within millivolts.
+     - The model follows en through three states with a 1 ns edge, each at a threshold and width read on a 40 us ramp of en through power_control: the en buffer's output (the gate-line clamps and the kick, on a squared edge), the pull, and fgate's clamp (the V-to-I amplifier, the hold timer, sgate and ret). The other constants with no block behind them are listed in the datasheet's model section with their reasons.
+     - project row model_ramp_agreement (``model.ramp_error_pct``, at most 15%): 11.3% at worst (slow_cold), 0.64% to 2.0% at the other corners.
+   * - DR33
+     - serious
+     - Plate arms of 2.2 kOhm at 3.0 V: wake 0.851 us in the model against 1.011 us (-15.8%), rewake -16.1%. The model held ret through 1 S at an ideal integrator from 0 V, with no sink, no sgate preset and no current limit, so ret never rose, where the transistors' ret peaks at 0.82 V at 3.3 V.
+     - ret is held by the sink, with the sink's law, sgate's capacitances to ret and vss and the first stage's transconductance and largest current from the return_regulator block run, and the replica's preset during the pull from power_control's runs. The bench prints ret's and the plate top's peaks for both. The drive's compliance still has no memory of the cascodes' drains, which is not built.
+     - project row model_headroom_agreement (``model.headroom_error_pct``, plate arms of 2.0 kOhm, at most 15%): 13.1% at worst (slow_hot), 0.94% to 3.1% at the other corners, the model early at slow_hot because the drive has no memory of the cascodes' drains. ret's peak on the first wake: 0.72 V to 0.81 V in the model against 0.76 V to 0.84 V in the transistors (``model.model_wake_ret_peak_v`` and ``model.transistor_wake_ret_peak_v``). The crossing ss_cold_3v0_bcs: 6.0% on the wake and 5.9% on the rewake (crossings record of commit 5911f77), against 5.6% and 5.4% in the crossings of 2f9cedf, before the sink was modelled, so the crossing does not show this fix.
+   * - DR34
+     - moderate
+     - The wake's overshoot was under-predicted, drive_peak_pct 35.7 in the model against 49.2 at 3.3 V, and 44.9 against 62.8 at 3.6 V. The bench compared settling times only.
+     - The bench compares the first wake's peak drive. The detector's width comes from power_control's slow rtop ramp, and the pull's conductance was already from its run.
+     - project row model_peak_agreement (``model.peak_error_pct``, at most 15%): 3.5% at worst (slow_cold).
+   * - DR35
+     - moderate
+     - With the reference fed from 100 kOhm the model woke in 0.774 us against 0.869 us (-11.0%), the same as from 10 kOhm to five digits, because the model only read vref.
+     - The model draws from vref the charges that the vtoi runs read through their 10 kOhm source: the wake's, in two parts with their time constants, and the hold switch's as it closes.
+     - project row model_source_agreement (``model.source_error_pct``, at most 15%): 2.9% at worst (fast_hot).
+   * - DR36
+     - moderate
+     - After a +10% step of vref the model's quiescent current was 318.1 uA against 338.2 uA (-5.9%), because the block currents were scaled by the live V(vref)/Rref rather than by the diode current.
+     - The block currents are scaled by the diode current over the reference current of the vtoi block run.
+     - project row model_reference_agreement (``model.reference_error_pct``, at most 5%): 0.14% at worst (slow_cold), which also meets the 2% of the fix column.

@@ -10,7 +10,6 @@ from model import measure, waveform
 from model.waveform import WaveformError
 
 DECKS = Path(__file__).resolve().parent/"blocks"
-LOOP_BENCH = Path(__file__).resolve().parents[1]/"bench/regulator_loop.spice"
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -29,8 +28,21 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     r"no such vector|is not available|invalid|unrecognized parameter", re.I | re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
-# ngspice resolves a branch current only to its abstol, 1 pA by default, which the sign-off leaves as it is
-CURRENT_RESOLUTION = 1e-12
+# A sleep current can read a few pA below zero where the kit's device models give a net current
+# out of a block's supply, as the mirror does at the cold 3.6 V crossing with the capacitors at
+# wcs (-3.6 pA, the same with abstol and gmin at 1 fA). Such a reading is kept as it is. Below
+# -1 nA, a thousandth of the specification's 1 uA power-down limit, it means a wrong deck.
+LEAKAGE_FLOOR = -1e-9
+
+# the vtoi decks' reference source impedance and pin capacitance, and the return_regulator deck's
+# ret level, as the decks set them
+REFERENCE_LEVEL, SOURCE_RESISTANCE, VREF_CAPACITANCE = 1.2, 10e3, 5e-12
+RET_LEVEL = 0.5
+
+# sgate's load in the power_control decks, and the window of sgate in which the replica's copy
+# charges it alone, before the replica's diode conducts
+SGATE_LOAD = 14e-12
+PRESET_WINDOW = (0.05, 0.25)
 
 
 class BlockError(RuntimeError):
@@ -38,13 +50,12 @@ class BlockError(RuntimeError):
 
 
 def leakage(value, name):
-    """A sleep current, which is zero where it reads below zero by no more than the solver resolves."""
-    if value >= 0:
-        return value
-    if value < -CURRENT_RESOLUTION:
+    """A sleep current, failing on one so far below zero that the deck must be wrong."""
+    if value < LEAKAGE_FLOOR:
         raise BlockError(f"{name} reads {value:g} A, a current out of the block into its supply")
-    print(f"{name}: {value:g} A lies within ngspice's {CURRENT_RESOLUTION:g} A current tolerance of zero, and is taken as 0 A")
-    return 0.0
+    if value < 0:
+        print(f"{name}: {value:g} A, a net current out of the block's supply in the kit's device models, kept as it is")
+    return value
 
 
 def deck(template, header, netlist, values):
@@ -145,9 +156,15 @@ def vtoi(folder, env, header, netlist, supply):
     edge = waveform.crossing(data["time"], data["v(track)"], supply/2)
     step, decay = measure.release(data["time"], edge, data["i(vdrive)"])
 
+    # charge that vref gives as the hold switch closes, net, at the time of its first part
+    data = waveform.read(run/"release.txt", ["v(track)", "v(vref)"])
+    (first, first_time), (second, _) = measure.pin_charges(data["time"], pin_current(data), edge, data["time"][-1])
+
     frequency, (voltage,) = phasors(run/"pgate.txt", 1)
     return {
         "reference_current": reference,
+        "track_charge": first + second,
+        "track_charge_time": first_time,
         "rref": rtop/reference,
         "pair_offset": rtop - 1.2,
         "follower_offset": hold - rtop,
@@ -159,6 +176,12 @@ def vtoi(folder, env, header, netlist, supply):
         "vtoi_current": current,
         "pgate_admittance": (-1/voltage[0], frequency[0]),
     }
+
+
+def pin_current(data):
+    """Current into vref's pin from a vtoi deck's reference through its source impedance and pin capacitance."""
+    vref = data["v(vref)"]
+    return (REFERENCE_LEVEL - vref)/SOURCE_RESISTANCE - VREF_CAPACITANCE*np.gradient(vref, data["time"])
 
 
 def mirror(folder, env, header, netlist, supply, temperature, reference):
@@ -207,12 +230,9 @@ def mirror(folder, env, header, netlist, supply, temperature, reference):
     }
 
 
-def return_regulator(folder, env, header, netlist, vsg, drive, tap):
-    """Return loop crossing, the tail's load on pgate and the regulator's own currents."""
-    # take the loop's crossing from the regulator's own sign-off bench
-    _, printed = simulate("regulator_loop", deck(LOOP_BENCH, header, netlist, {}), folder, env)
-    (unity,) = need(printed, ["unity_gain_mhz"], "regulator_loop")
-
+def return_regulator(folder, env, header, netlist, vsg, drive, tap, temperature):
+    """Sink law, sgate's capacitances, the first stage's transconductance and current, the tail's
+    load on pgate and the regulator's own currents."""
     values = {"vsg": vsg, "idrive": drive, "tap": tap}
     run, printed = simulate("return_regulator", deck(DECKS/"return_regulator.spice", header, netlist, values), folder, env)
     sense, current, sleep = need(printed, ["sense", "supply", "sleep_supply"], "return_regulator")
@@ -220,7 +240,25 @@ def return_regulator(folder, env, header, netlist, vsg, drive, tap):
         raise BlockError(f"the return_regulator block holds sense at {sense:.4g} V against the tap's {tap:.4g} V")
     frequency, (current_in,) = phasors(run/"pgate.txt", 1)
     capacitance, _ = measure.capacitance(-current_in[0], frequency[0])
-    return {"return_unity_gain": unity*1e6, "regulator_pgate_capacitance": capacitance,
+
+    # sink law at ret's running level, and sgate's capacitances: to vss and ret together, then to ret
+    data = columns(run/"sink.txt", 1)
+    thermal = BOLTZMANN_OVER_Q*(temperature + 273.15)
+    specific, threshold, slope = measure.sink_law(data[:, 0], -data[:, 1], RET_LEVEL, thermal)
+    frequency, (total,) = phasors(run/"sgate.txt", 1)
+    whole, _ = measure.capacitance(-total[0], frequency[0])
+    frequency, (coupled,) = phasors(run/"miller.txt", 1)
+    miller, _ = measure.capacitance(coupled[0], frequency[0])
+    if not whole > miller:
+        raise BlockError(f"sgate's {whole:.4g} F to vss and ret leaves nothing to vss after {miller:.4g} F to ret")
+
+    # first stage's output into sgate against sense less the tap, the tap swept
+    data = columns(run/"stage.txt", 1)
+    gm, limit = measure.stage(RET_LEVEL - data[::-1, 0], data[::-1, 1])
+    return {"sink_is": specific, "sink_vt": threshold, "sink_n": slope,
+            "miller_capacitance": miller, "sgate_capacitance": whole - miller,
+            "stage_gm": gm, "stage_current": limit,
+            "regulator_pgate_capacitance": capacitance,
             "regulator_current": current, "regulator_sleep": leakage(sleep, "regulator_sleep")}
 
 
@@ -228,11 +266,15 @@ def vtoi_wake(folder, env, header, netlist, supply, vsg, vsg_half):
     """rtop's ramp on a wake: start, slope and level, the start's growth at half the tail current,
     its memory of the last run, and vtoi's sleep current."""
     run, _ = simulate("vtoi_wake", deck(DECKS/"vtoi_wake.spice", header, netlist, {"vsg": vsg}), folder, env)
-    data = waveform.read(run/"wake.txt", ["v(enb)", "v(rtop)", "i(vsupply)"])
+    data = waveform.read(run/"wake.txt", ["v(enb)", "v(rtop)", "v(vref)", "i(vsupply)"])
     time, rtop = data["time"], data["v(rtop)"]
     final = rtop[-1]
     edges = [waveform.crossing(time, data["v(enb)"], supply/2, rising=False, count=k) for k in (1, 2, 3)]
     start, slope, level = measure.ramp(time, rtop, edges[0], final)
+
+    # charge that vref gives through the first wake, with the hold switch open, up to the sleep
+    sleep = waveform.crossing(time, data["v(enb)"], supply/2, rising=True, count=1)
+    (charge, charge_time), (back, back_time) = measure.pin_charges(time, pin_current(data), edges[0], sleep - 10e-9)
 
     # compare the ramp's 40% point after the short and the long sleep with the first wake's
     delays = [measure.rise_after(time, rtop, 0.4*final, edge) - edge for edge in edges]
@@ -259,15 +301,28 @@ def vtoi_wake(folder, env, header, netlist, supply, vsg, vsg_half):
         "slew_rate": slope,
         "memory_share": share,
         "memory_time": decay,
+        "wake_charge": charge,
+        "wake_charge_time": charge_time,
+        "wake_return": back,
+        "wake_return_time": back_time,
         "vtoi_sleep": leakage(waveform.average(time, data["i(vsupply)"], 0.5e-6, edges[0] - 0.05e-6), "vtoi_sleep"),
     }
 
 
 def power_control(folder, env, header, netlist, supply, rref, drive_ratio, reference,
-                  pgate_capacitance, cascode_capacitance):
-    """Kick landings, pull, detector trip and delay, hold timer, clamp and own currents, with the mirror as load."""
+                  pgate_capacitance, cascode_capacitance, sink):
+    """en buffer, pull and clamp release thresholds, kick landings, pull, detector trip, width and delay, sgate's
+    preset, hold timer, clamp and own currents, with the mirror as load."""
+    # en buffer's output, the pull and fgate's release against en, ramped slowly
+    run, _ = simulate("power_control_en", deck(DECKS/"power_control_en.spice", header, netlist, {}), folder, env)
+    sweep = columns(run/"sweep.txt", 6)
+    en_middle, en_width = measure.transition(sweep[:, 1], sweep[:, 2], 0.0, supply)
+    pull_middle, pull_width = measure.transition(sweep[:, 1], sweep[:, 3], 0.0, supply)
+    release_middle, release_width = measure.transition(sweep[:, 1], sweep[:, 4], 0.0, supply)
+    preset, preset_drive = sweep[-1, 5], sweep[-1, 6]
+
     run, _ = simulate("power_control", deck(DECKS/"power_control.spice", header, netlist, {"rref": rref}), folder, env)
-    names = ["v(en)", "v(pgate)", "v(cgate)", "v(track)", "v(rtop)", "i(vdrive)", "i(vsupply)", "i(vground)"]
+    names = ["v(en)", "v(pgate)", "v(cgate)", "v(track)", "v(rtop)", "v(sgate)", "i(vdrive)", "i(vsupply)", "i(vground)"]
     data = waveform.read(run/"sequence.txt", names)
     time = data["time"]
     vsg, cascode = supply - data["v(pgate)"], supply - data["v(cgate)"]
@@ -280,30 +335,60 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
     sleep = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=1)
     clamp = measure.decay_time(time, vsg, sleep)
 
-    # read the pull alone, then the trip as rtop ramps, and the timer up to track
+    # read the pull alone, then the trip and its width as rtop ramps, and the timer up to track
     pull = measure.held(time, share, PULL_SETTLED)*reference
     pull_vsg = measure.held(time, vsg, PULL_SETTLED)
     trip, moment = measure.trip(time, data["i(vground)"], data["v(rtop)"], RAMP_START, pull)
+    started, _ = measure.trip(time, data["i(vground)"], data["v(rtop)"], RAMP_START, pull, share=0.1)
+    ended, _ = measure.trip(time, data["i(vground)"], data["v(rtop)"], RAMP_START, pull, share=0.9)
     track = waveform.crossing(time, data["v(track)"], supply/2, rising=True, count=1)
     hold = measure.charge_time(time, share, moment, track)
+
+    # read the replica's copy against the drive while sgate, from 0 V in the second wake, lies
+    # below the replica's turn-on, then the replica's scale that the DC preset needs
+    second = waveform.crossing(time, data["v(en)"], supply/2, rising=True, count=2)
+    low = waveform.crossing(time, data["v(sgate)"], PRESET_WINDOW[0], rising=True, count=1)
+    high = waveform.crossing(time, data["v(sgate)"], PRESET_WINDOW[1], rising=True, count=1)
+    if not second < low < high < RAMP_START:
+        raise BlockError(f"sgate rises through {PRESET_WINDOW[0]:g} V to {PRESET_WINDOW[1]:g} V at {low:g} s to "
+                         f"{high:g} s, not within the second wake's pull")
+    drive = waveform.average(time, data["i(vdrive)"], low, high)
+    preset_share = SGATE_LOAD*(PRESET_WINDOW[1] - PRESET_WINDOW[0])/(high - low)/drive
+    sunk = sink(preset)
+    if not sunk > 0:
+        raise BlockError(f"the preset sgate of {preset:.4g} V gives no sink current")
+    replica_scale = preset_share*preset_drive/sunk
 
     # read the pull's end behind rtop's crossing of the trip on a ramp at a wake's slew
     fast_pull = measure.held(time, share, FAST_PULL_SETTLED)*reference
     _, fast_moment = measure.trip(time, data["i(vground)"], data["v(rtop)"], FAST_RAMP_START, fast_pull)
     delay = measure.delay(time, data["v(rtop)"], trip, FAST_RAMP_START, fast_moment)
 
-    # average the own currents, running after track and asleep before the last wake
+    # average the own currents: running over the last 0.45 us of the last wake, and asleep before
+    # that wake. On the second wake's slow ramp a late trip left track rising at 7.31 us, inside a
+    # window at the end of that wake (the cold 3.6 V crossing with the resistors at wcs). In the last
+    # wake track rose by 15.8 us there, and the current was within 1% of its end value by 16.5 us.
     end = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=2)
     last = waveform.crossing(time, data["v(en)"], supply/2, rising=True, count=3)
+    finish = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=3)
     return {
+        "en_threshold": en_middle/supply,
+        "en_width": en_width,
+        "pull_threshold": pull_middle/supply,
+        "pull_width": pull_width,
+        "release_threshold": release_middle/supply,
+        "release_width": release_width,
         "kick_capacitance": measure.kick_capacitance(pgate_capacitance, landing, supply),
         "cascode_kick_capacitance": measure.kick_capacitance(cascode_capacitance, cascode_landing, supply),
         "kick_time": kick_time,
         "pull_conductance": pull/(supply - pull_vsg),
         "detector_trip": trip,
         "detector_delay": delay,
+        "detector_width": (ended - started)/measure.TANH_SPAN,
+        "preset_share": preset_share,
+        "replica_scale": replica_scale,
         "hold_time": hold,
         "clamp_time": clamp,
-        "control_current": waveform.average(time, data["i(vsupply)"], end - 0.5e-6, end - 0.05e-6),
+        "control_current": waveform.average(time, data["i(vsupply)"], finish - 0.5e-6, finish - 0.05e-6),
         "control_sleep": leakage(waveform.average(time, data["i(vsupply)"], end + SLEEP_SETTLED, last - 0.05e-6), "control_sleep"),
     }

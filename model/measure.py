@@ -36,6 +36,12 @@ def diode_law(vsg, current, thermal):
     return tuple(result.x)
 
 
+def diode_law_current(v, specific, threshold, slope, thermal):
+    """Current of the law I = Is ln^2(1 + exp((v - Vt)/(2 n Ut))) at v."""
+    finite(v, specific, threshold, slope, thermal)
+    return specific*np.log1p(np.exp((np.asarray(v, dtype=float) - threshold)/(2*slope*thermal)))**2
+
+
 def diode_conductance_ratio(vsg, specific, threshold, slope, thermal):
     """gm/I of the diode law at vsg."""
     finite(vsg, specific, threshold, slope, thermal)
@@ -219,17 +225,135 @@ def decay_time(time, signal, start):
     return crossing(time[later], signal[later], level/np.e, rising=False) - start
 
 
-def trip(time, current, level, start, step):
-    """Level at the moment current first falls by half of step below its value at start."""
-    finite(time, current, level, start, step)
+def trip(time, current, level, start, step, share=0.5):
+    """Level at the moment current first falls by share of step below its value at start."""
+    finite(time, current, level, start, step, share)
+    if not 0 < share < 1:
+        raise WaveformError(f"a share of {share:g} of the step, where one between 0 and 1 is needed")
     after = time >= start
     before = np.interp(start, time, current)
-    falls = np.nonzero(after & (current < before - 0.5*step))[0]
+    falls = np.nonzero(after & (current < before - share*step))[0]
     if step <= 0 or len(falls) == 0:
-        raise WaveformError("the current never falls by half its step")
+        raise WaveformError(f"the current never falls by {share:g} of its step")
     k = falls[0]
-    moment = time[k - 1] + (before - 0.5*step - current[k - 1])*(time[k] - time[k - 1])/(current[k] - current[k - 1])
+    moment = time[k - 1] + (before - share*step - current[k - 1])*(time[k] - time[k - 1])/(current[k] - current[k - 1])
     return float(np.interp(moment, time, level)), float(moment)
+
+
+# a tanh step 0.5 (1 + tanh(x/w)) goes from 10% to 90% over 2 atanh(0.8) w
+TANH_SPAN = 2*np.arctanh(0.8)
+
+
+def transition(x, y, low, high):
+    """Middle and width w of a rising step of y from low to high against x, as 0.5 (1 + tanh((x - middle)/w)).
+
+    The middle is where y crosses halfway, and w is the span of x from 10% to 90% over 2 atanh(0.8).
+    """
+    finite(x, y, low, high)
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 10 or len(x) != len(y) or np.any(np.diff(x) <= 0) or not high > low:
+        raise WaveformError("a transition needs ten or more points of rising x and a step from low to high")
+    share = (y - low)/(high - low)
+    if share[0] > 0.1 or share[-1] < 0.9:
+        raise WaveformError(f"the sweep runs from {share[0]:.3g} to {share[-1]:.3g} of the step, not through it")
+
+    def first(level):
+        k = np.nonzero(share >= level)[0][0]
+        return x[k - 1] + (level - share[k - 1])*(x[k] - x[k - 1])/(share[k] - share[k - 1])
+
+    return float(first(0.5)), float((first(0.9) - first(0.1))/TANH_SPAN)
+
+
+def sink_law(vgs, current, vds, thermal):
+    """Specific current, threshold and slope factor of the sink, I = F(Vgs) - F(Vgs - n Vds) with
+    F(v) = Is ln^2(1 + exp((v - Vt)/(2 n Ut))), from a sweep of Vgs at one Vds."""
+    finite(vgs, current, vds, thermal)
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(vgs) < 10 or len(vgs) != len(current) or np.any(np.diff(vgs) <= 0) or not vds > 0:
+        raise WaveformError("the sink sweep needs ten or more points of rising Vgs and a positive Vds")
+    inside = current > 1e-3*current.max()
+    if np.count_nonzero(inside) < 10 or np.any(current[inside] <= 0):
+        raise WaveformError("the sink sweep has fewer than ten points within three decades of its largest current")
+    vgs, current = vgs[inside], current[inside]
+
+    def law(p, v):
+        specific, threshold, slope = p
+        def f(u):
+            return specific*np.log1p(np.exp((u - threshold)/(2*slope*thermal)))**2
+        return f(v) - f(v - slope*vds)
+
+    # fit in log current, so every decade weighs the same
+    start = [current[-1]/10, vgs[len(vgs)//4], 1.3]
+    result = least_squares(lambda p: np.log(law(p, vgs)/current), start,
+                           bounds=([1e-9, -1.0, 0.5], [1.0, 3.0, 5.0]))
+    error = np.max(np.abs(result.fun))
+    if not result.success or error > 0.2:
+        raise WaveformError(f"the sink law misses the sweep by {100*error:.0f}% at worst")
+    return tuple(float(value) for value in result.x)
+
+
+def stage(difference, current):
+    """Transconductance at the middle and largest output current of a stage swept over its input difference.
+
+    The largest current is half the span of the output between the sweep's ends, whose slopes must
+    lie under a tenth of the steepest, and the transconductance is that steepest slope.
+    """
+    finite(difference, current)
+    difference = np.asarray(difference, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(difference) < 10 or len(difference) != len(current) or np.any(np.diff(difference) <= 0):
+        raise WaveformError("the stage sweep needs ten or more points of rising input difference")
+    limit = 0.5*abs(current[-1] - current[0])
+    slope = np.diff(current)/np.diff(difference)
+    gm = float(np.max(np.abs(slope)))
+
+    # a tanh within 5% of its limit has a slope under a tenth of its steepest
+    if not limit > 0 or max(abs(slope[0]), abs(slope[-1])) > 0.1*gm:
+        raise WaveformError("the stage's output has not levelled at both ends of the sweep")
+    if np.sign(current[-1] - current[0]) < 0:
+        raise WaveformError("the stage's output falls as the input difference rises, the sign of positive feedback")
+    return gm, float(limit)
+
+
+def pin_charges(time, current, edge, stop):
+    """Charge that a pin draws after edge, in two parts split where the running charge goes furthest
+    in its first direction, each with its time constant, the centroid of its current after the edge.
+
+    A part whose charge is under a thousandth of the larger part's, or whose centroid falls outside
+    the window, is given half the window as its time constant, since its timing cannot be read.
+    """
+    finite(time, current, edge, stop)
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = np.nonzero((time >= edge) & (time <= stop))[0]
+    if time[0] > edge or time[-1] < stop or len(inside) < 10:
+        raise WaveformError(f"no record of the pin from {edge:g} s to {stop:g} s")
+    t = time[inside] - edge
+    i = current[inside]
+    charge = np.concatenate(([0.0], np.cumsum(0.5*(i[1:] + i[:-1])*np.diff(t))))
+
+    # split where the running charge goes furthest in the direction that it first takes
+    moved = np.nonzero(np.abs(charge) > 1e-3*np.max(np.abs(charge)))[0]
+    if len(moved) == 0:
+        raise WaveformError("the pin draws no charge after the edge")
+    turn = int(np.argmax(np.sign(charge[moved[0]])*charge))
+    parts = []
+    for lo, hi in ((0, turn), (turn, len(t) - 1)):
+        q = charge[hi] - charge[lo]
+        if hi > lo:
+            weighted = np.sum(0.5*(t[lo + 1:hi + 1]*i[lo + 1:hi + 1] + t[lo:hi]*i[lo:hi])*np.diff(t[lo:hi + 1]))
+        else:
+            weighted = 0.0
+        parts.append([float(q), float(weighted/q) if q != 0 else 0.0])
+    largest = max(abs(q) for q, _ in parts)
+    if largest == 0:
+        raise WaveformError("the pin draws no charge after the edge")
+    for part in parts:
+        if abs(part[0]) < 1e-3*largest or not 0 < part[1] < t[-1]:
+            part[1] = float(0.5*t[-1])
+    return [tuple(part) for part in parts]
 
 
 def delay(time, level, threshold, start, moment):

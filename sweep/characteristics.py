@@ -50,6 +50,17 @@ CORNER_FIGURES = [
     ("Model wake-up against transistors", "magnitude of the difference", "model", "wake_error_pct", "%", MODEL, 2),
     ("Model second wake-up against transistors", "after 0.2 us of sleep, magnitude of the difference", "model",
      "rewake_error_pct", "%", MODEL, 2),
+    ("Model settling after an en ramp against transistors",
+     "en ramped over 20 us, from its crossing of vdd/2, magnitude of the difference", "model", "ramp_error_pct", "%",
+     MODEL, 2),
+    ("Model wake-up from a high-impedance reference against transistors",
+     "reference from 100 kOhm, magnitude of the difference", "model", "source_error_pct", "%", MODEL, 2),
+    ("Model wake-up into a large plate against transistors", "plate arms of 2.0 kOhm, magnitude of the difference",
+     "model", "headroom_error_pct", "%", MODEL, 2),
+    ("Model peak drive against transistors", "first wake, magnitude of the difference", "model",
+     "peak_error_pct", "%", MODEL, 2),
+    ("Model quiescent current against transistors", "after a +10% reference step, magnitude of the difference",
+     "model", "reference_error_pct", "%", MODEL, 2),
     ("Average supply current", "100 ms record at 2 kHz, 32 clocks a frame", "model", "average_supply_ua", "uA", MODEL, 4),
 ]
 

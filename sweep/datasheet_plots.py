@@ -196,7 +196,7 @@ def corner_legend(axes, **options):
 
 
 def wake_corners(spec, out):
-    waves = {corner: wake(spec / "model" / corner / "transistors.txt", [name for name, _ in NODES])
+    waves = {corner: wake(spec / "model" / corner / "transistors_main.txt", [name for name, _ in NODES])
              for corner in CORNERS}
 
     figure, axes = plt.subplots(4, 1, figsize=(6, 7), sharex=True, gridspec_kw={"height_ratios": [1.6, 1, 1, 1]})
@@ -226,7 +226,7 @@ def model_wake(spec, out):
     runs = {}
     for corner in CORNERS:
         folder = spec / "model" / corner
-        runs[corner] = (wake(folder / "transistors.txt", []), wake(folder / "model_wake.txt", []))
+        runs[corner] = (wake(folder / "transistors_main.txt", []), wake(folder / "model_main.txt", []))
 
     figure, axes = plt.subplots(2, 1, figsize=TWO_PANELS, sharex=True)
     for corner, pair in runs.items():

@@ -120,7 +120,7 @@ def test_wake_corners_drawn(tmp_path):
     print("wake_corners.png from synthetic runs")
     spec = tmp_path / "spec"
     for corner in CORNERS:
-        synthetic_wake(spec / "model" / corner / "transistors.txt")
+        synthetic_wake(spec / "model" / corner / "transistors_main.txt")
     target = wake_corners(spec, tmp_path / "doc")
     assert target == tmp_path / "doc" / "wake_corners.png"
     assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -133,8 +133,8 @@ def test_missing_corner_fails_the_command(tmp_path, capsys):
     spec = tmp_path / "spec"
     for corner in CORNERS:
         if corner != "slow_hot":
-            synthetic_wake(spec / "model" / corner / "transistors.txt")
+            synthetic_wake(spec / "model" / corner / "transistors_main.txt")
     code = main(["--spec", str(spec), "--only", "wake_corners", "--out", str(tmp_path / "doc")])
     assert code == 1
-    assert "slow_hot/transistors.txt: no waveform" in capsys.readouterr().err
+    assert "slow_hot/transistors_main.txt: no waveform" in capsys.readouterr().err
     assert not (tmp_path / "doc" / "wake_corners.png").exists()

@@ -173,6 +173,15 @@ def test_diode_law_fails_on_a_current_it_cannot_fit():
         measure.diode_law(vsg, np.where(vsg > 0.6, 2*current, current), THERMAL)
 
 
+def test_diode_law_current_at_the_threshold_and_at_the_specific_current():
+    # ln(1 + exp(x)) is ln 2 at the threshold and 1 where exp(x) = e - 1
+    law = (5e-7, 0.45, 1.35)
+    at_threshold = measure.diode_law_current(0.45, *law, THERMAL)
+    at_specific = measure.diode_law_current(0.45 + 2*1.35*THERMAL*math.log(math.e - 1), *law, THERMAL)
+    assert at_threshold == pytest.approx(5e-7*math.log(2)**2, rel=1e-12), f"{at_threshold:g} A at the threshold"
+    assert at_specific == pytest.approx(5e-7, rel=1e-12), f"{at_specific:g} A where the law gives Is"
+
+
 # gate line admittance
 
 def test_capacitance_splits_an_admittance_into_c_and_g():
@@ -509,6 +518,23 @@ def test_trip_fails_on_a_current_that_steps_up():
         measure.trip(time, 60e-6 - current, rtop, 1.5e-6, 10e-6)
 
 
+@pytest.mark.parametrize("share, late", [(0.1, 2e-9), (0.9, 18e-9)])
+def test_trip_reads_the_level_at_a_share_of_the_current_step(share, late):
+    time = np.linspace(0, 3e-6, 3001)
+    current, rtop = detector_run(time, 2.2e-6)
+    level, moment = measure.trip(time, current, rtop, 1.5e-6, 10e-6, share=share)
+    assert moment == pytest.approx(2.2e-6 + late, abs=0.1e-9), f"{share:g} of the step at {moment:g} s"
+    assert level == pytest.approx(0.4 + 2e6*(0.7e-6 + late), abs=1e-4), f"trip level {level:.4f} V"
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.1, 1.5])
+def test_trip_fails_on_a_share_outside_the_step(share):
+    time = np.linspace(0, 3e-6, 3001)
+    current, rtop = detector_run(time, 2.2e-6)
+    with pytest.raises(waveform.WaveformError, match="between 0 and 1"):
+        measure.trip(time, current, rtop, 1.5e-6, 10e-6, share=share)
+
+
 def test_delay_reads_the_moment_behind_the_level_crossing():
     time = np.linspace(0, 3e-6, 3001)
     _, rtop = detector_run(time, 2.2e-6)
@@ -579,6 +605,154 @@ def test_release_fails_when_the_drive_never_returns():
         measure.release(time, edge, drive)
 
 
+# en buffer and pull transitions
+
+EN_SWEEP = np.linspace(0, 3.3, 6601)
+
+
+def tanh_step(x, middle, width, low=0.0, high=3.3):
+    return low + (high - low)*0.5*(1 + np.tanh((x - middle)/width))
+
+
+def test_tanh_span_is_the_10_to_90_percent_width():
+    assert measure.TANH_SPAN == pytest.approx(2*math.atanh(0.8), rel=1e-12)
+    assert measure.TANH_SPAN == pytest.approx(math.log(9), rel=1e-12), "2 atanh(0.8) is ln 9"
+
+
+@pytest.mark.parametrize("middle, width, low, high", [(1.6234, 0.005, 0.0, 3.3), (0.7137, 0.05, 0.2, 1.5)])
+def test_transition_recovers_middle_and_width(middle, width, low, high):
+    found = measure.transition(EN_SWEEP, tanh_step(EN_SWEEP, middle, width, low, high), low, high)
+    print(f"transition at {found[0]:.5f} V, width {found[1]*1e3:.4f} mV")
+    assert found[0] == pytest.approx(middle, abs=1e-4), f"middle {found[0]:.5f} V"
+    assert found[1] == pytest.approx(width, rel=1e-2), f"width {found[1]*1e3:.4f} mV"
+
+
+@pytest.mark.parametrize("x, y", [
+    (EN_SWEEP, tanh_step(EN_SWEEP, 1.6234, 0.02)[::-1]),
+    (EN_SWEEP[:4000], tanh_step(EN_SWEEP[:4000], 2.5, 0.02)),
+    (EN_SWEEP[3000:], tanh_step(EN_SWEEP[3000:], 1.45, 0.02)),
+], ids=["falling", "stops short", "starts inside"])
+def test_transition_fails_on_a_sweep_that_does_not_rise_through_the_step(x, y):
+    with pytest.raises(waveform.WaveformError, match="not through it"):
+        measure.transition(x, y, 0.0, 3.3)
+
+
+def test_transition_fails_on_a_falling_x():
+    with pytest.raises(waveform.WaveformError, match="rising x"):
+        measure.transition(EN_SWEEP[::-1], tanh_step(EN_SWEEP[::-1], 1.6234, 0.02), 0.0, 3.3)
+
+
+# sink law
+
+SINK_VGS = np.linspace(0, 1.5, 301)
+
+
+def sink_current(vgs, vds, specific, threshold, slope):
+    def forward(v):
+        return diode_current(v, specific, threshold, slope)
+    return forward(vgs) - forward(vgs - slope*vds)
+
+
+@pytest.mark.parametrize("law", [(1e-3, 0.5, 1.2), (3e-4, 0.35, 1.4)])
+@pytest.mark.parametrize("vds", [0.5, 0.05], ids=["saturated", "linear"])
+def test_sink_law_recovers_the_sweep_it_was_built_from(law, vds):
+    found = measure.sink_law(SINK_VGS, sink_current(SINK_VGS, vds, *law), vds, THERMAL)
+    print(f"sink law Is {found[0]:.4g} A, Vt {found[1]:.4g} V, n {found[2]:.4g}")
+    assert found == pytest.approx(law, rel=1e-4), f"fit {found} against the sweep's {law}"
+
+
+def test_sink_law_fails_on_a_current_it_cannot_fit():
+    current = sink_current(SINK_VGS, 0.5, 1e-3, 0.5, 1.2)
+    with pytest.raises(waveform.WaveformError, match="misses"):
+        measure.sink_law(SINK_VGS, np.where(SINK_VGS > 0.8, 2*current, current), 0.5, THERMAL)
+
+
+def test_sink_law_fails_without_a_positive_vds():
+    with pytest.raises(waveform.WaveformError, match="positive Vds"):
+        measure.sink_law(SINK_VGS, sink_current(SINK_VGS, 0.5, 1e-3, 0.5, 1.2), 0.0, THERMAL)
+
+
+# first stage
+
+# 2 mV steps as in the return_regulator deck's tap sweep, over 0.6 V either side, so that a
+# stage of 400 uS and 60 uA levels to within 0.1% of its limit at both ends
+DIFFERENCE = np.linspace(-0.6, 0.6, 601)
+
+
+def stage_current(difference, gm, limit, offset):
+    return limit*np.tanh(gm*(difference - offset)/limit)
+
+
+@pytest.mark.parametrize("gm, limit, offset", [(400e-6, 60e-6, 0.01), (1e-3, 20e-6, -0.02)])
+def test_stage_recovers_transconductance_and_limit(gm, limit, offset):
+    found = measure.stage(DIFFERENCE, stage_current(DIFFERENCE, gm, limit, offset))
+    print(f"stage gm {found[0]*1e6:.2f} uS, limit {found[1]*1e6:.3f} uA")
+    assert found[0] == pytest.approx(gm, rel=0.03), f"gm {found[0]*1e6:.2f} uS"
+    assert found[1] == pytest.approx(limit, rel=0.03), f"limit {found[1]*1e6:.3f} uA"
+
+
+def test_stage_fails_on_positive_feedback():
+    with pytest.raises(waveform.WaveformError, match="positive feedback"):
+        measure.stage(DIFFERENCE, -stage_current(DIFFERENCE, 400e-6, 60e-6, 0.01))
+
+
+@pytest.mark.parametrize("difference", [
+    DIFFERENCE[DIFFERENCE <= 0.01],
+    DIFFERENCE[np.abs(DIFFERENCE) <= 0.1],
+], ids=["stops at the middle", "stops at 58% of the limit"])
+def test_stage_fails_on_a_sweep_that_has_not_levelled(difference):
+    with pytest.raises(waveform.WaveformError, match="not levelled"):
+        measure.stage(difference, stage_current(difference, 400e-6, 60e-6, 0.01))
+
+
+# vref pin charges
+
+PIN_TIME = np.linspace(0, 2e-6, 20001)
+PIN_EDGE, PIN_STOP = 0.5e-6, 1.9e-6
+
+
+def pin_pulse(charge, tau, delay=0.0):
+    start = PIN_EDGE + delay
+    return np.where(PIN_TIME >= start, charge/tau*np.exp(-np.maximum(PIN_TIME - start, 0)/tau), 0.0)
+
+
+@pytest.mark.parametrize("charge", [2e-12, -2e-12])
+def test_pin_charges_of_one_pulse(charge):
+    first, second = measure.pin_charges(PIN_TIME, pin_pulse(charge, 20e-9), PIN_EDGE, PIN_STOP)
+    print(f"first part {first[0]*1e12:.4f} pC in {first[1]*1e9:.3f} ns, second {second[0]*1e12:.4f} pC")
+    assert first == pytest.approx((charge, 20e-9), rel=0.02), f"first part {first}"
+    assert abs(second[0]) < 1e-3*abs(charge), f"second part {second[0]:g} C after a single pulse"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pin_charges_of_a_pulse_and_a_slower_return(sign):
+    current = sign*(pin_pulse(2e-12, 20e-9) + pin_pulse(-1.2e-12, 150e-9, delay=50e-9))
+    first, second = measure.pin_charges(PIN_TIME, current, PIN_EDGE, PIN_STOP)
+    print(f"first part {first[0]*1e12:.4f} pC, second {second[0]*1e12:.4f} pC")
+    assert first[0] + second[0] == pytest.approx(sign*0.8e-12, rel=1e-2), "net charge"
+    assert np.sign(first[0]) == sign, f"first part {first[0]:g} C against a pulse of sign {sign}"
+    assert np.sign(second[0]) == -sign, f"second part {second[0]:g} C against a return of sign {-sign}"
+
+
+def test_pin_charges_fail_on_zero_current():
+    with pytest.raises(waveform.WaveformError, match="no charge"):
+        measure.pin_charges(PIN_TIME, np.zeros_like(PIN_TIME), PIN_EDGE, PIN_STOP)
+
+
+def test_pin_current_of_a_held_vref_is_its_source_current():
+    time = np.linspace(0, 100e-9, 101)
+    found = blocks.pin_current({"time": time, "v(vref)": np.full_like(time, 1.1)})
+    assert found == pytest.approx(np.full_like(time, 10e-6), rel=1e-9), "0.1 V across 10 kOhm into the pin"
+
+
+def test_pin_current_of_a_rising_vref_leaves_through_its_capacitance():
+    # vref rising from 1.2 V at 2 V/us: 5 pF draws 10 uA out of the pin, and 10 kOhm 200 A/s times t
+    time = np.linspace(0, 100e-9, 101)
+    found = blocks.pin_current({"time": time, "v(vref)": 1.2 + 2e6*time})
+    assert found[0] == pytest.approx(-10e-6, rel=1e-9), f"{found[0]:g} A at the start of the ramp"
+    assert found == pytest.approx(-10e-6 - 200*time, rel=1e-9), "capacitive and resistive currents"
+
+
 # missing and garbled inputs
 
 VSG = np.linspace(0.2, 1.0, 41)
@@ -618,6 +792,16 @@ NAN_CASES = [
     pytest.param(lambda: measure.charge_time(TIME, with_nan(np.ones_like(TIME), 500), 0, 1e-6),
                  id="charge_time"),
     pytest.param(lambda: measure.memory(0.4e-6, 0.5e-6, (0.1e-6, np.nan), (1e-6, 0.4e-6)), id="memory"),
+    pytest.param(lambda: measure.diode_law_current(np.nan, 5e-7, 0.45, 1.35, THERMAL), id="diode_law_current"),
+    pytest.param(lambda: measure.trip(TIME, GROUND, LEVEL, 1.5e-6, 10e-6, share=np.nan), id="trip share"),
+    pytest.param(lambda: measure.transition(EN_SWEEP, with_nan(tanh_step(EN_SWEEP, 1.6234, 0.02), 3247), 0.0, 3.3),
+                 id="transition"),
+    pytest.param(lambda: measure.sink_law(SINK_VGS, with_nan(sink_current(SINK_VGS, 0.5, 1e-3, 0.5, 1.2), 200),
+                                          0.5, THERMAL), id="sink_law"),
+    pytest.param(lambda: measure.stage(DIFFERENCE, with_nan(stage_current(DIFFERENCE, 400e-6, 60e-6, 0.01), 150)),
+                 id="stage"),
+    pytest.param(lambda: measure.pin_charges(PIN_TIME, with_nan(pin_pulse(2e-12, 20e-9), 5100), PIN_EDGE, PIN_STOP),
+                 id="pin_charges"),
     pytest.param(lambda: measure.release(PULSE_TIME, PULSE_EDGE, with_nan(PULSE, 1010)), id="release"),
 ]
 
@@ -640,6 +824,14 @@ FEW_CASES = [
     pytest.param(lambda: measure.ramp(TIME[::400], RTOP[::400], 1e-6, 1.2), id="ramp"),
     pytest.param(lambda: measure.decay_time(TIME[:2], np.ones(2), 1e-6), id="decay_time"),
     pytest.param(lambda: measure.charge_time(TIME[:1], np.ones(1), 0, 1e-6), id="charge_time"),
+    pytest.param(lambda: measure.transition(EN_SWEEP[::800], tanh_step(EN_SWEEP[::800], 1.6234, 0.5), 0.0, 3.3),
+                 id="transition"),
+    pytest.param(lambda: measure.sink_law(SINK_VGS[::35], sink_current(SINK_VGS[::35], 0.5, 1e-3, 0.5, 1.2),
+                                          0.5, THERMAL), id="sink_law"),
+    pytest.param(lambda: measure.stage(DIFFERENCE[::70], stage_current(DIFFERENCE[::70], 400e-6, 60e-6, 0.01)),
+                 id="stage"),
+    pytest.param(lambda: measure.pin_charges(PIN_TIME[::2500], pin_pulse(2e-12, 20e-9)[::2500], PIN_EDGE, PIN_STOP),
+                 id="pin_charges"),
     pytest.param(lambda: measure.release(TIME[::1000], 1e-6, np.ones(4)), id="release"),
 ]
 
@@ -741,50 +933,116 @@ def test_columns_fail_on_a_missing_file(tmp_path):
         blocks.columns(tmp_path/"absent.txt", 2)
 
 
-# wake times
+# wake, rewake, ramp and quiescent currents
 
-def wake_run(wake_tau, rewake_tau, final=1e-3):
-    time = np.linspace(0, bench.STOP, 14001)
-    knots = [0, bench.WAKE_EDGE, bench.SLEEP_EDGE, bench.REWAKE_EDGE, bench.STOP]
-    en = np.interp(time, [0, knots[1], knots[1] + 5e-9, knots[2], knots[2] + 5e-9, knots[3], knots[3] + 5e-9, knots[4]],
-                   [0, 0, 1.5, 1.5, 0, 0, 1.5, 1.5])
-    wake, sleep, rewake = [edge + 2.5e-9 for edge in knots[1:4]]
-    drive = np.where((time >= wake) & (time < sleep), final*(1 - np.exp(-(time - wake)/wake_tau)), 0.0)
-    drive = np.where(time >= rewake, final*(1 - np.exp(-(time - rewake)/rewake_tau)), drive)
-    return {"time": time, "v(en)": en, "i(vdrive)": drive}
+def pwl(source, supply=1.5):
+    """Knots and levels of one of the bench's PWL sources, with vdd at supply."""
+    fields = [float(field.replace("{vdd}", str(supply)).replace("u", "e-6")) for field in source[4:-1].split()]
+    return fields[0::2], fields[1::2]
+
+
+# en crosses vdd/2 halfway along its 5 ns edges and at RAMP_CROSSING on its ramp, and the ramp's
+# on-phase lasts to the end of the run
+MAIN_EDGES = [bench.WAKE_EDGE + 2.5e-9, bench.REWAKE_EDGE + 2.5e-9, bench.RAMP_CROSSING]
+MAIN_SLEEPS = [bench.SLEEP_EDGE + 2.5e-9, 20e-6 + 2.5e-9, bench.RAMP_STOP + 1e-9]
+
+
+def main_run(taus, finals=(1e-3, 1e-3, 1e-3), quiescent=(50e-6, 55e-6)):
+    # a first-order drive after each rising en crossing, quiescent current stepped with the reference
+    time = np.linspace(0, bench.RAMP_STOP, 36001)
+    en = np.interp(time, *pwl(bench.EN_MAIN))
+    drive = np.zeros_like(time)
+    for edge, sleep, tau, final in zip(MAIN_EDGES, MAIN_SLEEPS, taus, finals):
+        on = (time >= edge) & (time < sleep)
+        drive[on] = final*(1 - np.exp(-(time[on] - edge)/tau))
+    biases = {f"i(v.xloads.vbias{n})": np.full_like(time, n*10e-6) for n in range(1, 5)}
+    own = np.where(time < bench.STOP, *quiescent)
+    return {"time": time, "v(en)": en, "i(vdrive)": drive, "v(ret)": np.full_like(time, 0.5),
+            "v(top)": np.full_like(time, 1.2), **biases, "i(vdd)": -(drive + sum(biases.values()) + own)}
 
 
 @pytest.mark.parametrize("wake_tau, rewake_tau", [(100e-9, 60e-9), (60e-9, 100e-9)])
-def test_wake_times_settle_after_both_en_edges(wake_tau, rewake_tau):
-    wake, rewake = bench.wake_times(wake_run(wake_tau, rewake_tau))
+def test_main_figures_settle_after_both_en_edges(wake_tau, rewake_tau):
+    figures = bench.main_figures(main_run((wake_tau, rewake_tau, 80e-9)))
+    wake, rewake = figures["wake"]["settling"], figures["rewake"]["settling"]
     print(f"wake {wake*1e9:.2f} ns, rewake {rewake*1e9:.2f} ns")
     assert wake == pytest.approx(wake_tau*math.log(1000), rel=2e-3), f"wake {wake*1e9:.2f} ns"
     assert rewake == pytest.approx(rewake_tau*math.log(1000), rel=2e-3), f"rewake {rewake*1e9:.2f} ns"
 
 
-def test_wake_times_fail_when_the_drive_stays_off():
+def test_main_figures_read_the_ramp_from_the_third_en_crossing():
+    figures = bench.main_figures(main_run((100e-9, 60e-9, 150e-9)))
+    ramp = figures["ramp"]["settling"]
+    print(f"ramp {ramp*1e9:.2f} ns")
+    assert ramp == pytest.approx(150e-9*math.log(1000), rel=2e-3), f"ramp {ramp*1e9:.2f} ns"
+    assert figures["wake"]["settling"] == pytest.approx(100e-9*math.log(1000), rel=2e-3), "wake read from another edge"
+
+
+def test_rewake_settles_against_the_first_on_phase():
+    # A rewake 0.05% above the first on-phase leaves the band of the first phase's final value
+    # at tau ln(1/(1 - 0.999/1.0005)), about tau ln(667), where its own final would give tau ln(1000).
+    figures = bench.main_figures(main_run((100e-9, 60e-9, 80e-9), finals=(1e-3, 1.0005e-3, 1e-3)))
+    rewake = figures["rewake"]["settling"]
+    expected = 60e-9*math.log(1/(1 - 0.999/1.0005))
+    assert rewake == pytest.approx(expected, rel=2e-3), f"rewake {rewake*1e9:.2f} ns against {expected*1e9:.2f} ns"
+
+
+def test_wake_fails_when_the_drive_stays_off():
+    wave = main_run((100e-9, 60e-9, 80e-9), finals=(0.0, 0.0, 0.0))
     with pytest.raises(bench.BenchError, match="did not turn on"):
-        bench.wake_times(wake_run(100e-9, 60e-9, final=0.0))
+        bench.wake(wave, 1, bench.SLEEP_EDGE)
+    with pytest.raises(bench.BenchError, match="did not turn on"):
+        bench.main_figures(wave)
 
 
 def test_quiescent_is_the_supply_less_every_output():
-    wave = wake_run(100e-9, 60e-9)
-    biases = {f"i(v.xloads.vbias{n})": np.full_like(wave["time"], n*10e-6) for n in range(1, 5)}
-    wave.update(biases, **{"i(vdd)": -(wave["i(vdrive)"] + sum(biases.values()) + 50e-6)})
-    found = bench.quiescent(wave)
+    wave = main_run((100e-9, 60e-9, 80e-9))
+    found = bench.quiescent(wave, bench.WAKE_EDGE, bench.SLEEP_EDGE)
+    stepped = bench.quiescent(wave, bench.STOP, bench.STEP_SETTLED)
     assert found == pytest.approx(50e-6, rel=1e-9), f"quiescent {found*1e6:.3f} uA"
+    assert stepped == pytest.approx(55e-6, rel=1e-9), f"stepped quiescent {stepped*1e6:.3f} uA"
+    figures = bench.main_figures(wave)
+    assert figures["quiescent_ua"] == pytest.approx(50, rel=1e-9), "main figures' quiescent current"
+    assert figures["stepped_quiescent_ua"] == pytest.approx(55, rel=1e-9), "main figures' stepped quiescent current"
 
+
+def test_wake_reports_the_peaks_after_its_edge():
+    # The drive holds 50% above its final value for 50 ns and then settles from above, in
+    # 50 ns + tau ln(500). Before the edge every signal sits above its peak after it.
+    time = np.linspace(0, bench.ONE_STOP, 6001)
+    edge = bench.WAKE_EDGE + 2.5e-9
+    age = time - edge
+    after = age >= 0
+    overshoot = np.minimum(0.5*np.exp(-(age - 50e-9)/TAU), 0.5)
+    wave = {
+        "time": time,
+        "v(en)": np.interp(time, *pwl(bench.EN_ONE)),
+        "i(vdrive)": np.where(after, 1e-3*(1 + overshoot), 2e-3),
+        "v(ret)": np.where(after, 0.5 + np.where((age > 0.1e-6) & (age < 0.2e-6), 0.12, 0.0), 0.9),
+        "v(top)": np.where(after, 1.2 + np.where((age > 0.05e-6) & (age < 0.15e-6), 0.15, 0.0), 1.6),
+    }
+    found = bench.wake(wave, 1, bench.ONE_STOP)
+    print(f"wake {found['settling']*1e9:.2f} ns, drive peak {found['peak_ma']:.4f} mA, "
+          f"ret {found['ret_peak_v']:.4f} V, top {found['top_peak_v']:.4f} V")
+    assert found["settling"] == pytest.approx(50e-9 + TAU*math.log(500), rel=2e-3), "settling from above"
+    assert found["peak_ma"] == pytest.approx(1.5, rel=1e-9), f"drive peak {found['peak_ma']:.4f} mA"
+    assert found["ret_peak_v"] == pytest.approx(0.62, rel=1e-9), f"ret peak {found['ret_peak_v']:.4f} V"
+    assert found["top_peak_v"] == pytest.approx(1.35, rel=1e-9), f"top peak {found['top_peak_v']:.4f} V"
+
+
+# sleep leakage
 
 def test_leakage_keeps_a_measured_sleep_current():
     assert blocks.leakage(2.8e-9, "control_sleep") == 2.8e-9
 
 
-def test_leakage_reads_a_negative_current_inside_the_tolerance_as_zero(capsys):
-    # the mirror's sleep current read at slow_cold, extracted
-    assert blocks.leakage(-6.90611e-13, "mirror_sleep") == 0.0
-    assert "taken as 0 A" in capsys.readouterr().out
+def test_leakage_keeps_a_small_negative_current(capsys):
+    # the mirror's sleep current at the cold 3.6 V crossing with the capacitors at wcs
+    assert blocks.leakage(-3.6e-12, "mirror_sleep") == -3.6e-12
+    assert "kept as it is" in capsys.readouterr().out
 
 
-def test_leakage_fails_on_a_current_into_the_supply():
+@pytest.mark.parametrize("value", [-2e-9, -1e-6])
+def test_leakage_fails_on_a_current_into_the_supply(value):
     with pytest.raises(blocks.BlockError, match="out of the block into its supply"):
-        blocks.leakage(-5e-12, "mirror_sleep")
+        blocks.leakage(value, "mirror_sleep")

@@ -17,9 +17,10 @@ Venable enable 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 3u 0 3.005u {vdd} 8
 + 14u 0 14.005u {vdd} 17u {vdd} 17.005u 0)
 Renable enable en 1k
 
-* rtop for the detector, first slow enough for the trip to be read as a DC level, then from 0 V
-* at 5 V/us, about the V-to-I's slew on a wake, for the detector's delay behind that level
-Vrtop rtop 0 pwl(0 1.2 2.5u 1.2 2.505u 0 4u 0 4.005u 0.5 7u 1.1 8.5u 1.1 8.505u 0 15u 0 15.24u 1.2)
+* rtop for the detector, first slow enough for the trip to be read as a DC level, then at its
+* running 1.2 V, then from 0 V at 5 V/us, about the V-to-I's slew on a wake, for the detector's
+* delay behind that level
+Vrtop rtop 0 pwl(0 1.2 2.5u 1.2 2.505u 0 4u 0 4.005u 0.5 7u 1.1 7.05u 1.2 8.5u 1.2 8.505u 0 15u 0 15.24u 1.2)
 
 * follower's current into pgate, rtop's running level over Rref, from 4 us and from 15 us on, once the pull alone has settled
 Vfollow follow 0 pwl(0 0 4u 0 4.005u 1.2 8u 1.2 8.005u 0 15u 0 15.005u 1.2 17u 1.2 17.005u 0)
@@ -45,7 +46,7 @@ xloads bias1 bias2 bias3 bias4 bias_loads
 set wr_singlescale
 set wr_vecnames
 tran 1n 17.5u 0 1n
-wrdata sequence.txt v(en) v(pgate) v(cgate) v(track) v(rtop) i(vdrive) i(vsupply) i(vground)
+wrdata sequence.txt v(en) v(pgate) v(cgate) v(track) v(rtop) v(sgate) i(vdrive) i(vsupply) i(vground)
 .endc
 
 .end

@@ -35,6 +35,12 @@ xloads bias1 bias2 bias3 bias4 bias_loads
 set wr_singlescale
 set wr_vecnames
 
+* shunt every node with 1 TOhm
+* At the slow hot crossing with the resistors at wcs the bleed string's nodes, which carry no
+* current, left the matrix singular, and the operating points sat in gmin stepping for minutes.
+* The shunts draw about 1 pA from a node at 1.2 V.
+option rshunt=1e12
+
 * hold phase, the pair's gate driven by the follower
 op
 echo "rtop_hold = $&v(rtop)"
@@ -64,7 +70,7 @@ wrdata pgate.txt v(pgate)
 
 * hold switch closing, from the hold phase
 tran 0.2n 400n 0 0.2n
-wrdata release.txt v(track) v(rtop) i(vdrive)
+wrdata release.txt v(track) v(rtop) v(vref) i(vdrive)
 .endc
 
 .end

@@ -29,7 +29,7 @@ xdut vddv 0 vssr vref rtop pgate fgate rtop tap track enb vtoi
 set wr_singlescale
 set wr_vecnames
 tran 1n 5u 0 1n
-wrdata wake.txt v(enb) v(rtop) i(vsupply)
+wrdata wake.txt v(enb) v(rtop) v(vref) i(vsupply)
 .endc
 
 .end

@@ -21,7 +21,7 @@ On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's g
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` of 2026-12-25 on commit 2f9cedf, which ended in SIGNOFF PASS. In that run all four blocks (return_regulator, vtoi, mirror and power_control) are the drawn layouts, each extracted with capacitance only, and the wires between the blocks are still the top netlist's estimated loads, because the top is not drawn yet. Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last three rows come from the Verilog-A model, with its parameters from block runs at each corner in the same run.
+The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` that `.ci/run` made on a clean clone of commit dc27bc9 on 2026-12-25, which ended in SIGNOFF PASS. In that run all four blocks (return_regulator, vtoi, mirror and power_control) are the drawn layouts, each extracted with capacitance only, and the wires between the blocks are still the top netlist's estimated loads, because the top is not drawn yet. Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last eight rows come from the Verilog-A model, with its parameters from block runs at each corner in the same run.
 
 | Row | Limit | Worst (four blocks extracted) | Where |
 | --- | --- | --- | --- |
@@ -41,8 +41,13 @@ The figures below come from the sign-off run `signoff run signoff/runhallbias.to
 | Second wake-up after a 0.2 us sleep, reference from 100 kOhm (project row) | at most 2 us | 1.10 us | slow_cold |
 | Largest move of vref after the en edge (project row) | within ±10 mV | +1.8 mV | slow_hot |
 | Drive's supply rejection, 10 Hz to 10 MHz (project row) | at least 10 dB | 15.2 dB | slow_cold |
-| Model against transistors on wake-up time (model) | at most 15% | 3.54% | slow_hot |
-| Model against transistors on a second wake-up after 0.2 us of sleep (model, project row) | at most 15% | 4.38% | slow_hot |
+| Model against transistors on wake-up time (model) | at most 15% | 2.76% | slow_hot |
+| Model against transistors on a second wake-up after 0.2 us of sleep (model, project row) | at most 15% | 3.47% | slow_hot |
+| Model against transistors on settling after en, ramped over 20 us, crosses vdd/2 (model, project row) | at most 15% | 11.3% | slow_cold |
+| Model against transistors on wake-up with the reference fed from 100 kOhm (model, project row) | at most 15% | 2.88% | fast_hot |
+| Model against transistors on wake-up into plate arms of 2.0 kOhm (model, project row) | at most 15% | 13.1% | slow_hot |
+| Model against transistors on the first wake's peak drive (model, project row) | at most 15% | 3.48% | slow_cold |
+| Model against transistors on quiescent current after a +10% reference step (model, project row) | at most 5% | 0.14% | slow_cold |
 | Average supply current, 100 ms at 2 kHz, 32 clocks a frame (model, stretch, no limit) | none | 622 uA to 746 uA | slow_cold to fast_hot |
 
 Every binding row is met. The stretch row for a 1 us wake-up is missed at typical (1.004 us), slow_hot (1.14 us) and slow_cold (1.20 us), and met at fast_hot (0.90 us). pgate's capacitance grew from 67 pF to about 100 pF when the mirror's units were enlarged for its matching budget, and the extracted wiring of the drawn blocks adds to the gate lines (see the design notes). A stretch row is printed and gates nothing, so it has no row in `signoff/pending`.
@@ -69,7 +74,9 @@ The sum is the blocks' own area. The top, which places the blocks and runs the w
 
 The drive's supply rejection (supply bench in the same run, four blocks extracted) is at least 70.9 dB at 10 Hz and 1 kHz, 27.6 dB at 1 MHz and 15.2 dB at 10 MHz over the four corners. The runs at the eight crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
-The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on a first wake and on a rewake after 0.2 us of sleep, neither of which any block run uses. Its figures are in the table above, marked "model". At the eight crossings (`make crossings` on the sources of commit 2f9cedf, model against transistors with the four blocks extracted) it agrees within 7.2% on the wake and 5.6% on the rewake at six. At the other two the model bench stopped before its comparison: at ss_cold_3v6_wcs the mirror block's sleep current read -3.6 pA, more negative than the solver's 1 pA resolution, and at ss_hot_3v0_reswcs the vtoi block's operating point did not converge within the bench's 30-minute time-out. Both misses stand in `doc/crossings.rst` and the design notes, and neither is fixed yet. The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no binding item of the specification is open.
+The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on seven cases that no block run uses: a first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Its figures are in the table above, marked "model". The model's form was chosen on these cases at the four corners (design notes), so the crossings are its out-of-sample check. At the eight crossings (`make crossings` on the sources of commit 5911f77, model against transistors with the four blocks extracted) it agrees within 6.0% on the wake and 5.9% on the rewake at every crossing, and within 6.7% on the reference from 100 kOhm, 12.9% on the plate arms of 2.0 kOhm and 5.6% on the peak drive. Two crossings miss a model row, both listed in the crossings record and the design notes: at ss_cold_3v0_bcs the ramp case is 15.7% off, and at ss_cold_3v6_wcs the quiescent current after the reference step is 6.3% off, because power_control's block run averaged its running current while that current was still settling after track rose late, at 7.3 us against a window of 7.5 us to 7.95 us. Neither miss is fixed yet.
+
+The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no binding item of the specification is open.
 
 ## Set-up
 
@@ -82,7 +89,18 @@ make          # installs the Python packages, builds the gm/ID and delay tables,
 make test     # installs the Python packages, runs the tests, the kit's KLayout LVS on the regulator and the sign-off, prints signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit 5169942 `.ci/run` took 2966 s of wall time on eight cores, most of it the whole macro's sign-off, and all five configurations ended in SIGNOFF PASS. While you design, run one bench at one corner:
+`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit dc27bc9 `.ci/run` took 3833 s of wall time on eight cores, and all five configurations ended in SIGNOFF PASS. Another job (`make average-current`) shared the cores for the whole run. The later commits change only documents, generated records and one deck comment. Its parts took these times:
+
+| Part of `make test` | Time in that run |
+| --- | --- |
+| pytest, 354 tests | 5 s |
+| Sign-off of the four blocks (DRC, LVS, extraction, their own rows and planted faults) | 575 s in all |
+| Whole macro's rows, every bench at the four corners, benches run side by side | 2680 s |
+| Model bench alone, CPU time at one corner (seven block runs, three transistor runs, the model's runs and its 100 ms record) | 946 s to 1111 s |
+| Whole macro's two planted faults | 420 s |
+| Whole `.ci/run` | 3833 s |
+
+While you design, run one bench at one corner:
 
 ```
 signoff sim signoff/runhallbias.toml cycle --corner typical
@@ -142,7 +160,7 @@ signoff sim signoff/runhallbias.toml cycle --corner typical
 | noise | whole macro, .noise at sense from 10 Hz to 500 Hz with the reference path carrying its currents | input_noise_uv |
 | startup | vdd ramped in 1 us and in 100 us with en tied to vdd, read 10 us after the ramp | drive_error_pct |
 | supply | whole macro, .ac from vdd to the drive current, 10 Hz to 10 MHz | supply_rejection_db and its value at 10 Hz, 1 kHz, 1 MHz and 10 MHz |
-| model | five block runs that set the model's parameters (`model/blocks`), then the whole macro as transistors and as the Verilog-A model through a wake and a rewake after 0.2 us of sleep, and the model through a 100 ms record of 2 kHz frames | wake_error_pct, rewake_error_pct, average_supply_ua, the wake and rewake times and quiescent currents of both, and each parameter with its block |
+| model | seven block runs that set the model's parameters (`model/blocks`), then the whole macro as transistors and as the Verilog-A model through the same three runs (a wake, a rewake after 0.2 us of sleep, a +10% reference step and a 20 us en ramp in one run, a wake from 100 kOhm, a wake into plate arms of 2.0 kOhm), and the model through a 100 ms record of 2 kHz frames | wake_error_pct, rewake_error_pct, ramp_error_pct, source_error_pct, headroom_error_pct, peak_error_pct, reference_error_pct, average_supply_ua, each case's settling time and its drive, ret and plate-top peaks for both, the quiescent currents before and after the step, cpu_s (the bench's CPU time with its ngspice runs), and each parameter with its block |
 | regulator_loop | the drawn regulator alone, fed 1 mA through a kit pMOS mirror from a 100 uA bench reference, tap from an rppd string, Tian's method at sense | phase_margin_deg, unity_gain_mhz |
 | vtoi_offset | the drawn V-to-I converter alone, reference through 10 kOhm, pgate into four kit pMOS mirror units, settled with fb on rtop | rtop_error_mv, tap_error_mv |
 | mirror_ratio | the drawn mirror alone, 100 uA pulled from pgate, the drive into the plate model with its bottom held at 0.5 V, each bias output into an hv nMOS diode | drive_ratio_error_pct |
