@@ -3,6 +3,14 @@ runhallbias dc accuracy
 .include ../netlist/runhallbias.spice
 .include fixture.spice
 
+* every node shunted to ground by 1 TOhm, at most 3.6 pA a node: without it the transient at
+* fast_hot, mismatch sample 28, ran for over 15 minutes on one core where the other samples take
+* about 2 minutes, and with it that run takes 71 s. At fast_hot it moved the drive error by about
+* +0.002% and the return error by -0.3 uV (nominal and six samples compared). The vtoi block deck
+* needed the same shunt for the nodes of vtoi's bleed string, which carry no current with the bleed
+* switch open; that this deck stalled at the same nodes was not confirmed.
+.option rshunt=1e12
+
 * supply, enable and reference
 Vdd vdd 0 {vdd}
 Venable enable 0 PULSE(0 {vdd} 0.5u 5n 5n 1 2)
