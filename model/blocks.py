@@ -349,7 +349,7 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
     second = waveform.crossing(time, data["v(en)"], supply/2, rising=True, count=2)
     low = waveform.crossing(time, data["v(sgate)"], PRESET_WINDOW[0], rising=True, count=1)
     high = waveform.crossing(time, data["v(sgate)"], PRESET_WINDOW[1], rising=True, count=1)
-    if not second < low < high < RAMP_START:
+    if not second < low < high < PULL_SETTLED:
         raise BlockError(f"sgate rises through {PRESET_WINDOW[0]:g} V to {PRESET_WINDOW[1]:g} V at {low:g} s to "
                          f"{high:g} s, not within the second wake's pull")
     drive = waveform.average(time, data["i(vdrive)"], low, high)
@@ -364,10 +364,8 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
     _, fast_moment = measure.trip(time, data["i(vground)"], data["v(rtop)"], FAST_RAMP_START, fast_pull)
     delay = measure.delay(time, data["v(rtop)"], trip, FAST_RAMP_START, fast_moment)
 
-    # average the own currents: running over the last 0.45 us of the last wake, and asleep before
-    # that wake. On the second wake's slow ramp a late trip left track rising at 7.31 us, inside a
-    # window at the end of that wake (the cold 3.6 V crossing with the resistors at wcs). In the last
-    # wake track rose by 15.8 us there, and the current was within 1% of its end value by 16.5 us.
+    # average the running current at the end of the last wake, where track has settled even after
+    # a late trip on the slow ramp, and the sleep current before that wake
     end = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=2)
     last = waveform.crossing(time, data["v(en)"], supply/2, rising=True, count=3)
     finish = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=3)

@@ -674,8 +674,8 @@ def test_sink_law_fails_without_a_positive_vds():
 
 # first stage
 
-# 2 mV steps as in the return_regulator deck's tap sweep, over 0.6 V either side, so that a
-# stage of 400 uS and 60 uA levels to within 0.1% of its limit at both ends
+# 2 mV steps as in the return_regulator deck's tap sweep, which spans 0.5 V either side; here 0.6 V,
+# so that a stage of 400 uS and 60 uA levels to within 0.1% of its limit at both ends
 DIFFERENCE = np.linspace(-0.6, 0.6, 601)
 
 
