@@ -76,7 +76,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 * vref must be present before en rises. The start-up detector ends the wake's pull when rtop, the top of Rref, reaches about 3/4 of the reference, so a wake with no reference leaves the pull on until the reference arrives.
 * en is a vdd-level input with its threshold near vdd/2. Logic on a lower supply needs a level shifter in front of it.
 * The reference's source impedance may be up to 100 kOhm. The wake-up then holds 2 us after a sleep of 10 us, and the second wake-up after a sleep of 0.2 us.
-* Entering sleep pulls vref down, because the V-to-I pair's channel charge leaves its gate as the tail is clamped. Over the crossings the dip is at most -6.6 mV from a 10 kOhm source and -7.1 mV from 100 kOhm, both at ff, 3.6 V, -20 C with every passive at wcs (cycle bench, transistors with the four blocks extracted, ``make crossings`` on the sources of commit 5911f77, record in ``doc/crossings.rst``). It recovers with the time constant of the source and the pin's capacitance, 0.5 us for 100 kOhm and 5 pF. A reference shared with other circuits carries this dip into them at every sleep entry, so you must not sample such a reference within a few of those time constants after en falls, or you must feed the macro from its own buffer.
+* Entering sleep pulls vref down, because the V-to-I pair's channel charge leaves its gate as the tail is clamped. Over the crossings the dip is at most -6.6 mV from a 10 kOhm source and -7.1 mV from 100 kOhm, both at ff, 3.6 V, -20 C with every passive at wcs (cycle bench, transistors with the four blocks extracted, ``make crossings`` on commit 5911f77, which is not in the history, record in ``doc/crossings.rst``). It recovers with the time constant of the source and the pin's capacitance, 0.5 us for 100 kOhm and 5 pF. A reference shared with other circuits carries this dip into them at every sleep entry, so you must not sample such a reference within a few of those time constants after en falls, or you must feed the macro from its own buffer.
 * The plate's resistance between drive and ret is 1.8 kOhm nominal. The drive stays within 1% of 10 Vref/Rref at 3.0 V for plate resistances up to the value given under Plate range below.
 * ret and sense are joined at the plate's return terminal, with no resistance in the sense line that carries current.
 * Each bias output drives a gate-drain connected nMOS or a similar load that keeps it below vdd - 0.6 V.
@@ -84,7 +84,7 @@ The circuit assumes the following. Outside these conditions the figures below do
 Electrical characteristics
 --------------------------
 
-The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run ``signoff run signoff/runhallbias.toml`` that ``.ci/run`` made on a clean clone of commit dc27bc9, with the four drawn blocks extracted. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
+The table is generated from a sign-off run by ``sweep/characteristics.py``, which ``make datasheet`` runs after the sign-off. The table below was read from the sign-off run ``signoff run signoff/runhallbias.toml`` that ``.ci/run`` made on a clean clone of commit 99d142f, with the four drawn blocks extracted. The plots below that name ``make datasheet`` were drawn from the same run. Each row gives the bench figure it is read from and whether it comes from the transistors or from the Verilog-A model.
 
 .. include:: characteristics.rst
    :start-line: 3
@@ -99,7 +99,7 @@ The wake-up holds 2 us at every corner for every swept reference source impedanc
 Wake-up
 -------
 
-On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.32 us to 0.65 us after the edge (model bench's transistor runs in the sign-off run of dc27bc9, four blocks extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 69% above its settled value, highest at 3.6 V, and the plate's top reaches 2.56 V to 3.21 V (cycle bench, transistors with the four blocks extracted, ``make crossings`` on the sources of commit 5911f77). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
+On a rising en, power_control releases the sleep clamps, shares the kick capacitors onto pgate and cgate and pulls pgate through the diode branch until the detector sees rtop rise. The drive overshoots at the end of this pull, with its peak 0.32 us to 0.65 us after the edge (model bench's transistor runs in the sign-off run of 99d142f, four blocks extracted), and then settles under the two loops. The characteristics table gives the drive's peak over its settled value and the plate top's peak at the four corners. Over the eight crossings the drive peaks 26% to 69% above its settled value, highest at 3.6 V, and the plate's top reaches 2.56 V to 3.21 V (cycle bench, transistors with the four blocks extracted, ``make crossings`` on commit 5911f77, which is not in the history). At 3.0 V with the resistors at bcs (crossing ss_cold_3v0_bcs) the top comes within 0.1 V of the supply, so the drive stack leaves saturation and clips the peak. The overshoot is set by the pull and ends within the wake-up, but a plate or a next stage that must not see more than its running current needs to wait for the wake-up. When track rises, the hold switch closes on the V-to-I amplifier's input and a short glitch follows. At slow_cold that glitch is what sets the wake-up figure.
 
 .. figure:: wake_corners.png
 
@@ -137,7 +137,7 @@ On a rising en the kick capacitors share their charge onto pgate and cgate, and 
 
 ret is held by the sink, whose gate sgate is a node of the model. The regulator's first stage drives sgate with its transconductance up to its largest current, sgate couples to ret through the Miller capacitor, and during the pull the replica presets sgate toward the drive's current. On a wake the drive lifts ret until sgate, pulled up through the Miller capacitor, lets the sink take the drive, as in the transistors. The wake draws two charges from vref, one as the follower turns on and one returned as the tails settle, and the hold switch draws a third as it closes, so a reference fed from a high impedance moves as the transistors move it. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret and sgate are held at vss.
 
-Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on seven cases, none of which any block run uses: the first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Each has a row, at most 15% (5% for the quiescent current) at every corner. The characteristics table gives each figure. The form of the model was chosen on these cases at the four corners (see the design notes), and the crossings are the cases that no form was run against. At the eight crossings (``make crossings`` on the sources of commit 5911f77, four blocks extracted) the model agrees within 6.0% on the wake and 5.9% on the rewake. It misses two rows there: the ramp case by 15.7% at ss_cold_3v0_bcs, whose cause is not analysed, and the quiescent current after the reference step by 6.3% at ss_cold_3v6_wcs, where power_control's block run averaged its running current while that current was still settling after a late rise of track. Neither is fixed yet.
+Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on seven cases, none of which any block run uses: the first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Each has a row, at most 15% (5% for the quiescent current) at every corner. The characteristics table gives each figure. The form of the model was chosen on these cases at the four corners (see the design notes), and the crossings are the cases that no form was run against. At the eight crossings (the crossings record, made by ``make crossings`` on commit 5911f77, an earlier commit of this release that is not in the history, four blocks extracted) the model agrees within 6.0% on the wake and 5.9% on the rewake. The record shows it missing two rows there. The ramp case is 15.7% off at ss_cold_3v0_bcs, where the model's drive rises more slowly than the transistors' once the pull starts on a slow en, so after a slow en edge there the model settles 0.09 us late. The quiescent current after the reference step was 6.3% off at ss_cold_3v6_wcs, because power_control's block run averaged its running current while that current was still settling. That is fixed, and a run at that crossing on the sources of commit 6035ac8 reads 0.13%.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ Four constants of the model come from no block run:
      - 1 kOhm
      - ret's clamp in sleep. It sets only ret's level in sleep, where no current flows through the plate.
 
-The model leaves out the response to steps of the supply (only the en thresholds and the kick's landing follow vdd, and no supply rejection is modelled), every noise source, the drive pin's own capacitance and the memory of the cascodes' drains when the drive runs out of headroom. The last is why the model is 13.1% early at slow_hot with plate arms of 2.0 kOhm, its closest figure to a limit (sign-off run of dc27bc9). pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give.
+The model leaves out the response to steps of the supply (only the en thresholds and the kick's landing follow vdd, and no supply rejection is modelled), every noise source, the drive pin's own capacitance and the memory of the cascodes' drains when the drive runs out of headroom. The last is why the model is 13.1% early at slow_hot with plate arms of 2.0 kOhm, its closest figure to a limit (sign-off run of 99d142f). pgate's capacitance in the model also leaves out power_control's own gates on pgate (the replica's and the timer's copies) and the top's 0.3 pF wire estimate, both small against the 99 pF to 104 pF that the blocks give.
 
 .. figure:: model_wake.png
 
@@ -198,7 +198,7 @@ Average current
 
 The chip measures at 2 kHz, so the macro wakes once in each 500 us frame, stays awake for its wake-up and a window of the 128 kHz modulator's clocks, and sleeps for the rest. The model bench runs a 100 ms record of such frames through the model and averages the supply current. With the 32 clocks of the default window the macro is awake for about half of each frame, so the average is about half of the running current.
 
-At the typical corner the average is 172 uA with a window of 8 clocks, 679 uA with the default 32 clocks and 1353 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model of this release, with its parameters from the block runs at typical on the four extracted blocks (``make average-current`` on the sources of commit 6acc580, whose model differs from the released one only in two parameters' labels and in comments, recorded in the average-current record). The characteristics table, from the run on the four extracted blocks, gives the default window at every corner.
+At the typical corner the average is 172 uA with a window of 8 clocks, 679 uA with the default 32 clocks and 1353 uA with 64 clocks, where the window fills the whole frame and the macro never sleeps. These figures come from the model of this release, with its parameters from the block runs at typical on the four extracted blocks (``make average-current`` on commit 6acc580, an earlier commit of this release that is not in the history, whose model differs from the released one only in the window in which power_control's running current is read, 4.6245 uA against 4.6244 uA at typical, see the design notes). The characteristics table, from the run on the four extracted blocks, gives the default window at every corner.
 
 .. figure:: average_current.png
 

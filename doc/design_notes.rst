@@ -226,11 +226,15 @@ The two stops of the model bench at the crossings of commit 2f9cedf were analyse
 * At ss_cold_3v6_wcs the mirror's sleep current read -3.6 pA. It read the same with abstol and gmin at 1 fA, so it is not the solver's resolution but a net current out of the mirror's supply in the kit's device models. The block runs now keep a negative sleep current as it is, print that they did, and fail only below -1 nA, a thousandth of the specification's 1 uA power-down limit, where the deck must be wrong. The model's sleep currents accept values down to -1 nA.
 * At ss_hot_3v0_reswcs the vtoi deck's operating points reported a singular matrix at two nodes of the bleed resistor's string, which carries no current with the bleed switch open, and each sat in gmin stepping for minutes. The deck now shunts every node with 1 TOhm (about 1 pA at vref), and its run finishes in about 2 minutes at that crossing.
 
-In the crossings of commit 5911f77 (``make crossings``, the model of form 4, four blocks extracted) the model bench ran at all eight crossings. The later commits up to dc27bc9 change only rtop's level after power_control's slow ramp, which the rerun at ss_cold_3v6_wcs below shows leaves that crossing's figures as they were, and labels and comments. The model agrees within 6.0% on the wake and 5.9% on the rewake, both at ss_cold_3v0_bcs, where the model of the crossings of 2f9cedf, without the sink, was within 5.6% and 5.4%. It misses two project rows.
+The crossings record was made by ``make crossings`` on commit 5911f77, with the model of form 4 and the four blocks extracted. That commit and the two after it (6acc580 and dc27bc9) were made on a machine that was shut down before they landed, so they are not in the history, and their sources were committed again as 6035ac8. The released sources differ from those of 5911f77 in four ways. power_control's deck steps rtop to its running 1.2 V after the slow ramp, which a rerun at ss_cold_3v6_wcs showed leaves that crossing's figures as they were. power_control's running current is read at the end of the deck's last wake (below), which enters only the quiescent figures. The dc bench shunts every node by 1 TOhm, which moves its drive error by about 0.002%. The model bench is allowed an hour a corner. So the record's settling and peak figures stand for the release. The model agrees within 6.0% on the wake and 5.9% on the rewake, both at ss_cold_3v0_bcs, where the model of the crossings of 2f9cedf, without the sink, was within 5.6% and 5.4%. The record shows two misses of project rows.
 
-* At ss_cold_3v0_bcs the ramp case is 15.7% off. Its cause has not been analysed. At the four corners the ramp case is the second closest figure after the headroom case, 11.3% at slow_cold, so the model's start on a slow en is the first part to revisit.
-* At ss_cold_3v6_wcs the quiescent current after the reference step is 6.3% off, and the quiescent current before it 6.8% off, 19.6 uA high. power_control's running current read 25.6 uA there against 2.9 uA to 6.9 uA at the other crossings. A first guess was that the deck held rtop at the end of its slow ramp, 1.1 V, only 30 mV above that crossing's detector trip of 1.07 V, so commit 6acc580 steps rtop to its running 1.2 V before the window. A ``signoff sim`` run of the model bench at that crossing on 6acc580 read the same 25.6 uA and the same 6.3%. Its waveform shows the cause. At that crossing the trip comes late on the slow ramp, so track rises only at 7.31 us, and power_control's supply current is still 112 uA at 7.5 us and settles to 6.9 uA only by 7.8 us, inside the window of 7.5 us to 7.95 us in which the running current is averaged (26.2 uA over that window, 6.0 uA at the end of the deck's last wake). The fix, a window after track has settled (for example at the end of the deck's last wake), is not made yet, and the miss stands.
+* At ss_cold_3v0_bcs the ramp case is 15.7% off, the model late. A ``signoff sim`` run of the model bench at that crossing on the sources of 6035ac8 gave the transistor runs, and the model's main case was then run from that run's parameters outside the bench, because the bench overran its time-out (see below). It read 6.0% on the wake, 5.9% on the rewake and 15.7% on the ramp, as in the record. On the ramp, en passes the en buffer's threshold (0.471 of vdd) 0.58 us before it crosses vdd/2. The transistors' drive stays below 20 uA until 0.2 us before the crossing and then rises from 0.12 mA to 1.05 mA in 120 ns. The model's drive reaches 0.12 mA 80 ns earlier and then takes 280 ns to reach 1.0 mA, so it peaks 0.1 us later and settles at 0.672 us against 0.581 us. The model's pull builds up too slowly on a slow en at this crossing. Which part of power_control gives the transistors' steep rise has not been found, and the miss stands.
+* At ss_cold_3v6_wcs the quiescent current after the reference step was 6.3% off, and the quiescent current before it 6.8% off, 19.6 uA high. power_control's running current read 25.6 uA there against 2.9 uA to 6.9 uA at the other crossings. A first guess was that the deck held rtop at the end of its slow ramp, 1.1 V, only 30 mV above that crossing's detector trip of 1.07 V, so commit 6acc580 stepped rtop to its running 1.2 V before the window. A rerun of the model bench at that crossing read the same 25.6 uA and the same 6.3%. Its waveform showed the cause. At that crossing the trip comes late on the slow ramp, so track rises only at 7.31 us, and power_control's supply current is still 112 uA at 7.5 us and settles to 6.9 uA only by 7.8 us, inside the window of 7.5 us to 7.95 us in which the running current was averaged. The running current is now averaged over the last 0.45 us of the deck's last wake, where track rises by 15.8 us at that crossing and the current is within 1.2% of its end value by 16.5 us and within 0.1% by 16.7 us. It reads 5.98 uA there, and 4.624 uA at typical and 3.953 uA at ss_cold_3v0_bcs, as the old window read at those two. In a ``signoff sim`` run at that crossing on the sources of 6035ac8, with the model's main case run from that run's parameters as above, the quiescent current after the reference step is 0.13% off and before it 0.002%. The crossings record, from 5911f77, still shows the 6.3%.
 
-Two points stay open. On the ramp case the model's ret peaks at 1.1 V to 1.7 V at the fast crossings, where the transistors' peaks at 0.66 V to 0.95 V (crossings record of 5911f77). On the rewake after 0.2 us of sleep the model's ret peaks at 0.72 V to 0.81 V against the transistors' 0.58 V to 0.62 V at the four corners (sign-off run of dc27bc9). Neither cause has been analysed, and neither moves a row. A first candidate for the rewake is that the model empties sgate in sleep within the inner nodes' 10 ns, so each wake starts from the same state.
+Two points stay open. On the ramp case the model's ret peaks at 1.1 V to 1.7 V at the fast crossings, where the transistors' peaks at 0.66 V to 0.95 V (crossings record of 5911f77). On the rewake after 0.2 us of sleep the model's ret peaks at 0.72 V to 0.81 V against the transistors' 0.58 V to 0.62 V at the four corners (sign-off run of 99d142f). Neither cause has been analysed, and neither moves a row. A first candidate for the rewake is that the model empties sgate in sleep within the inner nodes' 10 ns, so each wake starts from the same state.
 
-A clean-clone run of ``.ci/run`` on commit 6acc580 stopped in ``make layout``, where KLayout failed to make a mirror PCell because the kit's PCell library could not find ``/tmp/bondpad_code_pre.py``. Two other clones were building their layouts at the same moment, and the kit's library writes that file at start-up, so KLayout runs started together on one machine can fail each other. The run was repeated with no other layout build running.
+A clean-clone run of ``.ci/run`` on commit 6acc580 (not in the history, see above) stopped in ``make layout``, where KLayout failed to make a mirror PCell because the kit's PCell library could not find ``/tmp/bondpad_code_pre.py``. Two other clones were building their layouts at the same moment, and the kit's library writes that file at start-up, so KLayout runs started together on one machine can fail each other. The run was repeated with no other layout build running.
+
+The first clean-clone ``.ci/run`` on 6035ac8 ended in SIGNOFF FAIL on two runs that did not finish. The model bench's runs took 1490 s to 1540 s of CPU at the two corners where they finished, against 946 s to 1111 s in the clean-clone run of dc27bc9 on an earlier machine. With every core busy, because ``make average-current`` and, for its first ten minutes, the crossings shared the machine, the bench overran signoff's time-out of 30 minutes at typical and slow_cold. The bench is now allowed 60 minutes a corner. In the clean-clone run of 99d142f, with no other job on the machine, it took 1661 s to 1826 s of CPU. A first change set 20 minutes, on the reading that signoff triples it. signoff multiplies a run's minutes only by a top-level patience, which the project does not set, so that change would have shortened the time-out. A read of the change found it before its CI run ended, and that run was stopped. In the same run the dc bench's transient at fast_hot, mismatch sample 28, ran past 30 minutes where the other samples took about 2 minutes, and run alone it was still stepping after 15 minutes. With every node shunted by 1 TOhm, as the vtoi block deck already was, it finished in 71 s, and the dc bench now carries that shunt. At fast_hot the shunt moved the drive error by about 0.002% and the return error by 0.3 uV (nominal and six samples compared). The clean-clone run of dc27bc9 had finished that sample, so the stall seems to depend on the machine.
+
+The average-current record was made by ``make average-current`` on 6acc580. Its model differs from the released one only in the window of power_control's running current, which at typical reads 4.6245 uA with the old window and 4.6244 uA with the new one (both windows read from power_control's block run in a ``signoff sim`` run of the model bench at typical on the sources of 6035ac8), so the record stands for the release. A rerun on 6035ac8 overran the model bench's time-out of 30 minutes at two windows while it shared the machine with CI and was stopped.

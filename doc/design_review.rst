@@ -183,7 +183,7 @@ The landed design was read again with the requirements and run at the model benc
 Review of the predicting model
 ------------------------------
 
-The model from block runs was read again, with the regulator extracted, and run against the transistors at typical on cases that no block run and neither of the model's two comparisons use. DR32 and DR34 to DR36 are fixed, and DR33 in part, because the drive's compliance still has no memory of the cascodes' drains. Figures of a failing case are from that review's runs, made before vtoi, mirror and power_control were drawn. Figures of a fix are from the sign-off run that ``.ci/run`` made on a clean clone of commit dc27bc9 (the four blocks extracted), and each is the worst over the four corners. With the four blocks extracted, the model of commit c960ec3 already met the 15% rows on the reference from 100 kOhm, the plate arms of 2.0 kOhm and the peak drive at the four corners (design notes, form 0), so those three rows guard the fixes rather than show them. The peak row compares the peak drive current, on which an overshoot of 35.7% against 49.2% is about 9% apart. The design notes record the forms of the model that were run on these cases, so the cases are in-sample for the choice of form, and the crossings are the out-of-sample check.
+The model from block runs was read again, with the regulator extracted, and run against the transistors at typical on cases that no block run and neither of the model's two comparisons use. DR32 and DR34 to DR36 are fixed, and DR33 in part, because the drive's compliance still has no memory of the cascodes' drains. Figures of a failing case are from that review's runs, made before vtoi, mirror and power_control were drawn. Figures of a fix are from the sign-off run that ``.ci/run`` made on a clean clone of commit 99d142f (the four blocks extracted), and each is the worst over the four corners. With the four blocks extracted, the model of commit c960ec3 already met the 15% rows on the reference from 100 kOhm, the plate arms of 2.0 kOhm and the peak drive at the four corners (design notes, form 0), so those three rows guard the fixes rather than show them. The peak row compares the peak drive current, on which an overshoot of 35.7% against 49.2% is about 9% apart. The design notes record the forms of the model that were run on these cases, so the cases are in-sample for the choice of form, and the crossings are the out-of-sample check.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ The model from block runs was read again, with the regulator extracted, and run 
      - serious
      - Plate arms of 2.2 kOhm at 3.0 V: wake 0.851 us in the model against 1.011 us (-15.8%), rewake -16.1%. The model held ret through 1 S at an ideal integrator from 0 V, with no sink, no sgate preset and no current limit, so ret never rose, where the transistors' ret peaks at 0.82 V at 3.3 V.
      - ret is held by the sink, with the sink's law, sgate's capacitances to ret and vss and the first stage's transconductance and largest current from the return_regulator block run, and the replica's preset during the pull from power_control's runs. The bench prints ret's and the plate top's peaks for both. The drive's compliance still has no memory of the cascodes' drains, which is not built.
-     - project row model_headroom_agreement (``model.headroom_error_pct``, plate arms of 2.0 kOhm, at most 15%): 13.1% at worst (slow_hot), 0.94% to 3.1% at the other corners, the model early at slow_hot because the drive has no memory of the cascodes' drains. ret's peak on the first wake: 0.72 V to 0.81 V in the model against 0.76 V to 0.84 V in the transistors (``model.model_wake_ret_peak_v`` and ``model.transistor_wake_ret_peak_v``). The crossing ss_cold_3v0_bcs: 6.0% on the wake and 5.9% on the rewake (crossings record of commit 5911f77), against 5.6% and 5.4% in the crossings of 2f9cedf, before the sink was modelled, so the crossing does not show this fix.
+     - project row model_headroom_agreement (``model.headroom_error_pct``, plate arms of 2.0 kOhm, at most 15%): 13.1% at worst (slow_hot), 0.94% to 3.1% at the other corners, the model early at slow_hot because the drive has no memory of the cascodes' drains. ret's peak on the first wake: 0.72 V to 0.81 V in the model against 0.76 V to 0.84 V in the transistors (``model.model_wake_ret_peak_v`` and ``model.transistor_wake_ret_peak_v``). The crossing ss_cold_3v0_bcs: 6.0% on the wake and 5.9% on the rewake (crossings record of commit 5911f77, which is not in the history), against 5.6% and 5.4% in the crossings of 2f9cedf, before the sink was modelled, so the crossing does not show this fix.
    * - DR34
      - moderate
      - The wake's overshoot was under-predicted, drive_peak_pct 35.7 in the model against 49.2 at 3.3 V, and 44.9 against 62.8 at 3.6 V. The bench compared settling times only.
@@ -218,4 +218,4 @@ The model from block runs was read again, with the regulator extracted, and run 
      - moderate
      - After a +10% step of vref the model's quiescent current was 318.1 uA against 338.2 uA (-5.9%), because the block currents were scaled by the live V(vref)/Rref rather than by the diode current.
      - The block currents are scaled by the diode current over the reference current of the vtoi block run.
-     - project row model_reference_agreement (``model.reference_error_pct``, at most 5%): 0.14% at worst (slow_cold), which also meets the 2% of the fix column.
+     - project row model_reference_agreement (``model.reference_error_pct``, at most 5%): 0.13% at worst (slow_cold), which also meets the 2% of the fix column. The crossing ss_cold_3v6_wcs missed this row by 6.3% in the crossings record of commit 5911f77, which is not in the history, because power_control's running current was read while it still settled. It is read at the end of that deck's last wake now, and a run at that crossing on the sources of 6035ac8 reads 0.13%.

@@ -734,6 +734,16 @@ def test_pin_charges_of_a_pulse_and_a_slower_return(sign):
     assert np.sign(second[0]) == -sign, f"second part {second[0]:g} C against a return of sign {-sign}"
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pin_charges_of_two_separate_parts(sign):
+    # the return starts 200 ns after the edge, when the first pulse has fallen to exp(-10)
+    current = sign*(pin_pulse(2e-12, 20e-9) + pin_pulse(-1.2e-12, 150e-9, delay=200e-9))
+    first, second = measure.pin_charges(PIN_TIME, current, PIN_EDGE, PIN_STOP)
+    print(f"first part {first[0]*1e12:.4f} pC in {first[1]*1e9:.2f} ns, second {second[0]*1e12:.4f} pC in {second[1]*1e9:.2f} ns")
+    assert first == pytest.approx((sign*2e-12, 20e-9), rel=0.01), f"first part {first}"
+    assert second == pytest.approx((-sign*1.2e-12, 350e-9), rel=0.01), f"second part {second}"
+
+
 def test_pin_charges_fail_on_zero_current():
     with pytest.raises(waveform.WaveformError, match="no charge"):
         measure.pin_charges(PIN_TIME, np.zeros_like(PIN_TIME), PIN_EDGE, PIN_STOP)

@@ -21,11 +21,11 @@ On a wake the kick capacitors, which rest on vdd, are shared onto the mirror's g
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` that `.ci/run` made on a clean clone of commit dc27bc9 on 2026-12-25, which ended in SIGNOFF PASS. In that run all four blocks (return_regulator, vtoi, mirror and power_control) are the drawn layouts, each extracted with capacitance only, and the wires between the blocks are still the top netlist's estimated loads, because the top is not drawn yet. Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last eight rows come from the Verilog-A model, with its parameters from block runs at each corner in the same run.
+The figures below come from the sign-off run `signoff run signoff/runhallbias.toml` that `.ci/run` made on a clean clone of commit 99d142f on 2026-12-25, which ended in SIGNOFF PASS. In that run all four blocks (return_regulator, vtoi, mirror and power_control) are the drawn layouts, each extracted with capacitance only, and the wires between the blocks are still the top netlist's estimated loads, because the top is not drawn yet. Each figure is the worst value over the four corners and, where the row asks for it, over 30 fixed-seed mismatch samples. The last eight rows come from the Verilog-A model, with its parameters from block runs at each corner in the same run.
 
 | Row | Limit | Worst (four blocks extracted) | Where |
 | --- | --- | --- | --- |
-| Drive error against 10 Vref/Rref | within ±1% | -0.015% | slow_hot |
+| Drive error against 10 Vref/Rref | within ±1% | -0.014% | slow_hot |
 | Drive error, mean and 3 sigma of mismatch | within ±1% | +0.36% | slow_cold |
 | Return-node error, mean and 3 sigma of mismatch | within ±5 mV | -1.00 mV | typical |
 | Return-loop phase margin | at least 60 deg (stretch 67) | 74.5 deg | fast_hot |
@@ -47,7 +47,7 @@ The figures below come from the sign-off run `signoff run signoff/runhallbias.to
 | Model against transistors on wake-up with the reference fed from 100 kOhm (model, project row) | at most 15% | 2.88% | fast_hot |
 | Model against transistors on wake-up into plate arms of 2.0 kOhm (model, project row) | at most 15% | 13.1% | slow_hot |
 | Model against transistors on the first wake's peak drive (model, project row) | at most 15% | 3.48% | slow_cold |
-| Model against transistors on quiescent current after a +10% reference step (model, project row) | at most 5% | 0.14% | slow_cold |
+| Model against transistors on quiescent current after a +10% reference step (model, project row) | at most 5% | 0.13% | slow_cold |
 | Average supply current, 100 ms at 2 kHz, 32 clocks a frame (model, stretch, no limit) | none | 622 uA to 746 uA | slow_cold to fast_hot |
 
 Every binding row is met. The stretch row for a 1 us wake-up is missed at typical (1.004 us), slow_hot (1.14 us) and slow_cold (1.20 us), and met at fast_hot (0.90 us). pgate's capacitance grew from 67 pF to about 100 pF when the mirror's units were enlarged for its matching budget, and the extracted wiring of the drawn blocks adds to the gate lines (see the design notes). A stretch row is printed and gates nothing, so it has no row in `signoff/pending`.
@@ -74,7 +74,7 @@ The sum is the blocks' own area. The top, which places the blocks and runs the w
 
 The drive's supply rejection (supply bench in the same run, four blocks extracted) is at least 70.9 dB at 10 Hz and 1 kHz, 27.6 dB at 1 MHz and 15.2 dB at 10 MHz over the four corners. The runs at the eight crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
-The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on seven cases that no block run uses: a first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Its figures are in the table above, marked "model". The model's form was chosen on these cases at the four corners (design notes), so the crossings are its out-of-sample check. At the eight crossings (`make crossings` on the sources of commit 5911f77, model against transistors with the four blocks extracted) it agrees within 6.0% on the wake and 5.9% on the rewake at every crossing, and within 6.7% on the reference from 100 kOhm, 12.9% on the plate arms of 2.0 kOhm and 5.6% on the peak drive. Two crossings miss a model row, both listed in the crossings record and the design notes: at ss_cold_3v0_bcs the ramp case is 15.7% off, and at ss_cold_3v6_wcs the quiescent current after the reference step is 6.3% off, because power_control's block run averaged its running current while that current was still settling after track rose late, at 7.3 us against a window of 7.5 us to 7.95 us. Neither miss is fixed yet.
+The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on seven cases that no block run uses: a first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Its figures are in the table above, marked "model". The model's form was chosen on these cases at the four corners (design notes), so the crossings are its out-of-sample check. At the eight crossings (the crossings record, made by `make crossings` on commit 5911f77, an earlier commit of this change that is not in the history, with the model against transistors and the four blocks extracted, whose sources differ from the released ones as the design notes list) it agrees within 6.0% on the wake and 5.9% on the rewake at every crossing, and within 6.7% on the reference from 100 kOhm, 12.9% on the plate arms of 2.0 kOhm and 5.6% on the peak drive. The record shows two misses of model rows. At ss_cold_3v0_bcs the ramp case is 15.7% off, because once the pull starts on a slow en the model's drive rises more slowly than the transistors'. That miss is not fixed. At ss_cold_3v6_wcs the quiescent current after the reference step was 6.3% off, because power_control's block run averaged its running current while that current was still settling after a late rise of track. The window now lies at the end of the deck's last wake, and a run at that crossing on the sources of 6035ac8 reads 0.13%.
 
 The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no binding item of the specification is open.
 
@@ -89,16 +89,18 @@ make          # installs the Python packages, builds the gm/ID and delay tables,
 make test     # installs the Python packages, runs the tests, the kit's KLayout LVS on the regulator and the sign-off, prints signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit dc27bc9 `.ci/run` took 3833 s of wall time on eight cores, and all five configurations ended in SIGNOFF PASS. Another job (`make average-current`) shared the cores for the whole run. The later commits change only documents, generated records and one deck comment. Its parts took these times:
+`make test` is what CI runs (`.ci/run` installs the system and Python packages first). On a clean clone of commit 99d142f `.ci/run` took 4936 s of wall time on eight cores with no other job running, and all five configurations ended in SIGNOFF PASS. The later commits change only documents, generated records and one test. Its parts took these times:
 
 | Part of `make test` | Time in that run |
 | --- | --- |
-| pytest, 354 tests | 5 s |
-| Sign-off of the four blocks (DRC, LVS, extraction, their own rows and planted faults) | 575 s in all |
-| Whole macro's rows, every bench at the four corners, benches run side by side | 2680 s |
-| Model bench alone, CPU time at one corner (seven block runs, three transistor runs, the model's runs and its 100 ms record) | 946 s to 1111 s |
-| Whole macro's two planted faults | 420 s |
-| Whole `.ci/run` | 3833 s |
+| pytest, 354 tests | 7 s |
+| Sign-off of the four blocks (DRC, LVS, extraction, their own rows and planted faults) | about 530 s in all |
+| Whole macro's rows, every bench at the four corners, benches run side by side | 3469 s |
+| Model bench alone, CPU time at one corner (seven block runs, three transistor runs, the model's runs and its 100 ms record) | 1661 s to 1826 s |
+| Whole macro's two planted faults | 682 s |
+| Whole `.ci/run` | 4936 s |
+
+The model bench may take an hour a corner (`minutes = 60` in its configuration), because its runs go one after another and overran signoff's default of 30 minutes with every core busy.
 
 While you design, run one bench at one corner:
 
