@@ -137,7 +137,7 @@ On a rising en the kick capacitors share their charge onto pgate and cgate, and 
 
 ret is held by the sink, whose gate sgate is a node of the model. The regulator's first stage drives sgate with its transconductance up to its largest current, sgate couples to ret through the Miller capacitor, and during the pull the replica presets sgate toward the drive's current. On a wake the drive lifts ret until sgate, pulled up through the Miller capacitor, lets the sink take the drive, as in the transistors. The wake draws two charges from vref, one as the follower turns on and one returned as the tails settle, and the hold switch draws a third as it closes, so a reference fed from a high impedance moves as the transistors move it. In sleep the clamps return the gate lines to vdd, the inner nodes are emptied, the Miller capacitor's memory decays and ret and sgate are held at vss.
 
-Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on seven cases, none of which any block run uses: the first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Each has a row, at most 15% (5% for the quiescent current) at every corner. The characteristics table gives each figure. The form of the model was chosen on these cases at the four corners (see the design notes), and the crossings are the cases that no form was run against. At the eight crossings (the crossings record, made by ``make crossings`` on commit 5911f77, an earlier commit of this release that is not in the history, four blocks extracted) the model agrees within 6.0% on the wake and 5.9% on the rewake. The record shows it missing two rows there. The ramp case is 15.7% off at ss_cold_3v0_bcs, where the model's drive rises more slowly than the transistors' once the pull starts on a slow en, so after a slow en edge there the model settles 0.09 us late. The quiescent current after the reference step was 6.3% off at ss_cold_3v6_wcs, because power_control's block run averaged its running current while that current was still settling. That is fixed, and a run at that crossing on the sources of commit 6035ac8 reads 0.13%.
+Every parameter comes from a run of one block at the same corner and sample, with the block loaded by its next stage. The model bench (``model`` in ``signoff/runhallbias.toml``) makes these runs, prints each parameter with its block, and writes them to ``parameters.txt`` in its run folder. It then compares the model with the transistors of the whole macro on seven cases, none of which any block run uses: the first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Each has a row, at most 15% (5% for the quiescent current) at every corner. The characteristics table gives each figure. The form of the model was chosen on these cases at the four corners (see the design notes), and the crossings are the cases that no form was run against. At the eight crossings (the crossings record, made by ``make crossings`` on commit 5911f77, an earlier commit of this release that is not in the history, four blocks extracted) the model agrees within 6.0% on the wake and 5.9% on the rewake. The record shows it missing two rows there. The ramp case is 15.7% off at ss_cold_3v0_bcs, where the model's drive rises more slowly than the transistors' once the pull starts on a slow en, so after a slow en edge there the model settles 0.09 us late. The quiescent current after the reference step was 6.3% off at ss_cold_3v6_wcs, because power_control's block run averaged its running current while that current was still settling. That is fixed, and a run at that crossing on the sources of commit 6035ac8, four blocks extracted, reads 0.13% (the model's case run outside the bench from that run's parameters, see the design notes).
 
 .. list-table::
    :header-rows: 1

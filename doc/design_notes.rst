@@ -228,8 +228,8 @@ The two stops of the model bench at the crossings of commit 2f9cedf were analyse
 
 The crossings record was made by ``make crossings`` on commit 5911f77, with the model of form 4 and the four blocks extracted. That commit and the two after it (6acc580 and dc27bc9) were made on a machine that was shut down before they landed, so they are not in the history, and their sources were committed again as 6035ac8. The released sources differ from those of 5911f77 in four ways. power_control's deck steps rtop to its running 1.2 V after the slow ramp, which a rerun at ss_cold_3v6_wcs showed leaves that crossing's figures as they were. power_control's running current is read at the end of the deck's last wake (below), which enters only the quiescent figures. The dc bench shunts every node by 1 TOhm, which moves its drive error by about 0.002%. The model bench is allowed an hour a corner. So the record's settling and peak figures stand for the release. The model agrees within 6.0% on the wake and 5.9% on the rewake, both at ss_cold_3v0_bcs, where the model of the crossings of 2f9cedf, without the sink, was within 5.6% and 5.4%. The record shows two misses of project rows.
 
-* At ss_cold_3v0_bcs the ramp case is 15.7% off, the model late. A ``signoff sim`` run of the model bench at that crossing on the sources of 6035ac8 gave the transistor runs, and the model's main case was then run from that run's parameters outside the bench, because the bench overran its time-out (see below). It read 6.0% on the wake, 5.9% on the rewake and 15.7% on the ramp, as in the record. On the ramp, en passes the en buffer's threshold (0.471 of vdd) 0.58 us before it crosses vdd/2. The transistors' drive stays below 20 uA until 0.2 us before the crossing and then rises from 0.12 mA to 1.05 mA in 120 ns. The model's drive reaches 0.12 mA 80 ns earlier and then takes 280 ns to reach 1.0 mA, so it peaks 0.1 us later and settles at 0.672 us against 0.581 us. The model's pull builds up too slowly on a slow en at this crossing. Which part of power_control gives the transistors' steep rise has not been found, and the miss stands.
-* At ss_cold_3v6_wcs the quiescent current after the reference step was 6.3% off, and the quiescent current before it 6.8% off, 19.6 uA high. power_control's running current read 25.6 uA there against 2.9 uA to 6.9 uA at the other crossings. A first guess was that the deck held rtop at the end of its slow ramp, 1.1 V, only 30 mV above that crossing's detector trip of 1.07 V, so commit 6acc580 stepped rtop to its running 1.2 V before the window. A rerun of the model bench at that crossing read the same 25.6 uA and the same 6.3%. Its waveform showed the cause. At that crossing the trip comes late on the slow ramp, so track rises only at 7.31 us, and power_control's supply current is still 112 uA at 7.5 us and settles to 6.9 uA only by 7.8 us, inside the window of 7.5 us to 7.95 us in which the running current was averaged. The running current is now averaged over the last 0.45 us of the deck's last wake, where track rises by 15.8 us at that crossing and the current is within 1.2% of its end value by 16.5 us and within 0.1% by 16.7 us. It reads 5.98 uA there, and 4.624 uA at typical and 3.953 uA at ss_cold_3v0_bcs, as the old window read at those two. In a ``signoff sim`` run at that crossing on the sources of 6035ac8, with the model's main case run from that run's parameters as above, the quiescent current after the reference step is 0.13% off and before it 0.002%. The crossings record, from 5911f77, still shows the 6.3%.
+* At ss_cold_3v0_bcs the ramp case is 15.7% off, the model late. A ``signoff sim`` run of the model bench at that crossing on the sources of 6035ac8, four blocks extracted, gave the transistor runs, and the model's main case was then run from that run's parameters outside the bench, because the bench overran its time-out (see below). It read 6.0% on the wake, 5.9% on the rewake and 15.7% on the ramp, as in the record. On the ramp, en passes the en buffer's threshold (0.471 of vdd) 0.58 us before it crosses vdd/2. The transistors' drive stays below 20 uA until 0.2 us before the crossing and then rises from 0.12 mA to 1.05 mA in 120 ns. The model's drive reaches 0.12 mA 80 ns earlier and then takes 280 ns to reach 1.0 mA, so it peaks 0.1 us later and settles at 0.672 us against 0.581 us. The model's pull builds up too slowly on a slow en at this crossing. Which part of power_control gives the transistors' steep rise has not been found, and the miss stands.
+* At ss_cold_3v6_wcs the quiescent current after the reference step was 6.3% off, and the quiescent current before it 6.8% off, 19.6 uA high. power_control's running current read 25.6 uA there against 2.9 uA to 6.9 uA at the other crossings. A first guess was that the deck held rtop at the end of its slow ramp, 1.1 V, only 30 mV above that crossing's detector trip of 1.07 V, so commit 6acc580 stepped rtop to its running 1.2 V before the window. A rerun of the model bench at that crossing read the same 25.6 uA and the same 6.3%. Its waveform showed the cause. At that crossing the trip comes late on the slow ramp, so track rises only at 7.31 us, and power_control's supply current is still 112 uA at 7.5 us and settles to 6.9 uA only by 7.8 us, inside the window of 7.5 us to 7.95 us in which the running current was averaged. The running current is now averaged over the last 0.45 us of the deck's last wake, where track rises by 15.8 us at that crossing and the current is within 1% of its end value only from 16.5 us, the window's start, and within 0.1% by 16.7 us, so the window reads 0.05% high there. At the four corners of the sign-off run of 99d142f it is within 1% by 16.3 us. A window that starts later would leave more margin at that crossing and is not made yet. It reads 5.98 uA there, and 4.624 uA at typical and 3.953 uA at ss_cold_3v0_bcs, as the old window read at those two. In a ``signoff sim`` run at that crossing on the sources of 6035ac8, with the model's main case run from that run's parameters as above, the quiescent current after the reference step is 0.13% off and before it 0.002%. The crossings record, from 5911f77, still shows the 6.3%.
 
 Two points stay open. On the ramp case the model's ret peaks at 1.1 V to 1.7 V at the fast crossings, where the transistors' peaks at 0.66 V to 0.95 V (crossings record of 5911f77). On the rewake after 0.2 us of sleep the model's ret peaks at 0.72 V to 0.81 V against the transistors' 0.58 V to 0.62 V at the four corners (sign-off run of 99d142f). Neither cause has been analysed, and neither moves a row. A first candidate for the rewake is that the model empties sgate in sleep within the inner nodes' 10 ns, so each wake starts from the same state.
 

@@ -218,4 +218,4 @@ The model from block runs was read again, with the regulator extracted, and run 
      - moderate
      - After a +10% step of vref the model's quiescent current was 318.1 uA against 338.2 uA (-5.9%), because the block currents were scaled by the live V(vref)/Rref rather than by the diode current.
      - The block currents are scaled by the diode current over the reference current of the vtoi block run.
-     - project row model_reference_agreement (``model.reference_error_pct``, at most 5%): 0.13% at worst (slow_cold), which also meets the 2% of the fix column. The crossing ss_cold_3v6_wcs missed this row by 6.3% in the crossings record of commit 5911f77, which is not in the history, because power_control's running current was read while it still settled. It is read at the end of that deck's last wake now, and a run at that crossing on the sources of 6035ac8 reads 0.13%.
+     - project row model_reference_agreement (``model.reference_error_pct``, at most 5%): 0.13% at worst (slow_cold), which also meets the 2% of the fix column. The crossing ss_cold_3v6_wcs missed this row by 6.3% in the crossings record of commit 5911f77, which is not in the history, because power_control's running current was read while it still settled. It is read at the end of that deck's last wake now, and a run at that crossing on the sources of 6035ac8, four blocks extracted, with the model's case run outside the bench from that run's parameters, reads 0.13%.

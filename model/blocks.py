@@ -364,8 +364,9 @@ def power_control(folder, env, header, netlist, supply, rref, drive_ratio, refer
     _, fast_moment = measure.trip(time, data["i(vground)"], data["v(rtop)"], FAST_RAMP_START, fast_pull)
     delay = measure.delay(time, data["v(rtop)"], trip, FAST_RAMP_START, fast_moment)
 
-    # average the running current at the end of the last wake, where track has settled even after
-    # a late trip on the slow ramp, and the sleep current before that wake
+    # average the running current over the end of the last wake, and the sleep current before it
+    # The current came within 1% of its end value by 16.3 us at the four corners, but only at 16.5 us,
+    # the window's start, at the cold 3.6 V crossing with the resistors at wcs, which reads 0.05% high.
     end = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=2)
     last = waveform.crossing(time, data["v(en)"], supply/2, rising=True, count=3)
     finish = waveform.crossing(time, data["v(en)"], supply/2, rising=False, count=3)

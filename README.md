@@ -74,7 +74,7 @@ The sum is the blocks' own area. The top, which places the blocks and runs the w
 
 The drive's supply rejection (supply bench in the same run, four blocks extracted) is at least 70.9 dB at 10 Hz and 1 kHz, 27.6 dB at 1 MHz and 15.2 dB at 10 MHz over the four corners. The runs at the eight crossings of the specification's ranges are in `doc/crossings.rst`, and the wake-up against the reference's source impedance is in `doc/reference_impedance.rst`.
 
-The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on seven cases that no block run uses: a first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Its figures are in the table above, marked "model". The model's form was chosen on these cases at the four corners (design notes), so the crossings are its out-of-sample check. At the eight crossings (the crossings record, made by `make crossings` on commit 5911f77, an earlier commit of this change that is not in the history, with the model against transistors and the four blocks extracted, whose sources differ from the released ones as the design notes list) it agrees within 6.0% on the wake and 5.9% on the rewake at every crossing, and within 6.7% on the reference from 100 kOhm, 12.9% on the plate arms of 2.0 kOhm and 5.6% on the peak drive. The record shows two misses of model rows. At ss_cold_3v0_bcs the ramp case is 15.7% off, because once the pull starts on a slow en the model's drive rises more slowly than the transistors'. That miss is not fixed. At ss_cold_3v6_wcs the quiescent current after the reference step was 6.3% off, because power_control's block run averaged its running current while that current was still settling after a late rise of track. The window now lies at the end of the deck's last wake, and a run at that crossing on the sources of 6035ac8 reads 0.13%.
+The Verilog-A model (`model/runhallbias.va`) takes every parameter from runs of single blocks at each corner (`model/blocks`), each block loaded by its next stage, which the model bench makes in the same sign-off run. It is then compared with the whole macro's transistors on seven cases that no block run uses: a first wake, a rewake after 0.2 us of sleep, the settling after en ramped over 20 us crosses vdd/2, a wake with the reference fed from 100 kOhm, a wake into plate arms of 2.0 kOhm, the first wake's peak drive and the quiescent current after a +10% step of the reference. Its figures are in the table above, marked "model". The model's form was chosen on these cases at the four corners (design notes), so the crossings are its out-of-sample check. At the eight crossings (the crossings record, made by `make crossings` on commit 5911f77, an earlier commit of this change that is not in the history, with the model against transistors and the four blocks extracted, whose sources differ from the released ones as the design notes list) it agrees within 6.0% on the wake and 5.9% on the rewake at every crossing, and within 6.7% on the reference from 100 kOhm, 12.9% on the plate arms of 2.0 kOhm and 5.6% on the peak drive. The record shows two misses of model rows. At ss_cold_3v0_bcs the ramp case is 15.7% off, because once the pull starts on a slow en the model's drive rises more slowly than the transistors'. That miss is not fixed. At ss_cold_3v6_wcs the quiescent current after the reference step was 6.3% off, because power_control's block run averaged its running current while that current was still settling after a late rise of track. The window now lies at the end of the deck's last wake, and a run at that crossing on the sources of 6035ac8, four blocks extracted, reads 0.13% (its transistor runs from the model bench, the model's case run from that run's parameters outside the bench, see the design notes).
 
 The datasheet, with the electrical characteristics over the corners, the conditions of use and the plots, is [doc/datasheet.rst](doc/datasheet.rst). `signoff/pending`, which `make test` prints, is empty, because no binding item of the specification is open.
 
